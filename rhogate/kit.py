@@ -1,0 +1,70 @@
+"""Kit access"""
+
+import json
+import os
+import xml.etree.ElementTree as ElementTree
+from functools import lru_cache
+
+KIT_NAME = "ihp-sg13g2"
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
+    path = os.path.join(root, KIT_NAME)
+    if not os.path.isdir(path):
+        raise RuntimeError(f"kit {KIT_NAME} not found under PDK_ROOT ({root})")
+    return path
+
+
+def klayout_tech_dir():
+    return os.path.join(kit_root(), "libs.tech", "klayout")
+
+
+@lru_cache(maxsize=None)
+def rules():
+    """Rule values in um, by the rule names of the kit's PCell library."""
+    path = os.path.join(klayout_tech_dir(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    with open(path) as handle:
+        return json.load(handle)["techParams"]
+
+
+def rule(name):
+    value = rules()[name]
+    if isinstance(value, str):
+        raise ValueError(f"rule {name} is not a plain number: {value!r}")
+    return float(value)
+
+
+@lru_cache(maxsize=None)
+def layers():
+    """GDS layer and datatype by the kit's layer-purpose name, such as Metal1.pin."""
+    path = os.path.join(klayout_tech_dir(), "tech", "sg13g2.lyp")
+    table = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        name = entry.findtext("name")
+        source = entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        table[name] = (int(layer), int(datatype))
+    return table
+
+
+def layer(name):
+    try:
+        return layers()[name]
+    except KeyError:
+        raise KeyError(f"layer {name} is not in the kit's layer table") from None
+
+
+def size(name):
+    """PCell default given as a string with a unit suffix, such as '0.78u', in um."""
+    value = rules()[name]
+    if isinstance(value, (int, float)):
+        return float(value)
+    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
+    if value and value[-1] in scale:
+        return float(value[:-1]) * scale[value[-1]]
+    raise ValueError(f"rule {name} has no unit: {value!r}")

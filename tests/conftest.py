@@ -1,0 +1,54 @@
+"""Test setup"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# make rhogate importable
+sys.path.insert(0, str(ROOT))
+
+
+def make_variable(name):
+    """A variable as the Makefile sets it, such as its default PDK_ROOT."""
+    rule = f"print-variable: ; @echo $({name})"
+    result = subprocess.run(["make", "-s", "--no-print-directory", f"--eval={rule}", "print-variable"],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"make could not print {name}: {result.stderr}")
+    return result.stdout.strip()
+
+
+# read the kit the Makefile builds with when PDK_ROOT is not set
+if not os.environ.get("PDK_ROOT"):
+    os.environ["PDK_ROOT"] = make_variable("PDK_ROOT")
+
+
+def make(*targets):
+    """Run make on views in the repository root; fail the test when make fails or a view is missing."""
+    result = subprocess.run(["make", "-s", *targets], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"make {' '.join(targets)} exited {result.returncode}:\n{result.stdout}{result.stderr}",
+                    pytrace=False)
+    missing = [target for target in targets if not (ROOT / target).is_file()]
+    if missing:
+        pytest.fail(f"make {' '.join(targets)} left no {', '.join(missing)}", pytrace=False)
+    return [ROOT / target for target in targets]
+
+
+@pytest.fixture(scope="session")
+def pmos_unit_views():
+    """The unit leg's GDS and SPICE, built once a session."""
+    gds, spice = make("build/gds/rg_pmos_unit.gds", "build/spice/rg_pmos_unit.spice")
+    return {"gds": gds, "spice": spice}
+
+
+@pytest.fixture(scope="session")
+def guard_ring_views():
+    """The guard ring's GDS and SPICE, built once a session."""
+    gds, spice = make("build/gds/rg_guard_ring.gds", "build/spice/rg_guard_ring.spice")
+    return str(gds), str(spice)

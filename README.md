@@ -1,0 +1,65 @@
+# rhogate-primitives
+
+rhogate is a leakage-randomizing supply header for a crypto coprocessor tile on IHP SG13G2,
+built with the 1.2 V core devices only. Binary-weighted PMOS legs of 1, 2, 4 and 8 units sit in
+parallel with an always-on bias leg of 64 units between VDD and the protected block's virtual
+rail VVDD, with a 20 pF cap_cmim decap on VVDD. An LFSR loads a new 4-bit code every cycle, so the
+header's resistance changes from cycle to cycle. The circuit is the binary-weighted randomized
+power gate of *Fully-Digital Randomization Based Side-Channel Security*, section II-A.
+
+This repository holds the primitive library, the central block rhogate_k4, its benches, the
+leakage and SNR study and the hand-over views. Each cell has one generator, a KLayout Python
+module that draws the layout with the kit's SG13_dev PCells and plain shapes on kit layers and
+writes its SPICE netlist from the same parameters.
+
+## Set-up
+
+You need a chip machine (Debian 13 with KLayout, Magic, Netgen, ngspice and the kit ihp-sg13g2
+under `PDK_ROOT`) and the sign-off tool `signoff`, which this project uses as installed on that
+machine. `.ci/install` installs the Debian and Python packages and stops with an error naming
+any machine tool that is missing.
+
+Run the main job (build every GDS and netlist from source, then sign off):
+
+    bash .ci/install && make signoff
+
+Run the tests (what CI runs: build, pytest, the whole sign-off run, the open items):
+
+    bash .ci/install && make check
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is signed off.
+`SIGNOFF OPEN` means that everything failing is on the pending list, which is not a sign-off.
+
+## Cells
+
+| cell | what it is | ports | signed off |
+|------|------------|-------|------------|
+| rg_pmos_unit | one sg13_lv_pmos leg, W = 1 um, L = 0.13 um, between a dummy finger at each end of its active, with its own n-tap | VDD VVDD G | alone |
+| rg_guard_ring | n-tap ring (VDD) around the n-well, p-tap ring (VSS) outside it | VDD VSS | in place, inside the leg array |
+
+In rg_pmos_unit the source-side dummy has every terminal on VDD. The drain-side dummy has its
+gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and adds no leakage.
+
+## Make targets
+
+| target | what it does |
+|--------|--------------|
+| `gds`, `spice` | runs every generator into build/gds and build/spice |
+| `test` | pytest on the built views |
+| `signoff` | `signoff run signoff/rhogate.toml` on the built views |
+| `check` | clean build, pytest, the whole sign-off run, then prints signoff/pending |
+| `pending` | prints signoff/pending |
+
+## Open items
+
+`signoff/pending` lists every item of the specification that is not met or not built yet, a
+row each. CI prints it at the end of every run. No release is cut while it holds a row.
+
+## Repository
+
+| folder | contents |
+|--------|----------|
+| rhogate/ | generators (primitives/), kit access and drawing helpers |
+| signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
+| tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
+| docs/ | review table, CI budget |
