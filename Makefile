@@ -33,7 +33,7 @@ check: clean
 	@echo "== build: every GDS and netlist from source"
 	$(MAKE) gds spice
 	@echo "== pytest"
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 	@echo "== signoff run signoff/rhogate.toml"
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
 	$(MAKE) -s pending; exit $$status
