@@ -6,21 +6,26 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK_ROOT
 
-PRIMITIVES := rg_pmos_unit rg_guard_ring
+PRIMITIVES := rg_pmos_unit rg_guard_ring rg_leg_array_k4
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice)
-COMMON := rhogate/kit.py rhogate/layout.py
+COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice test signoff check pending clean
+.PHONY: all gds spice test signoff layout-check check pictures pending clean
 
 all: gds spice
 
 gds: $(GDS)
 spice: $(SPICE)
 
+# Give every KLayout run its own TMPDIR: the kit's PCell library writes its preprocessed
+# modules there under fixed names and deletes them, so runs that share it clash.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && status=0 && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz
+
 # One generator run writes both views of a cell
 build/gds/%.gds build/spice/%.spice: rhogate/primitives/%.py $(COMMON)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r $<
+	$(KLAYOUT_RUN) -r $< || status=$$?; rm -rf $$tmp; exit $$status
 
 test: gds spice
 	$(PYTHON) -m pytest -q tests
@@ -28,15 +33,26 @@ test: gds spice
 signoff: gds spice
 	signoff run signoff/rhogate.toml
 
+layout-check: build/gds/rg_leg_array_k4.gds
+	$(PYTHON) -m rhogate.checks.layout_check build/gds/rg_leg_array_k4.gds
+
 # Tests, then the whole sign-off run, then what is still open
 check: clean
 	@echo "== build: every GDS and netlist from source"
 	$(MAKE) gds spice
 	@echo "== pytest"
 	$(PYTHON) -m pytest -v tests
+	@echo "== layout-check"
+	$(MAKE) -s layout-check
 	@echo "== signoff run signoff/rhogate.toml"
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
 	$(MAKE) -s pending; exit $$status
+
+# Pictures of layouts for the docs, drawn from the built GDS
+pictures: docs/img/rg_pmos_unit.png docs/img/rg_leg_array_k4.png
+
+docs/img/%.png: build/gds/%.gds rhogate/views/picture.py
+	$(KLAYOUT_RUN) -rd gds=$< -rd png=$@ -r rhogate/views/picture.py || status=$$?; rm -rf $$tmp; exit $$status
 
 pending:
 	@echo "signoff/pending: open items, a row each"

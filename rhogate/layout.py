@@ -74,7 +74,11 @@ def write_gds(layout, cell, folder="build/gds"):
     os.makedirs(folder, exist_ok=True)
     layout.cleanup()
     path = os.path.join(folder, f"{cell.name}.gds")
-    layout.write(path)
+
+    # write the cell and its children only, so a cell drawn but not placed adds no top cell
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
     return path
 
 

@@ -52,3 +52,10 @@ def guard_ring_views():
     """The guard ring's GDS and SPICE, built once a session."""
     gds, spice = make("build/gds/rg_guard_ring.gds", "build/spice/rg_guard_ring.spice")
     return str(gds), str(spice)
+
+
+@pytest.fixture(scope="session")
+def leg_array_views():
+    """The k = 4 leg array's GDS and SPICE, built once a session."""
+    gds, spice = make("build/gds/rg_leg_array_k4.gds", "build/spice/rg_leg_array_k4.spice")
+    return {"gds": gds, "spice": spice}

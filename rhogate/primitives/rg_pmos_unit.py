@@ -10,16 +10,19 @@ UNIT_WIDTH = 1.0
 UNIT_LENGTH = 0.13
 PORTS = ("VDD", "VVDD", "G")
 
-# Finger order on the shared active, left to right, as (drain, gate, source)
-FINGERS = (
-    ("source_dummy", "VDD", "VDD", "VDD"),
-    ("leg", "VVDD", "G", "VDD"),
-    ("drain_dummy", "VVDD", "VDD", "VVDD"),
-)
+# Nets along the shared active, left to right: source-side dummy, leg, drain-side dummy
+DIFFUSIONS = ("VDD", "VDD", "VVDD", "VVDD")
+GATES = ("VDD", "G", "VDD")
 
-def draw_leg(layout, cell):
-    """Leg between its two dummy fingers, with the VDD rail above, the VVDD rail
-    below and the gate pad under the VVDD rail. Returns the port shapes."""
+# Every terminal on VDD, for the edge-dummy sites around an array
+DUMMY_DIFFUSIONS = ("VDD", "VDD", "VDD", "VDD")
+DUMMY_GATES = ("VDD", "VDD", "VDD")
+
+
+def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES):
+    """Fingers on one active with the VDD rail above and the VVDD rail below.
+    A gate on VDD is contacted under the VDD rail; the gate G runs down under the
+    VVDD rail to its pad. Returns the port shapes."""
     metal_space = kit.rule("M1_b")
     metal_endcap = kit.rule("M1_c1")
     metal_area = kit.rule("M1_d")
@@ -28,15 +31,18 @@ def draw_leg(layout, cell):
     poly_over_contact = kit.rule("Cnt_d")
     rail_width = contact + 2 * metal_endcap
 
-    # device: three fingers of one unit width each
-    device = pcell(layout, "pmos", {"w": um(len(FINGERS) * UNIT_WIDTH), "l": um(UNIT_LENGTH),
-                                    "ng": str(len(FINGERS))})
+    # device: fingers of one unit width each
+    fingers = len(gates)
+    if len(diffusions) != fingers + 1:
+        raise ValueError(f"{fingers} gates need {fingers + 1} diffusions, not {len(diffusions)}")
+    device = pcell(layout, "pmos", {"w": um(fingers * UNIT_WIDTH), "l": um(UNIT_LENGTH),
+                                    "ng": str(fingers)})
     place_flat(cell, device)
     strips = boxes(layout, cell, "Metal1.drawing")
-    gates = boxes(layout, cell, "GatPoly.drawing")
+    polys = boxes(layout, cell, "GatPoly.drawing")
     active = boxes(layout, cell, "Activ.drawing")[0]
-    if len(strips) != len(FINGERS) + 1 or len(gates) != len(FINGERS):
-        raise RuntimeError(f"pmos PCell drew {len(strips)} diffusion strips and {len(gates)} gates")
+    if len(strips) != fingers + 1 or len(polys) != fingers:
+        raise RuntimeError(f"pmos PCell drew {len(strips)} diffusion strips and {len(polys)} gates")
     strip_bottom = min(strip.bottom for strip in strips)
     strip_top = max(strip.top for strip in strips)
     left, right = strips[0].left, strips[-1].right
@@ -48,19 +54,18 @@ def draw_leg(layout, cell):
                right, strip_bottom - metal_space)
 
     # diffusion strips to their rails
-    nets = [FINGERS[0][3]] + [finger[1] for finger in FINGERS]
-    for strip, net in zip(strips, nets):
+    for strip, net in zip(strips, diffusions):
         if net == "VDD":
             box(layout, cell, "Metal1.drawing", strip.left, strip.top, strip.right, vdd.bottom)
         else:
             box(layout, cell, "Metal1.drawing", strip.left, vvdd.top, strip.right, strip.bottom)
 
-    # dummy gates up to contacts under the VDD rail
+    # gates on VDD up to contacts under the VDD rail
     contact_bottom = vdd.bottom + metal_endcap
     if contact_bottom - active.top < contact_to_active - 1e-6:
         raise RuntimeError("gate contact too close to the active (Cnt.e)")
-    for gate, finger in zip(gates, FINGERS):
-        if finger[2] != "VDD":
+    for gate, net in zip(polys, gates):
+        if net != "VDD":
             continue
         middle = gate.center().x
         box(layout, cell, "Cont.drawing", middle - contact / 2, contact_bottom,
@@ -69,8 +74,12 @@ def draw_leg(layout, cell):
             gate.top - poly_over_contact, middle + contact / 2 + poly_over_contact,
             contact_bottom + contact + poly_over_contact)
 
+    ports = {"VDD": vdd, "VVDD": vvdd}
+    if "G" not in gates:
+        return ports
+
     # leg gate down under the VVDD rail to its pad
-    leg_gate = gates[1]
+    leg_gate = polys[gates.index("G")]
     middle = leg_gate.center().x
     pad_top = vvdd.bottom - metal_space
     pad_height = rail_width
@@ -85,7 +94,9 @@ def draw_leg(layout, cell):
         contact_top + poly_over_contact)
     box(layout, cell, "GatPoly.drawing", leg_gate.left, contact_top, leg_gate.right, leg_gate.bottom)
 
-    return {"VDD": vdd, "VVDD": vvdd, "G": pad}
+    ports["G"] = pad
+    return ports
+
 
 def draw_well_tie(layout, cell, vdd_rail):
     """n-tap above the VDD rail, strapped to it, in one n-well with the device."""
@@ -112,6 +123,7 @@ def draw_well_tie(layout, cell, vdd_rail):
     box(layout, cell, "NWell.drawing", min(well.left, active.left + tap_well.left), well.bottom,
         max(well.right, active.left + tap_well.right), bottom + tap_well.top)
 
+
 def draw_unit(layout):
     cell = layout.create_cell(CELL)
     ports = draw_leg(layout, cell)
@@ -121,16 +133,25 @@ def draw_unit(layout):
         port(layout, cell, "Metal1", name, ports[name])
     return cell
 
-def netlist_lines():
+
+def device_lines(prefix="XM", diffusions=DIFFUSIONS, gates=GATES, rename=None):
+    """One line a finger, left to right: source on its left diffusion, drain on its right."""
+    rename = rename or {}
     size = f"w={um(UNIT_WIDTH)} l={um(UNIT_LENGTH)} ng=1 m=1"
-    return [f"XM{index} {drain} {gate} {source} VDD {MODEL} {size}"
-            for index, (_, drain, gate, source) in enumerate(FINGERS)]
+    lines = []
+    for index, gate in enumerate(gates):
+        source, drain = diffusions[index], diffusions[index + 1]
+        drain, gate, source = (rename.get(net, net) for net in (drain, gate, source))
+        lines.append(f"{prefix}{index} {drain} {gate} {source} {rename.get('VDD', 'VDD')} {MODEL} {size}")
+    return lines
+
 
 def main():
     layout = new_layout()
     cell = draw_unit(layout)
     print("wrote", write_gds(layout, cell))
-    print("wrote", write_spice(CELL, PORTS, netlist_lines(), "rhogate/primitives/rg_pmos_unit.py"))
+    print("wrote", write_spice(CELL, PORTS, device_lines(), "rhogate/primitives/rg_pmos_unit.py"))
+
 
 if __name__ == "__main__":
     main()

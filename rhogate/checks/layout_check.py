@@ -1,0 +1,372 @@
+"""Layout check: finger dummies, edge dummies, guard ring"""
+
+import os
+import sys
+
+import klayout.db as db
+
+from rhogate import kit
+
+LEG_CELL = "rg_leg"
+EDGE_CELL = "rg_edge_dummy"
+CHECKS = ("finger dummies", "edge dummies", "guard ring")
+
+# First bytes of a GDS stream: the HEADER record (length 6, type 0x00, data type 0x02)
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+LAYERS = {"active": "Activ.drawing", "poly": "GatPoly.drawing", "contact": "Cont.drawing",
+          "metal": "Metal1.drawing", "implant": "pSD.drawing", "well": "NWell.drawing"}
+
+
+class CheckError(Exception):
+    """A layout that cannot be checked: missing, unreadable, or without one top cell."""
+
+
+def read_top(path):
+    """Layout and its one top cell; raises CheckError when there is none to check."""
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        if handle.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise CheckError(f"{path}: not a GDS stream (no HEADER record)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not readable as GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def drawn(layout, top):
+    """Flat, merged shapes of each layer the checks read, with the devices and taps they form."""
+    shapes = {}
+    for key, name in LAYERS.items():
+        index = layout.layer(*kit.layer(name))
+        shapes[key] = db.Region(top.begin_shapes_rec(index)).merged()
+    active, implant, well = shapes["active"], shapes["implant"], shapes["well"]
+
+    # PMOS: Activ under pSD inside NWell; n-tap: Activ not under pSD inside NWell;
+    # p-tap: Activ under pSD outside NWell
+    shapes["pmos"] = (active & implant).inside(well)
+    shapes["n_tap"] = (active - implant).inside(well)
+    shapes["p_tap"] = (active & implant).outside(well)
+    return shapes
+
+
+def um_point(layout, point):
+    return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f}) um"
+
+
+def um_box(layout, box):
+    return f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f})-" \
+           f"({box.right * layout.dbu:.3f}, {box.top * layout.dbu:.3f}) um"
+
+
+def inner_point(polygon):
+    """A point inside the polygon: the vertex mean of its first convex piece."""
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    return db.Point(round(sum(point.x for point in points) / len(points)),
+                    round(sum(point.y for point in points) / len(points)))
+
+
+def local_nets(layout, shapes):
+    """Flat extraction of the nets before routing: Cont joins Activ (less GatPoly) or
+    GatPoly to Metal1. Returns a function giving the net of a diffusion or gate polygon."""
+    extractor = db.LayoutToNetlist("local_nets", layout.dbu)
+    diffusion = shapes["active"] - shapes["poly"]
+    layers = {"diffusion": diffusion, "poly": shapes["poly"], "contact": shapes["contact"],
+              "metal": shapes["metal"]}
+    for name, region in layers.items():
+        extractor.register(region, name)
+
+    # each layer joins itself; contacts join diffusion and poly to metal
+    for region in layers.values():
+        extractor.connect(region)
+    extractor.connect(diffusion, shapes["contact"])
+    extractor.connect(shapes["poly"], shapes["contact"])
+    extractor.connect(shapes["contact"], shapes["metal"])
+    extractor.extract_netlist()
+
+    def net_of(layer, polygon):
+        point = inner_point(polygon)
+        net = extractor.probe_net(layers[layer], point)
+        return net.cluster_id if net is not None else ("unconnected", point.x, point.y)
+
+    return net_of
+
+
+def across(gates):
+    """Gates in order across their active: along the axis in which their centres spread more."""
+    if not gates:
+        return []
+    centres = [gate.bbox().center() for gate in gates]
+    spread_x = max(centre.x for centre in centres) - min(centre.x for centre in centres)
+    spread_y = max(centre.y for centre in centres) - min(centre.y for centre in centres)
+    if spread_x >= spread_y:
+        return sorted(gates, key=lambda gate: gate.bbox().center().x)
+    return sorted(gates, key=lambda gate: gate.bbox().center().y)
+
+
+def read_active(active, shapes, net_of):
+    """Fingers of one PMOS active in order across it, each with whether it is a dummy
+    and, when not, why."""
+    # gates and the diffusions between them
+    region = db.Region(active)
+    gates = across(list((region & shapes["poly"]).each()))
+    diffusions = region - shapes["poly"]
+    rail_nets = {net_of("diffusion", diffusion) for diffusion in diffusions.each()}
+
+    # a dummy: both diffusions on one net, the gate on a net of a diffusion here
+    fingers = []
+    for gate in gates:
+        sides = list(diffusions.interacting(db.Region(gate)).each())
+        gate_net = net_of("poly", gate)
+        if len(sides) != 2:
+            reason = f"{len(sides)} diffusions beside it, expected two"
+        elif net_of("diffusion", sides[0]) != net_of("diffusion", sides[1]):
+            reason = "channel not shorted (its diffusions are on two nets)"
+        elif gate_net not in rail_nets:
+            reason = "gate on no net of a diffusion of this active (a signal gate or floating)"
+        else:
+            reason = ""
+        fingers.append({"box": gate.bbox(), "dummy": not reason, "reason": reason})
+    return {"box": active.bbox(), "fingers": fingers}
+
+
+def read_actives(layout, shapes):
+    """Every PMOS active with its fingers."""
+    net_of = local_nets(layout, shapes)
+    return [read_active(active, shapes, net_of) for active in shapes["pmos"].each()]
+
+
+def finger_dummies(layout, actives):
+    """Every active's first and last fingers are dummies, with a device between."""
+    problems = []
+    for active in actives:
+        where = f"active at {um_point(layout, active['box'].center())}"
+        fingers = active["fingers"]
+        if len(fingers) < 3:
+            problems.append(f"{where} has {len(fingers)} fingers, expected at least three")
+        ends = [("first", fingers[0]), ("last", fingers[-1])] if fingers else []
+        for end, finger in ends:
+            if not finger["dummy"]:
+                problems.append(f"{where}: {end} finger at {um_point(layout, finger['box'].center())} "
+                                f"is not a dummy: {finger['reason']}")
+    if not actives:
+        problems.append("no PMOS active (Activ under pSD inside NWell)")
+    found = {"actives": len(actives),
+             "fingers": sum(len(active["fingers"]) for active in actives),
+             "dummy_fingers": sum(finger["dummy"] for active in actives for finger in active["fingers"])}
+    return found, problems
+
+
+def placements(top, name):
+    """Transformations of a cell's instances in the top cell, arrays expanded."""
+    found = []
+    for instance in top.each_inst():
+        if instance.cell.name == name:
+            found += list(instance.cell_inst.each_cplx_trans())
+    return found
+
+
+def pitch(values):
+    """Smallest step between distinct values; None for fewer than two."""
+    values = sorted(set(values))
+    steps = [high - low for low, high in zip(values, values[1:])]
+    return min(steps) if steps else None
+
+
+def grid_of(layout, legs):
+    """Grid origin, pitch and (column, row) of each leg; problems when a pitch cannot be read
+    or a leg is off the grid."""
+    # pitch: the smallest step between placements in each direction
+    xs = [leg.disp.x for leg in legs]
+    ys = [leg.disp.y for leg in legs]
+    pitch_x, pitch_y = pitch(xs), pitch(ys)
+    if pitch_x is None or pitch_y is None:
+        return None, [f"{LEG_CELL} instances in {len(set(xs))} columns and {len(set(ys))} rows: "
+                      f"no pitch in x and y"]
+    # sites counted from the lower left leg
+    origin = (min(xs), min(ys))
+    sites = set()
+    problems = []
+    for x, y in zip(xs, ys):
+        column, row = divmod(x - origin[0], pitch_x), divmod(y - origin[1], pitch_y)
+        if column[1] or row[1]:
+            problems.append(f"{LEG_CELL} at {um_point(layout, db.Point(x, y))} is off the grid")
+            continue
+        sites.add((column[0], row[0]))
+    return {"origin": origin, "pitch": (pitch_x, pitch_y), "sites": sites}, problems
+
+
+def edge_sites(sites):
+    """Border sites (outermost rows and columns) and, for each site outside the grid next
+    to one (orthogonal, and diagonal at the corners), that border site."""
+    columns = [column for column, _ in sites]
+    rows = [row for _, row in sites]
+    first_column, last_column, first_row, last_row = min(columns), max(columns), min(rows), max(rows)
+
+    def outside(column, row):
+        return not (first_column <= column <= last_column and first_row <= row <= last_row)
+
+    border = [(column, row) for column, row in sites
+              if column in (first_column, last_column) or row in (first_row, last_row)]
+    needed = {}
+    for column, row in sorted(border):
+        steps = [(1, 0), (-1, 0), (0, 1), (0, -1)]
+        if column in (first_column, last_column) and row in (first_row, last_row):
+            steps += [(1, 1), (1, -1), (-1, 1), (-1, -1)]
+        for step_column, step_row in steps:
+            site = (column + step_column, row + step_row)
+            if outside(*site):
+                needed.setdefault(site, (column, row))
+    return border, needed
+
+
+def edge_dummies(layout, top, actives):
+    """An rg_edge_dummy on every site outside the rg_leg grid next to a border site, each
+    holding a PMOS active whose every finger is a dummy."""
+    legs = placements(top, LEG_CELL)
+    dummies = placements(top, EDGE_CELL)
+    found = {"legs": len(legs), "edge_dummies": len(dummies)}
+    if not legs:
+        return found, [f"no {LEG_CELL} instance in the top cell {top.name}"]
+    grid, problems = grid_of(layout, legs)
+    if grid is None:
+        return found, problems
+
+    # sites outside the grid next to a border site, each with an rg_edge_dummy on it
+    border, needed = edge_sites(grid["sites"])
+    origin, (pitch_x, pitch_y) = grid["origin"], grid["pitch"]
+
+    def centre(site):
+        return db.Point(origin[0] + site[0] * pitch_x, origin[1] + site[1] * pitch_y)
+
+    held = {(dummy.disp.x, dummy.disp.y) for dummy in dummies}
+    for site, beside in sorted(needed.items()):
+        point = centre(site)
+        if (point.x, point.y) not in held:
+            problems.append(f"no {EDGE_CELL} at {um_point(layout, point)}, "
+                            f"next to border site {um_point(layout, centre(beside))}")
+
+    # every edge dummy holds a PMOS active of dummy fingers only
+    cell = layout.cell(EDGE_CELL)
+    extent = cell.bbox_per_layer(layout.layer(*kit.layer(LAYERS["active"]))) if cell else db.Box()
+    for dummy in dummies:
+        area = extent.transformed(dummy)
+        inside = [active for active in actives if area.contains(active["box"].p1)
+                  and area.contains(active["box"].p2)]
+        where = f"{EDGE_CELL} at {um_point(layout, db.Point(dummy.disp.x, dummy.disp.y))}"
+        if not inside:
+            problems.append(f"{where} holds no PMOS active")
+        for active in inside:
+            for finger in active["fingers"]:
+                if not finger["dummy"]:
+                    problems.append(f"{where}: finger at {um_point(layout, finger['box'].center())} "
+                                    f"is not a dummy: {finger['reason']}")
+    found.update({"border_sites": len(border), "edge_sites": len(needed),
+                  "pitch_x_um": round(pitch_x * layout.dbu, 3), "pitch_y_um": round(pitch_y * layout.dbu, 3)})
+    return found, problems
+
+
+def ring_around(region, held):
+    """The polygon of the region with a hole that holds the whole held region, or None."""
+    for polygon in region.each():
+        for hole in range(polygon.holes()):
+            opening = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (held - opening).is_empty():
+                return polygon
+    return None
+
+
+def ring_problem(layout, name, region, held, held_name, space):
+    """A problem when the region closes no ring around the held region; says where it
+    is open when closing gaps under two layer spaces shows one."""
+    if ring_around(region, held) is not None:
+        return []
+    if region.is_empty():
+        return [f"no {name}"]
+    # close gaps under two spaces to find where the ring is open
+    size = round(space / layout.dbu)
+    gaps = region.sized(size).sized(-size) - region
+    if ring_around((region + gaps).merged(), held) is not None:
+        where = ", ".join(f"at {um_box(layout, gap.bbox())}" for gap in gaps.each())
+        return [f"{name} open {where}, no closed ring around the {held_name}"]
+    return [f"{name} in {um_box(layout, region.bbox())} closes no ring around the {held_name}"]
+
+
+def guard_ring(layout, shapes):
+    """n-tap Activ and its Metal1 closed around every PMOS active; p-tap Activ and its
+    Metal1 closed around the NWell."""
+    activ_space = kit.rule("Act_b")
+    metal_space = kit.rule("M1_b")
+
+    # straps: the Metal1 on each tap's contacts
+    n_metal = shapes["metal"].interacting(shapes["contact"].inside(shapes["n_tap"]))
+    p_metal = shapes["metal"].interacting(shapes["contact"].inside(shapes["p_tap"]))
+
+    # each ring and its strap closed around what it guards
+    rings = (("n-tap Activ", shapes["n_tap"], shapes["pmos"], "PMOS actives", activ_space),
+             ("n-tap Metal1", n_metal, shapes["pmos"], "PMOS actives", metal_space),
+             ("p-tap Activ", shapes["p_tap"], shapes["well"], "NWell", activ_space),
+             ("p-tap Metal1", p_metal, shapes["well"], "NWell", metal_space))
+    problems = []
+    for name, region, held, held_name, space in rings:
+        problems += ring_problem(layout, name, region, held, held_name, space)
+
+    # ring sizes
+    found = {}
+    for name, region in (("n_tap", shapes["n_tap"]), ("p_tap", shapes["p_tap"])):
+        extent = region.bbox()
+        found[f"{name}_width_um"] = round(extent.width() * layout.dbu, 3)
+        found[f"{name}_height_um"] = round(extent.height() * layout.dbu, 3)
+    return found, problems
+
+
+def run_checks(path):
+    """Name of the top cell and, by check, what was found and the problems."""
+    layout, top = read_top(path)
+    shapes = drawn(layout, top)
+    actives = read_actives(layout, shapes)
+    results = {"finger dummies": finger_dummies(layout, actives),
+               "edge dummies": edge_dummies(layout, top, actives),
+               "guard ring": guard_ring(layout, shapes)}
+    return top.name, results
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python3 -m rhogate.checks.layout_check GDS", file=sys.stderr)
+        return 2
+    path = arguments[0]
+
+    # a layout that cannot be read, or a kit that cannot be found, is never a pass
+    try:
+        top, results = run_checks(path)
+    except (CheckError, RuntimeError, KeyError, OSError) as error:
+        print(f"layout check: {error}", file=sys.stderr)
+        return 2
+
+    # a line per check, then a line per problem
+    print(f"layout check {top} ({path})")
+    failed = []
+    for name in CHECKS:
+        found, problems = results[name]
+        status = "pass" if not problems else f"FAIL, problems = {len(problems)}"
+        counts = ", ".join(f"{key} = {value}" for key, value in found.items())
+        print(f"{name}: {status}; {counts}")
+        for problem in problems:
+            print(f"FAIL {name}: {problem}")
+        if problems:
+            failed.append(name)
+    print("layout check: pass" if not failed else f"layout check: FAIL ({', '.join(failed)})")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
