@@ -38,15 +38,15 @@ layout-check: build/gds/rg_leg_array_k4.gds
 
 # Tests, then the whole sign-off run, then what is still open
 check: clean
-	@echo "== build: every GDS and netlist from source"
+	@echo "== build: every GDS and netlist from source ($$(date +%T))"
 	$(MAKE) gds spice
-	@echo "== pytest"
+	@echo "== pytest ($$(date +%T))"
 	$(PYTHON) -m pytest -v tests
-	@echo "== layout-check"
+	@echo "== layout-check ($$(date +%T))"
 	$(MAKE) -s layout-check
-	@echo "== signoff run signoff/rhogate.toml"
+	@echo "== signoff run signoff/rhogate.toml ($$(date +%T))"
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
-	$(MAKE) -s pending; exit $$status
+	echo "== done ($$(date +%T))"; $(MAKE) -s pending; exit $$status
 
 # Pictures of layouts for the docs, drawn from the built GDS
 pictures: docs/img/rg_pmos_unit.png docs/img/rg_leg_array_k4.png
