@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK_ROOT
 
-PRIMITIVES := rg_pmos_unit rg_guard_ring rg_leg_array_k4
+PRIMITIVES := rg_pmos_unit rg_guard_ring rg_rail_strap rg_leg_array_k4
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
@@ -26,6 +26,10 @@ KLAYOUT_RUN = tmp=$$(mktemp -d) && status=0 && \
 # One generator run writes both views of a cell
 build/gds/%.gds build/spice/%.spice: rhogate/primitives/%.py $(COMMON)
 	$(KLAYOUT_RUN) -r $< || status=$$?; rm -rf $$tmp; exit $$status
+
+# The array draws its sites, guard ring and straps with the other generators' functions
+build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice: rhogate/primitives/rg_pmos_unit.py \
+	rhogate/primitives/rg_guard_ring.py rhogate/primitives/rg_rail_strap.py
 
 test: gds spice
 	$(PYTHON) -m pytest -q tests

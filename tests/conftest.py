@@ -59,3 +59,10 @@ def leg_array_views():
     """The k = 4 leg array's GDS and SPICE, built once a session."""
     gds, spice = make("build/gds/rg_leg_array_k4.gds", "build/spice/rg_leg_array_k4.spice")
     return {"gds": gds, "spice": spice}
+
+
+@pytest.fixture(scope="session")
+def rail_strap_views():
+    """The rail strap's GDS and SPICE, built once a session."""
+    gds, spice = make("build/gds/rg_rail_strap.gds", "build/spice/rg_rail_strap.spice")
+    return {"gds": gds, "spice": spice}

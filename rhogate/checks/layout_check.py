@@ -8,7 +8,11 @@ import klayout.db as db
 from rhogate import kit
 
 LEG_CELL = "rg_leg"
+FILLER_CELL = "rg_filler"
 EDGE_CELL = "rg_edge_dummy"
+
+# Cells that occupy the sites of the grid itself
+GRID_CELLS = (LEG_CELL, FILLER_CELL)
 CHECKS = ("finger dummies", "edge dummies", "guard ring")
 
 # First bytes of a GDS stream: the HEADER record (length 6, type 0x00, data type 0x02)
@@ -164,11 +168,12 @@ def finger_dummies(layout, actives):
     return found, problems
 
 
-def placements(top, name):
-    """Transformations of a cell's instances in the top cell, arrays expanded."""
+def placements(top, names):
+    """Transformations of the instances of the named cells in the top cell, arrays expanded."""
+    names = (names,) if isinstance(names, str) else names
     found = []
     for instance in top.each_inst():
-        if instance.cell.name == name:
+        if instance.cell.name in names:
             found += list(instance.cell_inst.each_cplx_trans())
     return found
 
@@ -230,7 +235,7 @@ def edge_sites(sites):
 def edge_dummies(layout, top, actives):
     """An rg_edge_dummy on every site outside the rg_leg grid next to a border site, each
     holding a PMOS active whose every finger is a dummy."""
-    legs = placements(top, LEG_CELL)
+    legs = placements(top, GRID_CELLS)
     dummies = placements(top, EDGE_CELL)
     found = {"legs": len(legs), "edge_dummies": len(dummies)}
     if not legs:
@@ -305,9 +310,9 @@ def guard_ring(layout, shapes):
     activ_space = kit.rule("Act_b")
     metal_space = kit.rule("M1_b")
 
-    # straps: the Metal1 on each tap's contacts
-    n_metal = shapes["metal"].interacting(shapes["contact"].inside(shapes["n_tap"]))
-    p_metal = shapes["metal"].interacting(shapes["contact"].inside(shapes["p_tap"]))
+    # straps: the Metal1 over each tap, so rails tied to a ring do not count as ring
+    n_metal = shapes["metal"] & shapes["n_tap"]
+    p_metal = shapes["metal"] & shapes["p_tap"]
 
     # each ring and its strap closed around what it guards
     rings = (("n-tap Activ", shapes["n_tap"], shapes["pmos"], "PMOS actives", activ_space),

@@ -18,6 +18,9 @@ GATES = ("VDD", "G", "VDD")
 DUMMY_DIFFUSIONS = ("VDD", "VDD", "VDD", "VDD")
 DUMMY_GATES = ("VDD", "VDD", "VDD")
 
+# Filler: a leg whose gate is tied off to VDD in its own drawing
+FILLER_GATES = ("VDD", "VDD", "VDD")
+
 
 def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES):
     """Fingers on one active with the VDD rail above and the VVDD rail below.
@@ -29,7 +32,12 @@ def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES):
     contact = kit.rule("Cnt_a")
     contact_to_active = kit.rule("Cnt_e")
     poly_over_contact = kit.rule("Cnt_d")
-    rail_width = contact + 2 * metal_endcap
+
+    # rails tall enough for two rows of Via1, so straps above can land on them
+    via = kit.rule("V1_a")
+    via_space = kit.rule("V1_b")
+    via_endcap = kit.rule("V1_c1")
+    rail_width = snap_up(max(contact + 2 * metal_endcap, 2 * via + via_space + 2 * via_endcap))
 
     # device: fingers of one unit width each
     fingers = len(gates)
@@ -82,8 +90,8 @@ def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES):
     leg_gate = polys[gates.index("G")]
     middle = leg_gate.center().x
     pad_top = vvdd.bottom - metal_space
-    pad_height = rail_width
-    pad_width = max(rail_width, snap_up(metal_area / pad_height))
+    pad_height = contact + 2 * metal_endcap
+    pad_width = max(pad_height, snap_up(metal_area / pad_height))
     pad = box(layout, cell, "Metal1.drawing", middle - pad_width / 2, pad_top - pad_height,
               middle + pad_width / 2, pad_top)
     contact_top = pad_top - metal_endcap
