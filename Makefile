@@ -6,12 +6,13 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK_ROOT
 
-PRIMITIVES := rg_pmos_unit rg_guard_ring rg_rail_strap rg_leg_array_k4
-GDS := $(PRIMITIVES:%=build/gds/%.gds)
-SPICE := $(PRIMITIVES:%=build/spice/%.spice)
+PRIMITIVES := rg_pmos_unit rg_guard_ring rg_rail_strap rg_leg_array_k4 rg_decap_tile
+BLOCKS := rhogate_k4
+GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice test signoff layout-check check pictures pending clean
+.PHONY: all gds spice views lef test signoff layout-check wiring-report check pictures pending clean
 
 all: gds spice
 
@@ -27,18 +28,35 @@ KLAYOUT_RUN = tmp=$$(mktemp -d) && status=0 && \
 build/gds/%.gds build/spice/%.spice: rhogate/primitives/%.py $(COMMON)
 	$(KLAYOUT_RUN) -r $< || status=$$?; rm -rf $$tmp; exit $$status
 
+build/gds/%.gds build/spice/%.spice: rhogate/blocks/%.py $(COMMON) $(PRIMITIVES:%=rhogate/primitives/%.py)
+	$(KLAYOUT_RUN) -r $< || status=$$?; rm -rf $$tmp; exit $$status
+
 # The array draws its sites, guard ring and straps with the other generators' functions
 build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice: rhogate/primitives/rg_pmos_unit.py \
 	rhogate/primitives/rg_guard_ring.py rhogate/primitives/rg_rail_strap.py
 
+# Views of the central block: so far its LEF abstract, written from its GDS
+views: lef
+lef: build/lef/rhogate_k4.lef
+
+build/lef/%.lef: build/gds/%.gds rhogate/views/lef.py rhogate/kit.py
+	$(PYTHON) -m rhogate.views.lef $< $@
+
 test: gds spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds spice
+signoff: gds spice views
 	signoff run signoff/rhogate.toml
 
 layout-check: build/gds/rg_leg_array_k4.gds
 	$(PYTHON) -m rhogate.checks.layout_check build/gds/rg_leg_array_k4.gds
+
+# The leg array's extracted netlist against hand calculations: gate widths, code-0
+# resistance at tt on the schematic and the extracted netlist, and the straps by hand
+wiring-report: build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice \
+	build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
+	signoff extract signoff/rhogate.toml rg_leg_array_k4 rg_pmos_unit
+	$(PYTHON) -m rhogate.reports.wiring
 
 # Tests, then the whole sign-off run, then what is still open
 check: clean
@@ -48,12 +66,14 @@ check: clean
 	$(PYTHON) -m pytest -v tests
 	@echo "== layout-check ($$(date +%T))"
 	$(MAKE) -s layout-check
+	@echo "== views ($$(date +%T))"
+	$(MAKE) -s views
 	@echo "== signoff run signoff/rhogate.toml ($$(date +%T))"
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
 	echo "== done ($$(date +%T))"; $(MAKE) -s pending; exit $$status
 
 # Pictures of layouts for the docs, drawn from the built GDS
-pictures: docs/img/rg_pmos_unit.png docs/img/rg_leg_array_k4.png
+pictures: docs/img/rg_pmos_unit.png docs/img/rg_leg_array_k4.png docs/img/rhogate_k4.png
 
 docs/img/%.png: build/gds/%.gds rhogate/views/picture.py
 	$(KLAYOUT_RUN) -rd gds=$< -rd png=$@ -r rhogate/views/picture.py || status=$$?; rm -rf $$tmp; exit $$status

@@ -59,12 +59,20 @@ def layer(name):
         raise KeyError(f"layer {name} is not in the kit's layer table") from None
 
 
+# SI suffixes of the kit's PCell defaults, such as '0.78u', '1.5m' or '40p'
+SI_SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def value(name):
+    """PCell default given as a string with an SI suffix, in its SI unit."""
+    text = rules()[name]
+    if isinstance(text, (int, float)):
+        return float(text)
+    if text and text[-1] in SI_SCALE:
+        return float(text[:-1]) * SI_SCALE[text[-1]]
+    return float(text)
+
+
 def size(name):
-    """PCell default given as a string with a unit suffix, such as '0.78u', in um."""
-    value = rules()[name]
-    if isinstance(value, (int, float)):
-        return float(value)
-    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
-    if value and value[-1] in scale:
-        return float(value[:-1]) * scale[value[-1]]
-    raise ValueError(f"rule {name} has no unit: {value!r}")
+    """PCell length default, such as '0.78u', in um."""
+    return value(name) * 1e6

@@ -66,3 +66,10 @@ def rail_strap_views():
     """The rail strap's GDS and SPICE, built once a session."""
     gds, spice = make("build/gds/rg_rail_strap.gds", "build/spice/rg_rail_strap.spice")
     return {"gds": gds, "spice": spice}
+
+
+@pytest.fixture(scope="session")
+def decap_tile_views():
+    """The decap tile's GDS and SPICE, built once a session."""
+    gds, spice = make("build/gds/rg_decap_tile.gds", "build/spice/rg_decap_tile.spice")
+    return {"gds": gds, "spice": spice}

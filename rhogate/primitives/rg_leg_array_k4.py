@@ -18,6 +18,9 @@ PORTS = ("VDD", "VVDD", "VSS") + tuple(weight_names(BITS))
 # Gate tracks in the channel under each row, top to bottom
 TRACKS = ("GB", "G3", "G2", "G1", "G0")
 
+# Spine width in minimum TopMetal1 widths: wide, because the spines carry the full supply current
+SPINE_WIDTHS = 4
+
 # Layers whose drawn extent sets the site pitch, each with its own space rule
 PITCH_RULES = (("Activ.drawing", "Act_b"), ("GatPoly.drawing", "Gat_b"),
                ("Cont.drawing", "Cnt_b"), ("Metal1.drawing", "M1_b"))
@@ -122,7 +125,7 @@ def draw_routing(layout, top, placement, leg, pitch_x, pitch_y, stubs, rings):
     """Row straps over every rail, a spine per supply beyond the guard ring, and the
     gate tracks out to their buses beyond the VDD spine. Returns the pin shapes."""
     wide_space = kit.rule("Mn_e")
-    spine_width = snap_up(4 * kit.rule("TM1_a"))
+    spine_width = snap_up(SPINE_WIDTHS * kit.rule("TM1_a"))
     columns = sorted({column for column, _ in placement})
     rows = sorted({row for _, row in placement})
     grid_rows = [row for row in rows if any(name != EDGE for (_, r), name in placement.items() if r == row)]

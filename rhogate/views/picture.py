@@ -24,8 +24,13 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
+    # keep the layout's aspect, the longer side at PIXELS
+    extent = view.active_cellview().layout().top_cell().dbbox()
+    scale = PIXELS / max(extent.width(), extent.height())
+    width, height = max(1, round(extent.width() * scale)), max(1, round(extent.height() * scale))
+
     os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
-    view.save_image(PNG, PIXELS, PIXELS)
+    view.save_image(PNG, width, height)
     print("wrote", PNG)
 
 

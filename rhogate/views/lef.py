@@ -1,0 +1,284 @@
+"""LEF abstract writer"""
+
+import os
+import re
+import sys
+import tempfile
+
+import klayout.db as db
+
+from rhogate import kit
+
+# Direction and use of each port of the supply header, in the order the PINs are written
+PORTS = {
+    "VDD": ("INOUT", "POWER"),
+    "VVDD": ("INOUT", "POWER"),
+    "VSS": ("INOUT", "GROUND"),
+    "G0": ("INPUT", "SIGNAL"),
+    "G1": ("INPUT", "SIGNAL"),
+    "G2": ("INPUT", "SIGNAL"),
+    "G3": ("INPUT", "SIGNAL"),
+    "GB": ("INPUT", "SIGNAL"),
+}
+
+# LEF database units per um, as written in UNITS DATABASE MICRONS
+LEF_UNITS = 1000
+
+# Layer purposes that put metal on the wafer: drawn metal and metal fill
+METAL_PURPOSES = ("drawing", "filler")
+
+WRITER = "rhogate/views/lef.py"
+
+
+class LefError(Exception):
+    """Problems that stop the abstract, one a line."""
+
+
+def routing_layers():
+    """Routing layer names in order, from the kit's technology LEF."""
+    path = os.path.join(kit.kit_root(), "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    with open(path) as handle:
+        text = handle.read()
+    names = re.findall(r"^\s*LAYER\s+(\S+)\s*\n\s*TYPE\s+ROUTING\s*;", text, re.MULTILINE)
+    if not names:
+        raise LefError(f"no routing layer found in the kit's technology LEF {os.path.basename(path)}")
+    return names
+
+
+def read_top_cell(gds_path):
+    """Layout and its single top cell."""
+    if not os.path.isfile(gds_path):
+        raise LefError(f"{gds_path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: not readable as GDS ({error})") from None
+
+    # take exactly one top cell, and one that holds shapes
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = f" ({' '.join(cell.name for cell in tops)})" if tops else ""
+        raise LefError(f"{gds_path}: {len(tops)} top cells{names}, expected one")
+    cell = tops[0]
+    if cell.bbox().empty():
+        raise LefError(f"{gds_path}: top cell {cell.name} is empty")
+    return layout, cell
+
+
+def layer_index(layout, metal, purpose):
+    try:
+        return layout.layer(*kit.layer(f"{metal}.{purpose}"))
+    except KeyError as error:
+        raise LefError(str(error.args[0])) from None
+
+
+def metal_region(layout, cell, metal, shift):
+    """Metal of the whole hierarchy on one layer, merged and moved by the shift."""
+    region = db.Region()
+    for purpose in METAL_PURPOSES:
+        region += db.Region(cell.begin_shapes_rec(layer_index(layout, metal, purpose)))
+    return region.merged().moved(shift)
+
+
+def pin_polygons(layout, cell, metal, shift):
+    """Pin boxes of the top cell on one layer, merged into polygons and moved by the shift."""
+    region = db.Region(cell.shapes(layer_index(layout, metal, "pin"))).merged().moved(shift)
+    return sorted(region.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+
+
+def labels(layout, cell, metal, shift):
+    """Texts of the top cell on one layer, as (name, point) moved by the shift."""
+    found = []
+    for shape in cell.shapes(layer_index(layout, metal, "text")).each(db.Shapes.STexts):
+        text = shape.text
+        found.append((text.string, db.Point(text.x, text.y) + shift))
+    return sorted(found, key=lambda item: (item[0], item[1].x, item[1].y))
+
+
+def um_point(layout, point, shift):
+    """A place as the GDS has it, before the shift."""
+    return f"({(point.x - shift.x) * layout.dbu:g}, {(point.y - shift.y) * layout.dbu:g}) um"
+
+
+def find_ports(layout, cell, metals, shift):
+    """Metal and pin polygons of each labelled port; every text needs a pin box under
+    it on its own metal, and every pin box a text."""
+    problems = []
+    texts = {metal: labels(layout, cell, metal, shift) for metal in metals}
+    pins = {metal: pin_polygons(layout, cell, metal, shift) for metal in metals}
+
+    # find the metals each name is written on
+    metal_of = {}
+    for metal in metals:
+        for name, point in texts[metal]:
+            metal_of.setdefault(name, [])
+            if metal not in metal_of[name]:
+                metal_of[name].append(metal)
+    for name, found in sorted(metal_of.items()):
+        if name not in PORTS:
+            problems.append(f"text {name} names no port of the block (ports: {' '.join(PORTS)})")
+        if len(found) > 1:
+            problems.append(f"texts {name} on {' and '.join(found)}: one port, one metal")
+
+    # match each text to the pin boxes under it on its own metal
+    ports = {}
+    for metal in metals:
+        named = [set() for _ in pins[metal]]
+        for name, point in texts[metal]:
+            under = [number for number, pin in enumerate(pins[metal]) if pin.inside(point)]
+            if not under:
+                elsewhere = [other for other in metals if other != metal
+                             and any(pin.inside(point) for pin in pins[other])]
+                note = f" (a pin box of {', '.join(elsewhere)} is there)" if elsewhere else ""
+                problems.append(f"text {name} on {metal}.text at {um_point(layout, point, shift)} "
+                                f"has no {metal}.pin box under it{note}")
+            for number in under:
+                named[number].add(name)
+        for number, pin in enumerate(pins[metal]):
+            if not named[number]:
+                problems.append(f"{metal}.pin box at {um_point(layout, pin.bbox().p1, shift)} has no text on it")
+            elif len(named[number]) > 1:
+                problems.append(f"{metal}.pin box at {um_point(layout, pin.bbox().p1, shift)} "
+                                f"holds texts {' '.join(sorted(named[number]))}")
+            else:
+                name = next(iter(named[number]))
+                ports.setdefault(name, (metal, []))[1].append(pin)
+
+    if problems:
+        raise LefError("\n".join(problems))
+    if not ports:
+        raise LefError("no labelled port: no text over a pin box on any metal")
+    return ports
+
+
+def microns(layout, value):
+    """A coordinate in um, rounded to the LEF database unit."""
+    units = round(value * layout.dbu * LEF_UNITS)
+    sign = "-" if units < 0 else ""
+    whole, part = divmod(abs(units), LEF_UNITS)
+    return f"{sign}{whole}.{part:03d}".rstrip("0").rstrip(".")
+
+
+def shape_lines(layout, polygons, indent):
+    """RECT lines, and POLYGON lines for any slanted piece, sorted."""
+    rectangles = []
+    slanted = []
+    for polygon in polygons:
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if piece.is_box():
+                box = piece.bbox()
+                rectangles.append((box.left, box.bottom, box.right, box.top))
+            else:
+                slanted.append(tuple((point.x, point.y) for point in piece.each_point()))
+    lines = []
+    for rectangle in sorted(set(rectangles)):
+        numbers = " ".join(microns(layout, value) for value in rectangle)
+        lines.append(f"{indent}RECT {numbers} ;")
+    for points in sorted(set(slanted)):
+        numbers = " ".join(f"{microns(layout, x)} {microns(layout, y)}" for x, y in points)
+        lines.append(f"{indent}POLYGON {numbers} ;")
+    return lines
+
+
+def abstract(gds_path):
+    """The LEF text of the GDS's top cell."""
+    layout, cell = read_top_cell(gds_path)
+    metals = routing_layers()
+    name = cell.name
+
+    # move the lower left corner to 0 0
+    bounds = cell.bbox()
+    shift = db.Vector(-bounds.left, -bounds.bottom)
+    ports = find_ports(layout, cell, metals, shift)
+
+    lines = [f"# Generated by make views from {gds_path} with {WRITER}; do not edit."]
+    if shift != db.Vector(0, 0):
+        lines.append(f"# Every shape moved by ({microns(layout, shift.x)}, {microns(layout, shift.y)}) um: "
+                     f"the layout's lower left corner is at ({microns(layout, bounds.left)}, "
+                     f"{microns(layout, bounds.bottom)}) um.")
+    lines += [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "UNITS",
+        f"  DATABASE MICRONS {LEF_UNITS} ;",
+        "END UNITS",
+        "",
+        f"MACRO {name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {microns(layout, bounds.width())} BY {microns(layout, bounds.height())} ;",
+        "  SYMMETRY X Y ;",
+    ]
+
+    # one PIN a port, one PORT a pin polygon
+    for port in [port for port in PORTS if port in ports]:
+        direction, use = PORTS[port]
+        metal, polygons = ports[port]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        for polygon in polygons:
+            lines += ["    PORT", f"      LAYER {metal} ;"]
+            lines += shape_lines(layout, [polygon], "        ")
+            lines.append("    END")
+        lines.append(f"  END {port}")
+
+    # obstruct each metal's shapes outside its pin boxes
+    obstructions = []
+    for metal in metals:
+        pins = db.Region()
+        for port_metal, polygons in ports.values():
+            if port_metal == metal:
+                for polygon in polygons:
+                    pins.insert(polygon)
+        blocked = metal_region(layout, cell, metal, shift) - pins
+        if not blocked.is_empty():
+            obstructions.append(f"    LAYER {metal} ;")
+            obstructions += shape_lines(layout, blocked.each(), "      ")
+    if obstructions:
+        lines += ["  OBS", *obstructions, "  END"]
+
+    lines += [f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write_whole(path, text):
+    """Write under a temporary name in the same folder, then rename, so that no reader
+    ever sees half a file."""
+    folder = os.path.dirname(path) or "."
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".part")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+
+        # mkstemp makes the file private; give it the mode of an ordinary build file
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        sys.exit("usage: python3 -m rhogate.views.lef LAYOUT.gds ABSTRACT.lef")
+    gds_path, lef_path = arguments
+
+    # build the whole text before any file is opened
+    try:
+        text = abstract(gds_path)
+    except LefError as error:
+        for problem in str(error).splitlines():
+            print(f"lef: {problem}", file=sys.stderr)
+        print(f"lef: {lef_path} not written", file=sys.stderr)
+        sys.exit(1)
+
+    write_whole(lef_path, text)
+    print(f"wrote {lef_path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,409 @@
+"""LEF abstract writer"""
+
+import subprocess
+import sys
+
+import klayout.db as db
+
+from conftest import ROOT
+from rhogate import kit
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+METAL_PURPOSES = ("drawing", "filler")
+DBU = 0.001
+
+# Direction and use of each port of the supply header
+PORT_KINDS = {
+    "VDD": ("INOUT", "POWER"), "VVDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"),
+    "G0": ("INPUT", "SIGNAL"), "G1": ("INPUT", "SIGNAL"), "G2": ("INPUT", "SIGNAL"),
+    "G3": ("INPUT", "SIGNAL"), "GB": ("INPUT", "SIGNAL"),
+}
+
+# Box cell in um: a supply strap on TopMetal1 with VDD on its top end, a gate bus on Metal3
+# bent into an L with G0 on its foot, and unlabelled wires on Metal1, Metal2, Metal5 (with
+# a 45 degree corner, which the writer gives as a POLYGON) and, in a child cell, Metal4
+STRAP = (0.0, 0.0, 4.0, 10.0)
+STRAP_PIN = (0.0, 8.0, 4.0, 10.0)
+BUS_LEG = (5.0, 0.0, 6.0, 10.0)
+BUS_ARM = (5.0, 9.0, 9.0, 10.0)
+BUS_PIN = (5.0, 0.0, 6.0, 1.0)
+WIRE = (1.0, 1.0, 8.0, 2.0)
+JUMPER = (2.0, 3.0, 3.0, 9.0)
+CHILD_WIRE = (6.5, 2.0, 8.5, 8.0)
+CUT_CORNER_WIRE = ((1.0, 4.0), (4.0, 4.0), (4.0, 6.0), (3.0, 7.0), (1.0, 7.0))
+
+# Lower left corner of the box cell when it is drawn away from the origin
+OFFSET = (-1.5, -2.5)
+
+
+def index(layout, name):
+    return layout.layer(*kit.layer(name))
+
+
+def draw(layout, cell, name, corners, offset):
+    left, bottom, right, top = corners
+    dx, dy = offset
+    cell.shapes(index(layout, name)).insert(db.DBox(left + dx, bottom + dy, right + dx, top + dy))
+
+
+def label(layout, cell, metal, name, corners, offset):
+    """Text at the centre of the given box."""
+    left, bottom, right, top = corners
+    dx, dy = offset
+    trans = db.DTrans((left + right) / 2 + dx, (bottom + top) / 2 + dy)
+    cell.shapes(index(layout, f"{metal}.text")).insert(db.DText(name, trans))
+
+
+def box_cell(folder, offset=(0.0, 0.0), change=None, file_name="box_cell.gds"):
+    """Write the box cell, with one change made to it, and return its path."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("box_cell")
+
+    # VDD strap
+    draw(layout, cell, "TopMetal1.drawing", STRAP, offset)
+    draw(layout, cell, "TopMetal1.pin", STRAP_PIN, offset)
+    label(layout, cell, "TopMetal1", "VDD", STRAP_PIN, offset)
+
+    # G0 bus
+    draw(layout, cell, "Metal3.drawing", BUS_LEG, offset)
+    draw(layout, cell, "Metal3.drawing", BUS_ARM, offset)
+    draw(layout, cell, "Metal3.pin", BUS_PIN, offset)
+    label(layout, cell, "Metal3", "G0", BUS_PIN, offset)
+
+    # unlabelled wires
+    draw(layout, cell, "Metal1.drawing", WIRE, offset)
+    draw(layout, cell, "Metal2.drawing", JUMPER, offset)
+    corner = db.DPolygon([db.DPoint(x + offset[0], y + offset[1]) for x, y in CUT_CORNER_WIRE])
+    cell.shapes(index(layout, "Metal5.drawing")).insert(corner)
+    child = layout.create_cell("box_child")
+    draw(layout, child, "Metal4.drawing", CHILD_WIRE, offset)
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+    if change:
+        change(layout, cell)
+    path = folder / file_name
+    layout.write(str(path))
+    return path
+
+
+def run_writer(gds, lef):
+    """The writer as make runs it; its exit and messages printed."""
+    result = subprocess.run([sys.executable, "-m", "rhogate.views.lef", str(gds), str(lef)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(f"  exit {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        print("  |", line)
+    return result
+
+
+def read_lef(path):
+    """Header lines, SIZE, pins and obstructions of a one-macro LEF; shapes as
+    (layer, points in um)."""
+    lef = {"lines": path.read_text().splitlines(), "size": None, "pins": {}, "obs": []}
+    pin = None
+    in_obs = False
+    layer = None
+    for raw in lef["lines"]:
+        words = raw.split("#", 1)[0].replace(";", " ").split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "SIZE":
+            lef["size"] = (float(words[1]), float(words[3]))
+        elif key == "PIN":
+            pin = words[1]
+            lef["pins"][pin] = {"direction": None, "use": None, "shapes": []}
+        elif key in ("DIRECTION", "USE") and pin:
+            lef["pins"][pin][key.lower()] = words[1]
+        elif key == "OBS":
+            in_obs = True
+        elif key == "LAYER":
+            layer = words[1]
+        elif key in ("RECT", "POLYGON"):
+            numbers = [float(word) for word in words[1:]]
+            points = list(zip(numbers[0::2], numbers[1::2]))
+            if key == "RECT":
+                (left, bottom), (right, top) = points
+                points = [(left, bottom), (left, top), (right, top), (right, bottom)]
+            target = lef["obs"] if in_obs else lef["pins"][pin]["shapes"]
+            target.append((layer, points))
+        elif key == "END" and pin and words[1:] == [pin]:
+            pin = None
+        elif key == "END" and in_obs and len(words) == 1:
+            in_obs = False
+    return lef
+
+
+def region_of(shapes, layer, shift):
+    """Shapes of one layer as a region in database units, moved by the shift in um."""
+    region = db.Region()
+    for shape_layer, points in shapes:
+        if shape_layer == layer:
+            polygon = db.DPolygon([db.DPoint(x + shift[0], y + shift[1]) for x, y in points])
+            region.insert(polygon.to_itype(DBU))
+    return region.merged()
+
+
+def um_area(region):
+    return region.area() * DBU * DBU
+
+
+def layout_facts(gds):
+    """Bounding box, texts, pin boxes and metal of the layout's top cell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert layout.dbu == DBU, f"database unit {layout.dbu} um"
+    cell = layout.top_cell()
+    facts = {"name": cell.name, "bbox": cell.dbbox(), "texts": [], "pins": {}, "metal": {}}
+    for metal in METALS:
+        for shape in cell.shapes(index(layout, f"{metal}.text")).each(db.Shapes.STexts):
+            facts["texts"].append((shape.text.string, metal, shape.text.trans.disp.to_p()))
+        facts["pins"][metal] = db.Region(cell.shapes(index(layout, f"{metal}.pin"))).merged()
+        metal_region = db.Region()
+        for purpose in METAL_PURPOSES:
+            metal_region += db.Region(cell.begin_shapes_rec(index(layout, f"{metal}.{purpose}")))
+        facts["metal"][metal] = metal_region.merged()
+    return facts
+
+
+def header_problems(lef, facts, gds):
+    problems = []
+    first = lef["lines"][0]
+    for part in ("make views", str(gds), "rhogate/views/lef.py", "do not edit"):
+        if not first.startswith("#") or part not in first:
+            problems.append(f"first line does not say {part!r}: {first}")
+    moved = facts["bbox"].left != 0 or facts["bbox"].bottom != 0
+    said = any(line.startswith("# Every shape moved by") for line in lef["lines"])
+    if moved != said:
+        problems.append(f"lower left at {facts['bbox'].p1} but a comment on the move {'missing' if moved else 'given'}")
+    name = facts["name"]
+    for line in ("VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "DATABASE MICRONS 1000 ;",
+                 f"MACRO {name}", "CLASS BLOCK ;", "ORIGIN 0 0 ;", f"FOREIGN {name} 0 0 ;",
+                 "SYMMETRY X Y ;", f"END {name}", "END LIBRARY"):
+        if line not in [text.strip() for text in lef["lines"]]:
+            problems.append(f"no line {line}")
+    return problems
+
+
+def size_problems(lef, facts):
+    box = facts["bbox"]
+    expected = (round(box.width(), 3), round(box.height(), 3))
+    print(f"  SIZE {lef['size']}, bounding box {expected[0]} by {expected[1]} um")
+    if lef["size"] != expected:
+        return [f"SIZE {lef['size']} is not the bounding box {expected}"]
+    return []
+
+
+def pin_problems(lef, facts):
+    """Each text has its PIN, on the text's metal, whose PORT shapes are the pin boxes
+    under that name's texts and lie under one of them."""
+    problems = []
+    shift = (facts["bbox"].left, facts["bbox"].bottom)
+    names = sorted({name for name, _, _ in facts["texts"]})
+    if sorted(lef["pins"]) != names:
+        problems.append(f"PINs {sorted(lef['pins'])}, texts {names}")
+    for name in names:
+        pin = lef["pins"].get(name)
+        if pin is None:
+            continue
+        texts = [(metal, point) for text, metal, point in facts["texts"] if text == name]
+        metal = texts[0][0]
+        layers = sorted({layer for layer, _ in pin["shapes"]})
+        print(f"  PIN {name}: {len(pin['shapes'])} shapes on {' '.join(layers)}, text on {metal}")
+        if layers != [metal]:
+            problems.append(f"PIN {name} on {layers}, its text on {metal}")
+        if (pin["direction"], pin["use"]) != PORT_KINDS.get(name):
+            problems.append(f"PIN {name} is {pin['direction']} {pin['use']}, expected {PORT_KINDS.get(name)}")
+
+        # the pin boxes under this name's texts, as drawn
+        under = db.Region()
+        for polygon in facts["pins"][metal].each():
+            if any(polygon.inside(point) for _, point in texts):
+                under.insert(polygon)
+        port = region_of(pin["shapes"], metal, shift)
+        if not (port ^ under).is_empty():
+            problems.append(f"PIN {name} differs from its pin boxes by {um_area(port ^ under):.4f} um2")
+        for piece in port.each():
+            if not any(piece.inside(point) for _, point in texts):
+                problems.append(f"PIN {name} shape at {piece.bbox().to_dtype(DBU)} has no text of {name}")
+    return problems
+
+
+def cover_problems(lef, facts):
+    """Every metal shape lies under a PIN or OBS of its layer, and OBS is the metal
+    outside the pin boxes."""
+    problems = []
+    shift = (facts["bbox"].left, facts["bbox"].bottom)
+    port_shapes = [shape for pin in lef["pins"].values() for shape in pin["shapes"]]
+    for metal in METALS:
+        metal_region = facts["metal"][metal]
+        pins = region_of(port_shapes, metal, shift)
+        obstruction = region_of(lef["obs"], metal, shift)
+        bare = metal_region - (pins + obstruction)
+        count = sum(1 for layer, _ in lef["obs"] if layer == metal)
+        print(f"  {metal}: metal {um_area(metal_region):.3f} um2, {count} OBS shapes, "
+              f"uncovered {um_area(bare):.4f} um2")
+        if not bare.is_empty():
+            problems.append(f"{metal}: {um_area(bare):.4f} um2 of metal under no PIN or OBS, "
+                            f"first at {bare.bbox().to_dtype(DBU)}")
+        expected = metal_region - facts["pins"][metal]
+        if not (obstruction ^ expected).is_empty():
+            problems.append(f"{metal}: OBS differs from the metal outside pin boxes by "
+                            f"{um_area(obstruction ^ expected):.4f} um2")
+    return problems
+
+
+def abstract_problems(gds, lef_path):
+    """All that the LEF must say of its layout, printed as found."""
+    result = run_writer(gds, lef_path)
+    if result.returncode != 0:
+        return [f"writer exited {result.returncode}"]
+    lef = read_lef(lef_path)
+    facts = layout_facts(gds)
+    problems = []
+    for name, check in (("header", lambda: header_problems(lef, facts, gds)),
+                        ("size", lambda: size_problems(lef, facts)),
+                        ("pins", lambda: pin_problems(lef, facts)),
+                        ("cover", lambda: cover_problems(lef, facts))):
+        found = check()
+        for problem in found:
+            print(f"  {name}: {problem}")
+        problems += found
+    return problems
+
+
+def assert_refused(gds, tmp_path, says):
+    """The writer exits non-zero with the message and leaves no file behind."""
+    lef_path = tmp_path / "out" / "box_cell.lef"
+    result = run_writer(gds, lef_path)
+    assert result.returncode != 0
+    assert says in result.stderr
+    left = sorted(item.name for item in lef_path.parent.glob("*")) if lef_path.parent.exists() else []
+    assert left == [], f"files left behind: {left}"
+
+
+def test_box_cell(tmp_path):
+    print("\ncheck: box cell at the origin: header, SIZE, PINs on their texts' metal, metal covered")
+    gds = box_cell(tmp_path)
+    assert abstract_problems(gds, tmp_path / "box_cell.lef") == []
+
+
+def test_box_cell_moved(tmp_path):
+    print(f"\ncheck: box cell with its lower left at {OFFSET} um: shapes moved to 0 0 and the move noted")
+    gds = box_cell(tmp_path, offset=OFFSET)
+    assert abstract_problems(gds, tmp_path / "box_cell.lef") == []
+    lines = (tmp_path / "box_cell.lef").read_text().splitlines()
+    print("  |", lines[1])
+    assert lines[1].startswith("# Every shape moved by (1.5, 2.5) um")
+
+
+def test_box_cell_same_twice(tmp_path):
+    print("\ncheck: two runs on the box cell give byte-identical files")
+    gds = box_cell(tmp_path, offset=OFFSET)
+    assert run_writer(gds, tmp_path / "first.lef").returncode == 0
+    assert run_writer(gds, tmp_path / "second.lef").returncode == 0
+    assert (tmp_path / "first.lef").read_bytes() == (tmp_path / "second.lef").read_bytes()
+
+
+def test_leg_array(leg_array_views, tmp_path):
+    print("\ncheck: rg_leg_array_k4: header, SIZE, PINs on their texts' metal, metal covered")
+    lef_path = tmp_path / "rg_leg_array_k4.lef"
+    assert abstract_problems(leg_array_views["gds"], lef_path) == []
+    pins = read_lef(lef_path)["pins"]
+    print(f"  PINs {' '.join(pins)}")
+    assert list(pins) == list(PORT_KINDS)
+
+
+def test_leg_array_same_twice(leg_array_views, tmp_path):
+    print("\ncheck: two runs on rg_leg_array_k4 give byte-identical files")
+    assert run_writer(leg_array_views["gds"], tmp_path / "first.lef").returncode == 0
+    assert run_writer(leg_array_views["gds"], tmp_path / "second.lef").returncode == 0
+    assert (tmp_path / "first.lef").read_bytes() == (tmp_path / "second.lef").read_bytes()
+
+
+def test_label_without_pin_box_fails(tmp_path):
+    print("\ncheck: a text G1 on Metal2 with no pin box under it is refused")
+
+    def change(layout, cell):
+        draw(layout, cell, "Metal2.drawing", JUMPER, (0.0, 0.0))
+        label(layout, cell, "Metal2", "G1", JUMPER, (0.0, 0.0))
+
+    assert_refused(box_cell(tmp_path, change=change), tmp_path, "has no Metal2.pin box under it")
+
+
+def test_pin_box_without_label_fails(tmp_path):
+    print("\ncheck: a Metal1 pin box with no text is refused")
+
+    def change(layout, cell):
+        draw(layout, cell, "Metal1.pin", WIRE, (0.0, 0.0))
+
+    assert_refused(box_cell(tmp_path, change=change), tmp_path, "has no text on it")
+
+
+def test_label_on_other_metal_fails(tmp_path):
+    print("\ncheck: a text VSS on Metal2 over a Metal1 pin box is refused")
+
+    def change(layout, cell):
+        draw(layout, cell, "Metal1.pin", WIRE, (0.0, 0.0))
+        label(layout, cell, "Metal2", "VSS", WIRE, (0.0, 0.0))
+
+    assert_refused(box_cell(tmp_path, change=change), tmp_path, "has no Metal2.pin box under it")
+
+
+def test_one_name_on_two_metals_fails(tmp_path):
+    print("\ncheck: texts VDD on TopMetal1 and on a Metal1 pin box are refused")
+
+    def change(layout, cell):
+        draw(layout, cell, "Metal1.pin", WIRE, (0.0, 0.0))
+        label(layout, cell, "Metal1", "VDD", WIRE, (0.0, 0.0))
+
+    assert_refused(box_cell(tmp_path, change=change), tmp_path, "texts VDD on Metal1 and TopMetal1")
+
+
+def test_unknown_port_fails(tmp_path):
+    print("\ncheck: a text OUT on a Metal1 pin box, no port of the block, is refused")
+
+    def change(layout, cell):
+        draw(layout, cell, "Metal1.pin", WIRE, (0.0, 0.0))
+        label(layout, cell, "Metal1", "OUT", WIRE, (0.0, 0.0))
+
+    assert_refused(box_cell(tmp_path, change=change), tmp_path, "text OUT names no port of the block")
+
+
+def test_missing_gds_fails(tmp_path):
+    print("\ncheck: a missing GDS is refused")
+    assert_refused(tmp_path / "box_cell.gds", tmp_path, "no such file")
+
+
+def test_garbled_gds_fails(tmp_path):
+    print("\ncheck: a garbled GDS is refused")
+    gds = tmp_path / "box_cell.gds"
+    gds.write_text("not a stream file\n")
+    assert_refused(gds, tmp_path, "not readable as GDS")
+
+
+def test_truncated_gds_fails(tmp_path):
+    print("\ncheck: a GDS cut off halfway is refused")
+    gds = box_cell(tmp_path)
+    data = gds.read_bytes()
+    gds.write_bytes(data[:len(data) // 2])
+    assert_refused(gds, tmp_path, "not readable as GDS")
+
+
+def test_two_top_cells_fail(tmp_path):
+    print("\ncheck: a GDS with two top cells is refused")
+
+    def change(layout, cell):
+        other = layout.create_cell("stray_cell")
+        draw(layout, other, "Metal1.drawing", WIRE, (0.0, 0.0))
+
+    assert_refused(box_cell(tmp_path, change=change), tmp_path, "2 top cells (stray_cell box_cell), expected one")
+
+
+def test_no_top_cell_fails(tmp_path):
+    print("\ncheck: a GDS with no cell is refused")
+    gds = tmp_path / "empty.gds"
+    layout = db.Layout()
+    layout.write(str(gds))
+    assert_refused(gds, tmp_path, "0 top cells, expected one")

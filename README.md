@@ -36,7 +36,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is si
 |------|------------|-------|------------|
 | rg_pmos_unit | one sg13_lv_pmos leg, W = 1 um, L = 0.13 um, between a dummy finger at each end of its active, with its own n-tap | VDD VVDD G | alone |
 | rg_guard_ring | n-tap ring (VDD) around the n-well, p-tap ring (VSS) outside it | VDD VSS | in place, inside the leg array |
-| rg_leg_array_k4 | all 79 units of the k = 4 header and 2 fillers on a common-centroid 9 x 9 grid, a ring of edge-dummy sites and the guard ring (docs/leg-array.md) | VDD VVDD VSS G0 G1 G2 G3 GB | alone (drc passes; lvs and pex wait for the routing) |
+| rg_leg_array_k4 | all 79 units of the k = 4 header and 2 fillers on a common-centroid 9 x 9 grid, a ring of edge-dummy sites, the guard ring, gate buses and source and drain straps (docs/leg-array.md) | VDD VVDD VSS G0 G1 G2 G3 GB | alone |
+| rg_rail_strap | a strap drawn on every metal from Metal1 to TopMetal1 with a via array on every level | A | in place, inside the leg array and the block |
+| rg_decap_tile | one cap_cmim tile of 66.6 um x 66.6 um, about 6.66 pF at typical | TOP BOT | alone |
+| rhogate_k4 | the central block: the leg array, three decap tiles (19.99 pF) and their straps (docs/block.md) | VDD VVDD VSS G0 G1 G2 G3 GB | alone, with every row of the specification |
 
 In rg_pmos_unit the source-side dummy has every terminal on VDD. The drain-side dummy has its
 gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and adds no leakage.
@@ -49,8 +52,10 @@ gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and 
 | `test` | pytest on the built views |
 | `layout-check` | the project's own check of finger dummies, edge dummies and the guard ring on the leg array |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
+| `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
+| `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against hand calculations (docs/wiring.md) |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
-| `check` | clean build, pytest, `layout-check`, the whole sign-off run, then prints signoff/pending |
+| `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
 
 ## Open items
@@ -62,7 +67,8 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/), the placement map, checks/, views/, kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, views/, reports/, kit access and drawing helpers |
+| views/ | committed hand-over views: lef/ |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | leg array, review table, CI budget, pictures in img/ |
+| docs/ | block, leg array, wiring, extraction, review table, CI budget, pictures in img/ |

@@ -47,44 +47,64 @@ refuses a map that fails them.
 
 ## Sites
 
-Each weight and filler site holds the cell `rg_leg`, which is the drawing of rg_pmos_unit
-without its n-tap. It has three fingers on one active: a source-side dummy with every terminal on
-VDD, the leg, and a drain-side dummy with its gate on VDD and both diffusions on VVDD. Each
-edge-dummy site holds the cell `rg_edge_dummy`, which has the same drawing with every terminal on
-VDD, so the edge ring adds no leakage between VDD and VVDD.
+Each weight site holds the cell `rg_leg`, which is the drawing of rg_pmos_unit without its n-tap.
+It has three fingers on one active: a source-side dummy with every terminal on VDD, the leg, and a
+drain-side dummy with its gate on VDD and both diffusions on VVDD. The two filler sites hold
+`rg_filler`, the same drawing with the leg's gate tied to VDD in the cell itself. Each edge-dummy
+site holds `rg_edge_dummy`, the same drawing with every terminal on VDD, so the edge ring adds no
+leakage between VDD and VVDD.
 
-The site pitch is 2.04 um in x and 2.54 um in y. The generator takes it as the largest drawn
-extent of Activ, GatPoly, Cont and Metal1 in either site cell plus that layer's space rule
-(Act.b sets x, Gat.b sets y).
+The site pitch is 2.04 um in x and 5.28 um in y. The generator takes it as the largest drawn
+extent of Activ, GatPoly, Cont and Metal1 in the site cells plus that layer's space rule (Act.b
+sets x). In y, each row also carries its gate channel, and the lowest gate track must keep the
+wide-metal space M2.e (0.24 um) to the source strap of the row below, which sets the pitch.
 
-The guard ring is rg_guard_ring drawn around every site. Its n-tap ring on VDD ties the array's
-one n-well, and its p-tap ring on VSS sits outside the n-well.
+The guard ring is rg_guard_ring drawn around every site. Its n-tap ring ties the array's one
+n-well, and its p-tap ring on VSS sits outside the n-well.
+
+## Routing
+
+| net | route |
+|-----|-------|
+| G0..G3, GB | each leg's gate pad runs down a Metal1 stub to its weight's Metal2 track in the channel under its row, with one Via1. The tracks run left under the VDD spine to five Metal3 buses, one a weight, which carry the pins. |
+| VDD | each row's VDD rail carries a source strap: Metal1 and Metal2 with Via1 along the whole rail, Metal3 with Via2, and a Metal3 to Metal5 band over the row's upper half. The straps run left to the VDD spine (Metal3 to TopMetal1, 6.56 um wide), which carries the pin on TopMetal1. The Metal1 rails reach the n-tap ring and tie it to VDD. |
+| VVDD | each grid row's VVDD rail carries a drain strap of the same build over the row's lower half, running right to the VVDD spine, which carries the pin on TopMetal1. Its Metal1 stays inside the grid, and only Metal2 and up cross the guard ring. |
+| VSS | the p-tap ring, with the pin on its Metal1 |
+
+Every strap and spine is drawn by `draw_strap` of rg_rail_strap, which fills each via level of its
+area with a via array. Where a band joins a spine, metal alone bridges a gap of one via space, so
+the via arrays of the two never meet. The rails are 0.70 um tall so that each carries two rows of
+Via1. docs/wiring.md compares the gate widths and the strap resistance of the extracted array
+with hand calculations.
 
 ## Size
 
-The array measures 25.49 um x 29.94 um, or 763.17 um2. `signoff run signoff/rhogate.toml` reports
-the same figure (rg_leg_array_k4.area_um2 = 763.17), and the drawn outline read from
-build/gds/rg_leg_array_k4.gds with klayout.db gives 25.49 um x 29.94 um.
+The array measures 41.115 um x 58.2 um, or 2392.89 um2. `signoff run signoff/rhogate.toml` reports
+2392.9 um2 (rg_leg_array_k4.area_um2), and the drawn outline read from
+build/gds/rg_leg_array_k4.gds with klayout.db gives 41.115 um x 58.2 um.
 
 ## Checks
 
 | check | command | state |
 |-------|---------|-------|
 | kit DRC | `signoff run signoff/rhogate.toml` (drc item rg_leg_array_k4) | passes |
-| LVS, extraction | the same run (lvs and pex items) | open: the gate buses and straps are not routed yet |
+| LVS, extraction | the same run (lvs and pex items, parasitics "rc") | pass |
 | dummies and guard ring | `make layout-check` | passes on the clean build |
 
 `make layout-check` finds the finger dummies at both ends of every PMOS active, an edge-dummy
 site beyond every border site of the grid, a closed n-tap ring around every PMOS active and a
-closed p-tap ring outside the n-well. Each problem is printed on a line that begins with "FAIL
-finger dummies", "FAIL edge dummies" or "FAIL guard ring", and the command then exits 1.
+closed p-tap ring outside the n-well. It judges the rings by the Metal1 over each tap, so the
+rails tied to the n-tap ring do not count as ring. Each problem is printed on a line that begins
+with "FAIL finger dummies", "FAIL edge dummies" or "FAIL guard ring", and the command then exits 1.
 
-Four planted faults are listed in signoff/rhogate.toml and run by `signoff run`. Each is a patch
+Six planted faults are listed in signoff/rhogate.toml and run by `signoff run`. Each is a patch
 in tests/faults/.
 
 | fault | patch | caught by |
 |-------|-------|-----------|
 | no_finger_dummies | the unit drawn with the leg finger alone | `make layout-check`: "FAIL finger dummies" |
 | no_edge_dummies | the edge-dummy sites left out | `make layout-check`: "FAIL edge dummies" |
-| no_guard_ring | the guard ring left out | `make layout-check`: "FAIL guard ring" |
-| array_spacing | half of each space rule in the site pitch | signoff drc on rg_leg_array_k4 |
+| no_guard_ring | the guard ring drawn into a cell that is never placed | `make layout-check`: "FAIL guard ring" |
+| array_spacing | half of each space rule in the site pitch in x | signoff drc on rg_leg_array_k4 |
+| open_gate_g2_lvs | the 4-unit leg's gate stubs without their Via1 | signoff lvs on rg_leg_array_k4 |
+| rail_short | a Metal3 bar from the centre row's VVDD band into its VDD band | signoff lvs on rg_leg_array_k4 |
