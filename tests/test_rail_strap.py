@@ -4,9 +4,11 @@ import os
 import shutil
 
 import klayout.db as db
+import pytest
 
 from rhogate import kit
-from rhogate.primitives.rg_rail_strap import AREA
+from rhogate.layout import new_layout
+from rhogate.primitives.rg_rail_strap import AREA, draw_strap, stack_areas
 
 CELL = "rg_rail_strap"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -350,3 +352,59 @@ def test_spice_with_device_fails(rail_strap_views, tmp_path):
     shutil.copy(rail_strap_views["spice"], path)
     path.write_text(path.read_text().replace(".ends", "R1 A 0 1k\n.ends"))
     assert show(spice_problems(str(path))) != []
+
+
+# Via stacks at a pitch: metals continuous, one via array a stack
+
+def test_stack_areas_split_along_the_long_side():
+    print("\ncheck: stacks at a pitch cover the strap end to end, a gap apart")
+    gap = kit.rule("V1_b1")
+    for area in (db.DBox(0, 0, 20.0, 0.7), db.DBox(0, 0, 0.7, 20.0)):
+        pieces = stack_areas(area, 2.04, gap)
+        along_x = area.width() > area.height()
+        starts = [piece.left if along_x else piece.bottom for piece in pieces]
+        ends = [piece.right if along_x else piece.top for piece in pieces]
+        print(f"   {len(pieces)} stacks along {'x' if along_x else 'y'}")
+        assert len(pieces) == 10
+        assert starts[0] == 0 and ends[-1] == 20.0
+        for end, start in zip(ends, starts[1:]):
+            assert start - end >= gap - 1e-9
+        for piece in pieces:
+            assert (piece.height() if along_x else piece.width()) == 0.7
+
+
+def test_stack_areas_whole_area_without_pitch():
+    print("\ncheck: no stack pitch gives one array over the whole area")
+    area = db.DBox(0, 0, 20.0, 0.7)
+    assert stack_areas(area, None, 0.29) == [area]
+
+
+def test_stack_pitch_within_gap_fails():
+    print("\ncheck: a stack pitch no longer than the gap is refused, in both orders of size")
+    area = db.DBox(0, 0, 20.0, 0.7)
+    with pytest.raises(ValueError):
+        stack_areas(area, 0.29, 0.29)
+    with pytest.raises(ValueError):
+        stack_areas(area, 0.2, 0.29)
+    assert len(stack_areas(area, 0.3, 0.29)) > 1
+
+
+def test_stacked_strap_keeps_via_rules(tmp_path):
+    print("\ncheck: a Metal1 to TopMetal1 strap with a stack every 5 um keeps every via rule")
+    layout = new_layout()
+    cell = layout.create_cell(CELL)
+    strap = draw_strap(layout, cell, db.DBox(0, 0, 20.0, 2.0), stack_pitch=5.0)
+    path = tmp_path / "stacked.gds"
+    layout.write(str(path))
+    problems = metal_problems(str(path)) + enclosure_problems(str(path)) + spacing_problems(str(path))
+    print("   vias:", strap["vias"])
+    assert problems == []
+    assert all(count > 0 for count in strap["vias"].values())
+
+
+def test_stack_too_short_for_a_via_fails():
+    print("\ncheck: a stack pitch that leaves no room for one via is refused")
+    layout = new_layout()
+    cell = layout.create_cell(CELL)
+    with pytest.raises(ValueError):
+        draw_strap(layout, cell, db.DBox(0, 0, 20.0, 0.7), "Metal1", "Metal2", stack_pitch=0.4)

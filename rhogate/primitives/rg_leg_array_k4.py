@@ -143,27 +143,27 @@ def draw_routing(layout, top, placement, leg, pitch_x, pitch_y, stubs, rings):
     # spines beyond the p-tap ring, Metal3 to TopMetal1
     vdd_spine = db.DBox(p_tap_left.left - wide_space - spine_width, lowest, p_tap_left.left - wide_space, highest)
     vvdd_spine = db.DBox(p_tap_right.right + wide_space, lowest, p_tap_right.right + wide_space + spine_width, highest)
-    draw_strap(layout, top, vdd_spine, "Metal3", "TopMetal1")
-    draw_strap(layout, top, vvdd_spine, "Metal3", "TopMetal1")
+    draw_strap(layout, top, vdd_spine, "Metal3", "TopMetal1", pitch_y)
+    draw_strap(layout, top, vvdd_spine, "Metal3", "TopMetal1", pitch_y)
 
     for row in rows:
         y = row * pitch_y
 
         # source strap: Metal1 out to the n-tap ring, which it ties to VDD, Metal2 on to the spine
         rail = db.DBox(n_tap_left.left, y + leg["VDD"].bottom, last_x, y + leg["VDD"].top)
-        draw_strap(layout, top, rail, "Metal1", "Metal2")
-        draw_strap(layout, top, db.DBox(vdd_spine.right, rail.bottom, last_x, rail.top), "Metal2", "Metal3")
+        draw_strap(layout, top, rail, "Metal1", "Metal2", pitch_x)
+        draw_strap(layout, top, db.DBox(vdd_spine.right, rail.bottom, last_x, rail.top), "Metal2", "Metal3", pitch_x)
         band = db.DBox(vdd_spine.right, y + middle + wide_space / 2, last_x, y + middle + half - wide_space / 2)
-        draw_band(layout, top, band, vdd_spine.right, None)
+        draw_band(layout, top, band, vdd_spine.right, None, pitch_x)
         if row not in grid_rows:
             continue
 
         # drain strap: Metal1 inside the grid only, Metal2 across the rings to the spine
         rail = db.DBox(first_x, y + leg["VVDD"].bottom, last_x, y + leg["VVDD"].top)
-        draw_strap(layout, top, rail, "Metal1", "Metal2")
-        draw_strap(layout, top, db.DBox(first_x, rail.bottom, vvdd_spine.left, rail.top), "Metal2", "Metal3")
+        draw_strap(layout, top, rail, "Metal1", "Metal2", pitch_x)
+        draw_strap(layout, top, db.DBox(first_x, rail.bottom, vvdd_spine.left, rail.top), "Metal2", "Metal3", pitch_x)
         band = db.DBox(first_x, y + middle - half + wide_space / 2, vvdd_spine.left, y + middle - wide_space / 2)
-        draw_band(layout, top, band, None, vvdd_spine.left)
+        draw_band(layout, top, band, None, vvdd_spine.left, pitch_x)
 
     # gate buses on Metal3 beyond the VDD spine, one a weight
     bus_width = snap_up(max(kit.rule("Mn_a"), kit.rule("Vn_a") + 2 * kit.rule("Vn_c")))
@@ -189,13 +189,13 @@ def draw_routing(layout, top, placement, leg, pitch_x, pitch_y, stubs, rings):
     return pins
 
 
-def draw_band(layout, top, band, spine_right, spine_left):
+def draw_band(layout, top, band, spine_right, spine_left, stack_pitch):
     """Metal3 to Metal5 band with its own Via3 and Via4 arrays, kept a via space off the
     spine it joins; metal alone bridges that gap, so the two via arrays never meet."""
     gap = kit.rule("Vn_b")
     left = band.left + gap if spine_right is not None else band.left
     right = band.right - gap if spine_left is not None else band.right
-    draw_strap(layout, top, db.DBox(left, band.bottom, right, band.top), "Metal3", "Metal5")
+    draw_strap(layout, top, db.DBox(left, band.bottom, right, band.top), "Metal3", "Metal5", stack_pitch)
     bridge = db.DBox(band.left, band.bottom, left, band.top) if spine_right is not None \
         else db.DBox(right, band.bottom, band.right, band.top)
     for metal in ("Metal3", "Metal4", "Metal5"):

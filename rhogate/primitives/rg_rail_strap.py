@@ -126,23 +126,49 @@ def check_area(area, bottom, top):
                          f"{slit_free_width:g} um both ways and would need slits (Slt.c)")
 
 
-def draw_strap(layout, cell, area, bottom="Metal1", top="TopMetal1"):
+def stack_areas(area, stack_pitch, gap):
+    """Footprints of the via stacks: the whole area, or pieces at stack_pitch along its
+    long side, each ending a gap short of the next."""
+    if stack_pitch is None:
+        return [area]
+    if stack_pitch <= gap:
+        raise ValueError(f"stack pitch {stack_pitch:g} um leaves no room beside a {gap:g} um gap")
+    along_x = area.width() >= area.height()
+    start, end = (area.left, area.right) if along_x else (area.bottom, area.top)
+    pieces = []
+    while start < end - 1e-6:
+        stop = min(start + stack_pitch - gap, end)
+        piece = (start, stop)
+        start = snap_down(start + stack_pitch)
+        pieces.append(db.DBox(piece[0], area.bottom, piece[1], area.top) if along_x
+                      else db.DBox(area.left, piece[0], area.right, piece[1]))
+    return pieces
+
+
+def draw_strap(layout, cell, area, bottom="Metal1", top="TopMetal1", stack_pitch=None):
     """Metal on every level from bottom to top over the area (a um box), and a via
-    array on every via level between them. Returns {"metals": {metal: box},
-    "vias": {via level: count}}."""
+    array on every via level between them: one over the whole area, or one a via stack
+    at stack_pitch along its long side. Separate stacks give an extractor a path at
+    every stack, where one long array can reach it as a single contact. Returns
+    {"metals": {metal: box}, "vias": {via level: count}}."""
     if bottom not in METALS or top not in METALS or METALS.index(bottom) >= METALS.index(top):
         raise ValueError(f"strap from {bottom} to {top}: need two metals of {METALS}, bottom first")
     check_area(area, bottom, top)
     first, last = METALS.index(bottom), METALS.index(top)
 
+    # stacks an array space apart (V*.b1), so the arrays of neighbouring stacks never meet
+    gap = max(via_rules(via)["array_space"] for via in VIAS[first:last])
+    pieces = stack_areas(area, stack_pitch, gap)
+
     # plan every via array before drawing anything
     plans = {}
     for via in VIAS[first:last]:
-        plans[via] = plan_array(area, via_rules(via))
-        columns, rows, _ = plans[via]
-        if columns < 1 or rows < 1:
-            raise ValueError(f"strap area {area.width():g} x {area.height():g} um holds no {via} "
-                             f"with its enclosures")
+        for number, piece in enumerate(pieces):
+            plans[(via, number)] = plan_array(piece, via_rules(via))
+            columns, rows, _ = plans[(via, number)]
+            if columns < 1 or rows < 1:
+                raise ValueError(f"strap area {piece.width():g} x {piece.height():g} um holds no {via} "
+                                 f"with its enclosures")
 
     # metals
     metals = {}
@@ -153,7 +179,8 @@ def draw_strap(layout, cell, area, bottom="Metal1", top="TopMetal1"):
     # via arrays
     vias = {}
     for via in VIAS[first:last]:
-        vias[via] = draw_via_array(layout, cell, via, area, via_rules(via), plans[via])
+        vias[via] = sum(draw_via_array(layout, cell, via, piece, via_rules(via), plans[(via, number)])
+                        for number, piece in enumerate(pieces))
     return {"metals": metals, "vias": vias}
 
 

@@ -71,9 +71,11 @@ n-well, and its p-tap ring on VSS sits outside the n-well.
 | VVDD | each grid row's VVDD rail carries a drain strap of the same build over the row's lower half, running right to the VVDD spine, which carries the pin on TopMetal1. Its Metal1 stays inside the grid, and only Metal2 and up cross the guard ring. |
 | VSS | the p-tap ring, with the pin on its Metal1 |
 
-Every strap and spine is drawn by `draw_strap` of rg_rail_strap, which fills each via level of its
-area with a via array. Where a band joins a spine, metal alone bridges a gap of one via space, so
-the via arrays of the two never meet. The rails are 0.70 um tall so that each carries two rows of
+Every strap and spine is drawn by `draw_strap` of rg_rail_strap. Its metals run unbroken, and its
+vias stand in separate stacks, one a site pitch along it, an array space apart. An unbroken via
+array along a whole row reaches Magic's extraction as one contact joined to the rail at a single
+point, which docs/wiring.md shows. Where a band joins a spine, metal alone bridges a gap of one via
+space, so the via arrays of the two never meet. The rails are 0.70 um tall so that each carries two rows of
 Via1. docs/wiring.md compares the gate widths and the strap resistance of the extracted array
 with hand calculations.
 

@@ -45,8 +45,8 @@ tables give the figures of `make wiring-report` of 2026-12-19 at tt.
 | netlist | rg_leg_array_k4 at 1 mA (ohm) | rg_pmos_unit at 15.625 uA (ohm) |
 |---------|-------------------------------|---------------------------------|
 | schematic | 30.4877 | 1951.22 |
-| extracted | 30.9005 | 1960.60 |
-| extracted minus schematic | 0.412787 | 9.38332 |
+| extracted | 30.7569 | 1960.60 |
+| extracted minus schematic | 0.269165 | 9.38332 |
 
 The bias leg has 64 units in parallel, so each unit's own contacts and strips add
 9.38332 ohm / 64 = 0.146614 ohm to the array. The straps add the rest. The percentages below are
@@ -54,14 +54,14 @@ of the schematic's 30.4877 ohm.
 
 | part of the wiring at code 0, tt | ohm | percent |
 |----------------------------------|-----|---------|
-| all wiring in the extracted netlist | 0.412787 | 1.354 |
+| all wiring in the extracted netlist | 0.269165 | 0.883 |
 | each unit's own contacts and strips | 0.146614 | 0.481 |
-| the array's straps and spines | 0.266173 | 0.873 |
-| the straps and spines by hand | 0.121472 | 0.398 |
+| the array's straps and spines | 0.12255 | 0.402 |
+| the straps and spines by hand | 0.13533 | 0.444 |
 
 The target is that the straps add well under 1% of the lowest-code resistance. On the extracted
-netlist they add 0.873%. That is under 1% but not well under it, so the extracted figure does not
-meet the target as written. The hand calculation gives 0.398%.
+netlist they add 0.402%, which meets it. Each unit's own contacts and strips add another 0.481%,
+which belongs to the unit cell rather than to the straps.
 
 ## Straps by hand
 
@@ -101,33 +101,27 @@ It rests on these simplifications.
 | term | VDD side (mohm) | VVDD side (mohm) |
 |------|-----------------|------------------|
 | spine metals | 6.05 | 6.05 |
-| spine TopVia1, 2.2 ohm over 476 vias | 4.62 | 4.62 |
-| spine Via4, 9 ohm over 1694 vias | 5.31 | 5.31 |
-| spine Via3, 9 ohm over 1694 vias | 5.31 | 5.31 |
+| spine TopVia1, 2.2 ohm over 385 vias | 5.71 | 5.71 |
+| spine Via4, 9 ohm over 1540 vias | 5.84 | 5.84 |
+| spine Via3, 9 ohm over 1540 vias | 5.84 | 5.84 |
 | row metals | 12.38 | 12.12 |
-| row Via4, 9 ohm over 250 vias a row | 4.25 | 4.25 |
-| row Via3, 9 ohm over 250 vias a row | 4.25 | 4.25 |
-| row Via2, 9 ohm over 118 vias a row | 9.01 | 9.01 |
-| row Via1, 9 ohm over 112 (VDD) or 108 (VVDD) vias a row | 9.50 | 9.85 |
-| sum | 60.68 | 60.79 |
+| row Via4, 9 ohm over 238 vias a row | 4.47 | 4.47 |
+| row Via3, 9 ohm over 238 vias a row | 4.47 | 4.47 |
+| row Via2, 9 ohm over 96 vias a row | 11.08 | 11.08 |
+| row Via1, 9 ohm over 90 (VDD) or 88 (VVDD) vias a row | 11.82 | 12.09 |
+| sum | 67.66 | 67.67 |
 
-The two sides add up to 121.47 mohm at tt.
+The two sides add up to 135.33 mohm at tt.
 
 ## Hand against extraction
 
-The extracted straps add 0.266173 ohm, 2.19 times the hand calculation's 0.121472 ohm. The two
-disagree by more than a factor of 2.
+The extracted straps add 0.12255 ohm and the hand calculation gives 0.13533 ohm, so the extraction
+is 0.906 times the hand figure at tt.
 
-The likely reason shows in the resistor network that Magic wrote in the same run. It is
-flat.res.ext, which `signoff extract` leaves in
-build/signoff/rhogate.extract.rg_leg_array_k4/cells/rg_leg_array_k4/rc with the position of every
-node. In each row one resistor at the middle of the row joins the band to the Metal1 rail. It is
-0.220743 ohm in each of the 11 VDD rows and 0.278405 ohm in each of the 9 VVDD rows. When those
-resistors are taken out, the network falls apart into the spine and band side and the rail side, so
-they are the only links between the two. All of a row's current therefore passes at the middle of
-the row, and from there it runs along the 0.70 um Metal1 rail to or from each unit, at 0.321 ohm a
-site pitch of 2.04 um. One such resistor is already more than the 0.157 ohm that the row's drawn
-vias would give if they all carried the current (9 ohm over 118 Via2 plus 9 ohm over 112 Via1). The
-hand calculation lets every drawn via carry its share and lets each unit draw from the vias above
-it. It does not model Magic's single link for each row. This page does not size that effect, so it
-does not show that the effect accounts for the whole gap.
+Every strap and spine places its vias as separate stacks, one a site pitch along its length (2.04
+um along a row, 5.28 um along a spine), with an array space between neighbouring stacks. Note that
+an earlier drawing placed one unbroken via array along each row. Magic then joined each row's band
+to its Metal1 rail through a single resistor at the middle of the row, so every unit's current ran
+along the 0.70 um rail to that point. The straps added 0.266173 ohm (0.873%), 2.19 times the hand
+figure of that drawing (0.121472 ohm). Separate stacks give the extraction a path at every site,
+which is what the hand calculation assumes.
