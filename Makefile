@@ -1,6 +1,9 @@
 # rhogate-primitives
 
-PDK_ROOT ?= /opt/pdk
+# The chip machine sets PDK_ROOT to the folder that holds the kit ihp-sg13g2
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds the kit ihp-sg13g2)
+endif
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -51,8 +54,8 @@ signoff: gds spice views
 layout-check: build/gds/rg_leg_array_k4.gds
 	$(PYTHON) -m rhogate.checks.layout_check build/gds/rg_leg_array_k4.gds
 
-# The leg array's extracted netlist against hand calculations: gate widths, code-0
-# resistance at tt on the schematic and the extracted netlist, and the straps by hand
+# The leg array's extracted netlist against closed-form estimates: gate widths, code-0
+# resistance at tt on the schematic and the extracted netlist, and the straps' estimate
 wiring-report: build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice \
 	build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
 	signoff extract signoff/rhogate.toml rg_leg_array_k4 rg_pmos_unit

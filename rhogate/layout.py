@@ -17,6 +17,33 @@ def snap_up(value):
     return GRID * int(-(-steps // 1))
 
 
+# First bytes of a GDS stream: the HEADER record (length 6, type 0x00, data type 0x02)
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class LayoutError(Exception):
+    """A layout that cannot be read: missing, no GDS stream, unreadable, or not one top cell."""
+
+
+def read_top(path):
+    """Layout of a GDS file and its one top cell; raises LayoutError otherwise."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        if handle.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise LayoutError(f"{path}: not a GDS stream (no HEADER record)")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: not readable as GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = f" ({' '.join(cell.name for cell in tops)})" if tops else ""
+        raise LayoutError(f"{path}: {len(tops)} top cells{names}, expected one")
+    return layout, tops[0]
+
+
 def snap_down(value):
     steps = round(value / GRID, 6)
     return GRID * int(steps // 1)

@@ -1,6 +1,5 @@
 """Test setup"""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,21 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # make rhogate importable
 sys.path.insert(0, str(ROOT))
-
-
-def make_variable(name):
-    """A variable as the Makefile sets it, such as its default PDK_ROOT."""
-    rule = f"print-variable: ; @echo $({name})"
-    result = subprocess.run(["make", "-s", "--no-print-directory", f"--eval={rule}", "print-variable"],
-                            cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"make could not print {name}: {result.stderr}")
-    return result.stdout.strip()
-
-
-# read the kit the Makefile builds with when PDK_ROOT is not set
-if not os.environ.get("PDK_ROOT"):
-    os.environ["PDK_ROOT"] = make_variable("PDK_ROOT")
 
 
 def make(*targets):

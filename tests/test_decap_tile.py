@@ -8,6 +8,7 @@ import pytest
 
 from rhogate import kit
 from rhogate.primitives.rg_decap_tile import SIDE, check_side
+from reading import edited_copy, show, netlist_lines, region, texts, top_cell, top_cell_named
 from unit_reading import spice_number
 
 CELL = "rg_decap_tile"
@@ -21,42 +22,8 @@ PORT_METALS = {"TOP": "TopMetal1", "BOT": "Metal5"}
 TOLERANCE_UM = 0.0005
 
 
-def open_gds(gds_path):
-    """Layout read from the file, or None and the reason it could not be read."""
-    if not os.path.isfile(gds_path):
-        return None, f"{gds_path}: no such file"
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        return None, f"{gds_path}: not readable as GDS ({error})"
-    return layout, ""
-
-
-def top_cell(gds_path):
-    """Layout and its single top cell, or None and the problems found."""
-    layout, reason = open_gds(gds_path)
-    if layout is None:
-        return None, None, [reason]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return None, None, [f"{len(tops)} top cells, expected one"]
-    return layout, tops[0], []
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
-
-
-def texts(layout, cell, name):
-    return [shape for shape in cell.shapes(layout.layer(*kit.layer(name))).each() if shape.is_text()]
-
-
 def top_cell_problems(gds_path):
-    layout, cell, problems = top_cell(gds_path)
-    if cell is not None and cell.name != CELL:
-        problems.append(f"top cell is {cell.name}, expected {CELL}")
-    return problems
+    return top_cell_named(gds_path, CELL)
 
 
 def label_problems(gds_path):
@@ -132,10 +99,9 @@ def layout_problems(gds_path):
 
 def spice_problems(spice_path):
     """Subckt rg_decap_tile TOP BOT with one line XC1 TOP BOT cap_cmim, w and l of SIDE um, m=1."""
-    if not os.path.isfile(spice_path):
-        return [f"{spice_path}: no such file"]
-    with open(spice_path) as handle:
-        lines = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
+    lines, reason = netlist_lines(spice_path)
+    if lines is None:
+        return [reason]
 
     # ports and the end
     problems = []
@@ -166,16 +132,6 @@ def spice_problems(spice_path):
     return problems
 
 
-def edited_copy(gds_path, folder, edit):
-    """Copy of the GDS with edit(layout, cell) applied to its top cell."""
-    layout = db.Layout()
-    layout.read(gds_path)
-    edit(layout, layout.top_cell())
-    path = os.path.join(folder, f"{CELL}.gds")
-    layout.write(path)
-    return path
-
-
 def edited_spice(spice_path, folder, old, new):
     """Copy of the SPICE with one text replaced."""
     with open(spice_path) as handle:
@@ -186,12 +142,6 @@ def edited_spice(spice_path, folder, old, new):
         handle.write(text.replace(old, new))
     print(f"  copy with {old!r} replaced by {new!r}")
     return path
-
-
-def show(problems):
-    for problem in problems:
-        print("  found:", problem)
-    return problems
 
 
 def test_one_top_cell(decap_tile_views):
@@ -230,7 +180,7 @@ def test_bottom_label_on_top_plate_fails(decap_tile_views, tmp_path):
             print(f"  moved BOT from {label.text_dpos} um to {plate.center().to_dtype(layout.dbu)} um")
             label.text_trans = db.Trans(plate.center().x, plate.center().y)
 
-    path = edited_copy(str(decap_tile_views["gds"]), str(tmp_path), move)
+    path = edited_copy(str(decap_tile_views["gds"]), str(tmp_path), move, CELL)
     problems = show(label_problems(path))
     assert any("is over the TopMetal1 top plate" in problem for problem in problems)
 

@@ -4,26 +4,13 @@ import os
 import shutil
 
 import klayout.db as db
-import pytest
 
 from rhogate import kit
 from rhogate.primitives.rg_guard_ring import INNER
+from reading import device_free_problems, show, open_gds, region, top_cell, top_cell_named
 
 CELL = "rg_guard_ring"
 
-def open_gds(gds_path):
-    """Layout read from the file, or None and the reason it could not be read."""
-    if not os.path.isfile(gds_path):
-        return None, f"{gds_path}: no such file"
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        return None, f"{gds_path}: not readable as GDS ({error})"
-    return layout, ""
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
 
 def ring_problem(name, ring, held, held_name):
     """Problems with a ring region: one polygon with one hole that holds the held region."""
@@ -37,6 +24,7 @@ def ring_problem(name, ring, held, held_name):
         return [f"{name} hole does not hold the {held_name}"]
     return []
 
+
 def taps(layout, cell):
     """n-tap Activ (not under pSD, inside NWell) and p-tap Activ (under pSD, outside NWell)."""
     activ = region(layout, cell, "Activ.drawing")
@@ -44,21 +32,10 @@ def taps(layout, cell):
     well = region(layout, cell, "NWell.drawing")
     return (activ - implant).inside(well), (activ & implant).outside(well), well
 
-def top_cell(gds_path):
-    """Layout and its single top cell, or None and the problems found."""
-    layout, reason = open_gds(gds_path)
-    if layout is None:
-        return None, None, [reason]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return None, None, [f"{len(tops)} top cells, expected one"]
-    return layout, tops[0], []
 
 def top_cell_problems(gds_path):
-    layout, cell, problems = top_cell(gds_path)
-    if cell is not None and cell.name != CELL:
-        problems.append(f"top cell is {cell.name}, expected {CELL}")
-    return problems
+    return top_cell_named(gds_path, CELL)
+
 
 def label_problems(gds_path):
     """VDD on the n-tap ring metal and VSS on the p-tap ring metal, as Metal1.text."""
@@ -84,6 +61,7 @@ def label_problems(gds_path):
             problems.append(f"{name} label at {spot} is not on its ring metal")
     return problems
 
+
 def n_tap_problems(gds_path):
     """n-tap Activ and its Metal1 each close around the inner area."""
     layout, cell, problems = top_cell(gds_path)
@@ -101,6 +79,7 @@ def n_tap_problems(gds_path):
     problems += ring_problem("n-tap Metal1", metal, inner, "inner area")
     return problems
 
+
 def p_tap_problems(gds_path):
     """p-tap Activ and its Metal1 each close around the n-well."""
     layout, cell, problems = top_cell(gds_path)
@@ -117,26 +96,15 @@ def p_tap_problems(gds_path):
     problems += ring_problem("p-tap Metal1", metal, well, "n-well")
     return problems
 
+
 def ring_problems(gds_path):
     return n_tap_problems(gds_path) + p_tap_problems(gds_path)
 
+
 def spice_problems(spice_path):
     """Subckt rg_guard_ring with ports VDD VSS and no device line."""
-    if not os.path.isfile(spice_path):
-        return [f"{spice_path}: no such file"]
-    with open(spice_path) as handle:
-        lines = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
+    return device_free_problems(spice_path, CELL, ("VDD", "VSS"))
 
-    # ports, then no device between .subckt and .ends
-    problems = []
-    if f".subckt {CELL} VDD VSS" not in lines:
-        problems.append(f"no line '.subckt {CELL} VDD VSS'")
-    devices = [line for line in lines if not line.startswith(".")]
-    if devices:
-        problems.append(f"device lines found: {devices}")
-    if ".ends" not in lines:
-        problems.append("no .ends line")
-    return problems
 
 def damaged_copy(gds_path, folder, names, cut):
     """Copy of the GDS with the shapes of the named layers erased inside the cut box (um)."""
@@ -152,36 +120,38 @@ def damaged_copy(gds_path, folder, names, cut):
     layout.write(path)
     return path
 
+
 def ring_boxes(gds_path):
     """n-tap, NWell and p-tap bounding boxes in um."""
     layout, cell, _ = top_cell(gds_path)
     n_tap, p_tap, well = taps(layout, cell)
     return [item.bbox().to_dtype(layout.dbu) for item in (n_tap, well, p_tap)]
 
-def show(problems):
-    for problem in problems:
-        print("  found:", problem)
-    return problems
 
 def test_one_top_cell(guard_ring_views):
     print(f"\ncheck: one top cell named {CELL}")
     assert show(top_cell_problems(guard_ring_views[0])) == []
 
+
 def test_labels(guard_ring_views):
     print("\ncheck: VDD and VSS labels on Metal1.text, each on its ring metal")
     assert show(label_problems(guard_ring_views[0])) == []
+
 
 def test_n_tap_ring_closed(guard_ring_views):
     print("\ncheck: n-tap Activ and Metal1 rings closed around the inner area")
     assert show(n_tap_problems(guard_ring_views[0])) == []
 
+
 def test_p_tap_ring_closed(guard_ring_views):
     print("\ncheck: p-tap Activ and Metal1 rings closed around the n-well")
     assert show(p_tap_problems(guard_ring_views[0])) == []
 
+
 def test_spice(guard_ring_views):
     print(f"\ncheck: .subckt {CELL} VDD VSS with no device")
     assert show(spice_problems(guard_ring_views[1])) == []
+
 
 def test_n_tap_side_removed_fails(guard_ring_views, tmp_path):
     print("\ncheck: n-tap ring with its right side removed is reported")
@@ -192,6 +162,7 @@ def test_n_tap_side_removed_fails(guard_ring_views, tmp_path):
                         ("Activ.drawing", "Cont.drawing", "Metal1.drawing"), cut)
     problems = show(ring_problems(path))
     assert any(problem.startswith("n-tap") for problem in problems)
+
 
 def test_p_tap_gap_fails(guard_ring_views, tmp_path):
     print("\ncheck: p-tap ring with a gap of one contact pitch is reported")
@@ -205,11 +176,13 @@ def test_p_tap_gap_fails(guard_ring_views, tmp_path):
     problems = show(ring_problems(path))
     assert any(problem.startswith("p-tap") for problem in problems)
 
+
 def test_missing_gds_fails(tmp_path):
     print("\ncheck: a missing GDS is reported")
     path = str(tmp_path / f"{CELL}.gds")
     problems = show(top_cell_problems(path) + label_problems(path) + ring_problems(path))
     assert problems and all("no such file" in problem for problem in problems)
+
 
 def test_garbled_gds_fails(tmp_path):
     print("\ncheck: a garbled GDS is reported")
@@ -217,6 +190,7 @@ def test_garbled_gds_fails(tmp_path):
     path.write_text("not a stream file\n")
     problems = show(top_cell_problems(str(path)) + label_problems(str(path)) + ring_problems(str(path)))
     assert problems and all("not readable" in problem for problem in problems)
+
 
 def test_spice_with_device_fails(guard_ring_views, tmp_path):
     print("\ncheck: a SPICE copy with a device line is reported")

@@ -380,7 +380,7 @@ def test_garbled_gds_fails(tmp_path):
     print("\ncheck: a garbled GDS is refused")
     gds = tmp_path / "box_cell.gds"
     gds.write_text("not a stream file\n")
-    assert_refused(gds, tmp_path, "not readable as GDS")
+    assert_refused(gds, tmp_path, "not a GDS stream")
 
 
 def test_truncated_gds_fails(tmp_path):

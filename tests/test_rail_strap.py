@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from rhogate import kit
+from reading import edited_copy, show, device_free_problems, region, top_cell, top_cell_named
 from rhogate.layout import new_layout
 from rhogate.primitives.rg_rail_strap import AREA, draw_strap, stack_areas
 
@@ -36,33 +37,6 @@ VIA_RULES = {
 }
 
 
-def open_gds(gds_path):
-    """Layout read from the file, or None and the reason it could not be read."""
-    if not os.path.isfile(gds_path):
-        return None, f"{gds_path}: no such file"
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        return None, f"{gds_path}: not readable as GDS ({error})"
-    return layout, ""
-
-
-def top_cell(gds_path):
-    """Layout and its single top cell, or None and the problems found."""
-    layout, reason = open_gds(gds_path)
-    if layout is None:
-        return None, None, [reason]
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return None, None, [f"{len(tops)} top cells, expected one"]
-    return layout, tops[0], []
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
-
-
 def drawn_vias(layout, cell, via):
     """Vias as drawn, one polygon a shape, so that touching vias stay two polygons."""
     vias = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(f"{via}.drawing"))))
@@ -76,10 +50,7 @@ def dbu(layout, name):
 
 
 def top_cell_problems(gds_path):
-    layout, cell, problems = top_cell(gds_path)
-    if cell is not None and cell.name != CELL:
-        problems.append(f"top cell is {cell.name}, expected {CELL}")
-    return problems
+    return top_cell_named(gds_path, CELL)
 
 
 def label_problems(gds_path):
@@ -226,38 +197,7 @@ def layout_problems(gds_path):
 
 def spice_problems(spice_path):
     """Subckt rg_rail_strap with port A and no device line."""
-    if not os.path.isfile(spice_path):
-        return [f"{spice_path}: no such file"]
-    with open(spice_path) as handle:
-        lines = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
-
-    # ports, then no device between .subckt and .ends
-    problems = []
-    if f".subckt {CELL} A" not in lines:
-        problems.append(f"no line '.subckt {CELL} A'")
-    devices = [line for line in lines if not line.startswith(".")]
-    if devices:
-        problems.append(f"device lines found: {devices}")
-    if ".ends" not in lines:
-        problems.append("no .ends line")
-    return problems
-
-
-def edited_copy(gds_path, folder, edit):
-    """Copy of the GDS with edit(layout, cell) applied to its top cell."""
-    layout = db.Layout()
-    layout.read(gds_path)
-    edit(layout, layout.top_cell())
-    path = os.path.join(folder, f"{CELL}.gds")
-    layout.write(path)
-    return path
-
-
-def show(problems):
-    for problem in problems:
-        print("  found:", problem)
-    return problems
-
+    return device_free_problems(spice_path, CELL, ("A",))
 
 def test_one_top_cell(rail_strap_views):
     print(f"\ncheck: one top cell named {CELL}")
@@ -306,7 +246,7 @@ def test_via_level_removed_fails(rail_strap_views, tmp_path):
     def remove(layout, cell):
         cell.shapes(layout.layer(*kit.layer("Via3.drawing"))).clear()
 
-    path = edited_copy(str(rail_strap_views["gds"]), str(tmp_path), remove)
+    path = edited_copy(str(rail_strap_views["gds"]), str(tmp_path), remove, CELL)
     problems = show(via_count_problems(path))
     assert "Via3 holds no vias" in problems
 
@@ -326,7 +266,7 @@ def test_via_touching_neighbour_fails(rail_strap_views, tmp_path):
         print(f"  moved Via1 at {moved.to_dtype(layout.dbu)} um right by {step * layout.dbu:g} um")
         vias[0].transform(db.Trans(step, 0))
 
-    path = edited_copy(str(rail_strap_views["gds"]), str(tmp_path), move)
+    path = edited_copy(str(rail_strap_views["gds"]), str(tmp_path), move, CELL)
     problems = show(spacing_problems(path))
     assert any("Via1 pairs closer" in problem for problem in problems)
 

@@ -1,30 +1,19 @@
 """Unit cell reading"""
 
 import os
-import re
 
 import klayout.db as db
 
 from rhogate import kit
+from rhogate.spice import NetlistError, spice_number
+from rhogate.spice import statements as read_statements
 
 
 class ReadError(Exception):
     """A view that cannot be read as a netlist or a layout."""
 
 
-# SPICE scale suffixes, as factors to the base unit
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
-         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 TERMINALS = ("drain", "gate", "source", "bulk")
-
-
-def spice_number(text):
-    """Value of a SPICE number such as 0.13u, in its base unit; None if it is not one."""
-    found = NUMBER.fullmatch(text)
-    if not found:
-        return None
-    return float(found.group(1)) * SCALE[(found.group(2) or "").lower()]
 
 
 def read_device(fields, where):
@@ -62,21 +51,13 @@ def read_device(fields, where):
 def read_subckt(path):
     """The one subcircuit of a SPICE file: name, ports and devices; raises ReadError on
     any line it cannot parse."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-
     # statements: comments and blank lines dropped, continuation lines joined
-    statements = []
-    for number, line in enumerate(lines, 1):
-        text = line.split(";")[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not statements:
-                raise ReadError(f"{path}:{number}: continuation line with nothing to continue")
-            statements[-1][1] += " " + text[1:]
-            continue
-        statements.append([number, text])
+    if not os.path.isfile(path):
+        raise FileNotFoundError(path)
+    try:
+        statements = read_statements(str(path))
+    except NetlistError as error:
+        raise ReadError(str(error)) from None
 
     # subcircuits and their device lines
     subckts = []

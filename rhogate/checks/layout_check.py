@@ -1,11 +1,11 @@
 """Layout check: finger dummies, edge dummies, guard ring"""
 
-import os
 import sys
 
 import klayout.db as db
 
 from rhogate import kit
+from rhogate.layout import LayoutError, read_top
 
 LEG_CELL = "rg_leg"
 FILLER_CELL = "rg_filler"
@@ -15,33 +15,12 @@ EDGE_CELL = "rg_edge_dummy"
 GRID_CELLS = (LEG_CELL, FILLER_CELL)
 CHECKS = ("finger dummies", "edge dummies", "guard ring")
 
-# First bytes of a GDS stream: the HEADER record (length 6, type 0x00, data type 0x02)
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 LAYERS = {"active": "Activ.drawing", "poly": "GatPoly.drawing", "contact": "Cont.drawing",
           "metal": "Metal1.drawing", "implant": "pSD.drawing", "well": "NWell.drawing"}
 
 
-class CheckError(Exception):
-    """A layout that cannot be checked: missing, unreadable, or without one top cell."""
-
-
-def read_top(path):
-    """Layout and its one top cell; raises CheckError when there is none to check."""
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as handle:
-        if handle.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise CheckError(f"{path}: not a GDS stream (no HEADER record)")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not readable as GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+# A layout that cannot be checked: missing, unreadable, or without one top cell
+CheckError = LayoutError
 
 
 def drawn(layout, top):

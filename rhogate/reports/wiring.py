@@ -19,6 +19,7 @@ from rhogate.primitives.rg_leg_array_k4 import CELL as ARRAY
 from rhogate.primitives.rg_pmos_unit import CELL as UNIT
 from rhogate.primitives.rg_pmos_unit import DUMMY_GATES, FILLER_GATES, GATES, MODEL, UNIT_WIDTH
 from rhogate.primitives.rg_rail_strap import METALS, VIAS
+from rhogate.spice import NetlistError, spice_number, statements
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = "build/spice/{cell}.spice"
@@ -37,50 +38,12 @@ NGSPICE_TIMEOUT_S = 600
 LIBRARIES = {"sg13_lv_": ("cornerMOSlv.lib", "mos_tt"), "rsil": ("cornerRES.lib", "res_typ"),
              "rppd": ("cornerRES.lib", "res_typ"), "rhigh": ("cornerRES.lib", "res_typ")}
 
-# SPICE scale suffixes
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?")
-
 # Gate net of each finger of a filler and an edge-dummy site; a weight's site has GATES
 SITE_GATES = {FILLER: FILLER_GATES, EDGE: DUMMY_GATES}
 
 
-class NetlistError(Exception):
-    """A netlist that the report cannot read."""
-
-
 class ReportError(Exception):
     """A figure that the report cannot make."""
-
-
-def spice_number(text):
-    """A SPICE number such as 1u, 0.13u, 1e15 or 1meg, or None when it is not one."""
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        return None
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-
-
-def statements(path):
-    """Lines of a SPICE file with their numbers, comments and blank lines dropped and
-    continuation lines joined."""
-    if not os.path.isfile(path):
-        raise NetlistError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    found = []
-    for number, line in enumerate(lines, 1):
-        text = line.split(";")[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not found:
-                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
-            found[-1][1] += " " + text[1:]
-            continue
-        found.append([number, text])
-    return found
 
 
 def read_parameters(fields, where):
@@ -570,7 +533,7 @@ def spine_terms(side, spine, loads, resistances):
 
 
 def hand_straps(layout, top, resistances):
-    """Strap resistance at code 0 by hand, term by term, in ohm, and the dimensions and
+    """Closed-form estimate of the strap resistance at code 0, term by term, in ohm, and the dimensions and
     counts it used. The bias units draw equal currents; each row strap and spine takes
     the distributed-load rule of its function above; each via level divides Magic's
     per-via resistance by the vias of its strap."""
@@ -616,7 +579,7 @@ def hand_straps(layout, top, resistances):
 
 
 def width_figures():
-    """Gate width on each gate net by hand, on the schematic and on the extracted netlist,
+    """Gate width on each gate net from the unit counts, on the schematic and on the extracted netlist,
     and the bias leg's unit count."""
     hand = hand_gate_widths()
     widths = {"hand": hand}
@@ -681,7 +644,7 @@ def resistance_figures(corner, bias_units):
 
 
 def hand_figures(code0, straps_extracted):
-    """The kit's Magic resistances, the hand calculation's dimensions and terms, and its
+    """The kit's Magic resistances, the closed-form estimate's dimensions and terms, and its
     total against the extracted straps share."""
     figures = []
     resistances = magic_resistances()

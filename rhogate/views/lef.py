@@ -8,6 +8,7 @@ import tempfile
 import klayout.db as db
 
 from rhogate import kit
+from rhogate.layout import LayoutError, read_top
 
 # Direction and use of each port of the supply header, in the order the PINs are written
 PORTS = {
@@ -46,21 +47,11 @@ def routing_layers():
 
 
 def read_top_cell(gds_path):
-    """Layout and its single top cell."""
-    if not os.path.isfile(gds_path):
-        raise LefError(f"{gds_path}: no such file")
-    layout = db.Layout()
+    """Layout and its single top cell, which must hold shapes."""
     try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise LefError(f"{gds_path}: not readable as GDS ({error})") from None
-
-    # take exactly one top cell, and one that holds shapes
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = f" ({' '.join(cell.name for cell in tops)})" if tops else ""
-        raise LefError(f"{gds_path}: {len(tops)} top cells{names}, expected one")
-    cell = tops[0]
+        layout, cell = read_top(gds_path)
+    except LayoutError as error:
+        raise LefError(str(error)) from None
     if cell.bbox().empty():
         raise LefError(f"{gds_path}: top cell {cell.name} is empty")
     return layout, cell

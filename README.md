@@ -53,7 +53,7 @@ gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and 
 | `layout-check` | the project's own check of finger dummies, edge dummies and the guard ring on the leg array |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
-| `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against hand calculations (docs/wiring.md) |
+| `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
 | `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, then prints signoff/pending |
 | `pending` | prints signoff/pending |

@@ -29,12 +29,12 @@ its lower left corner, as its LEF places it.
 ## Decap
 
 Each tile is one cap_cmim of 66.6 um x 66.6 um, 4435.56 um2 of MIM, under the 5625 um2 of rule
-Mim.g. The table compares a tile's capacitance at typical by hand, from the kit's cmim_caspec
+Mim.g. The table compares a tile's capacitance at typical, computed in closed form from the kit's cmim_caspec
 (1.5 fF/um2), cmim_cpspec (0.04 fF/um) and cmim_lwd (0.01 um), with the tile as extracted.
 
 | figure at typical | one tile | three tiles | how it was made |
 |-------------------|----------|-------------|-----------------|
-| by hand: 66.59 um x 66.59 um x 1.5 fF/um2 + 4 x 66.59 um x 0.04 fF/um | 6662.0 fF | 19.986 pF | `capacitance_ff` in rhogate/primitives/rg_decap_tile.py |
+| closed form: 66.59 um x 66.59 um x 1.5 fF/um2 + 4 x 66.59 um x 0.04 fF/um | 6662.0 fF | 19.986 pF | `capacitance_ff` in rhogate/primitives/rg_decap_tile.py |
 | extracted cap_cmim w = l = 66.6 um, same formula | 6662.0 fF | 19.986 pF | `signoff extract signoff/rhogate.toml rg_decap_tile`, 2026-12-19 |
 | extracted wiring capacitance from TOP to BOT | 3.7 fF | | the same netlist, Cw0 |
 

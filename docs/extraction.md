@@ -15,7 +15,7 @@ With "rc", signoff runs `extract all`, then `extresist all` with threshold 0 and
 and writes the netlist with `ext2spice extresist on`. The extracted netlists it simulates are
 build/signoff/rhogate/netlists/CELL.spice. In the run of 2026-12-19 rhogate_k4's netlist holds
 2663 resistors and 235 capacitors beside its devices. docs/wiring.md compares the array's
-extracted wiring with a hand calculation.
+extracted wiring with a closed-form estimate.
 
 klayout-pex was not tried on this machine. It is not installed here, and the project does not
 use it, so it was not fetched. Whether it runs with this kit here is therefore not known.

@@ -77,7 +77,7 @@ array along a whole row reaches Magic's extraction as one contact joined to the 
 point, which docs/wiring.md shows. Where a band joins a spine, metal alone bridges a gap of one via
 space, so the via arrays of the two never meet. The rails are 0.70 um tall so that each carries two rows of
 Via1. docs/wiring.md compares the gate widths and the strap resistance of the extracted array
-with hand calculations.
+with closed-form estimates.
 
 ## Size
 

@@ -1,6 +1,6 @@
 # Wiring of the leg array
 
-This page shows you how the routed rg_leg_array_k4 compares with hand calculations. It covers
+This page shows you how the routed rg_leg_array_k4 compares with closed-form estimates. It covers
 the gate width on each gate net and the resistance from VDD to VVDD at the lowest code, where
 only the bias leg GB conducts. You make every figure below with one command.
 
@@ -16,12 +16,12 @@ this page comes from the run of 2026-12-19.
 
 The report joins the nodes that wire resistors connect into nets, so a piece such as
 G2__label4xt5 counts on G2, and it sums W of the sg13_lv_pmos devices by the net of their gate.
-The hand figure counts 1, 2, 4, 8 and 64 units of 1 um for G0 to GB. For VDD it counts the two
+The count from the design takes 1, 2, 4, 8 and 64 units of 1 um for G0 to GB. For VDD it counts the two
 dummy fingers of each of the 79 weight sites and the three fingers of each of the 2 fillers and
 40 edge-dummy sites. Gate width is drawn, so it has no corner. The table gives the figures of
 `make wiring-report` of 2026-12-19.
 
-| gate net | by hand (um) | schematic (um) | extracted (um) |
+| gate net | from the unit counts (um) | schematic (um) | extracted (um) |
 |----------|--------------|----------------|----------------|
 | G0 | 1 | 1 | 1 |
 | G1 | 2 | 2 | 2 |
@@ -57,15 +57,15 @@ of the schematic's 30.4877 ohm.
 | all wiring in the extracted netlist | 0.269165 | 0.883 |
 | each unit's own contacts and strips | 0.146614 | 0.481 |
 | the array's straps and spines | 0.12255 | 0.402 |
-| the straps and spines by hand | 0.13533 | 0.444 |
+| the straps and spines, closed-form estimate | 0.13533 | 0.444 |
 
 The target is that the straps add well under 1% of the lowest-code resistance. On the extracted
 netlist they add 0.402%, which meets it. Each unit's own contacts and strips add another 0.481%,
 which belongs to the unit cell rather than to the straps.
 
-## Straps by hand
+## Closed-form estimate of the straps
 
-The hand calculation takes its counts and dimensions from build/gds/rg_leg_array_k4.gds. It reads
+The estimate takes its counts and dimensions from build/gds/rg_leg_array_k4.gds. It reads
 each strap back as the boxes of one footprint on consecutive metals of the top cell, with the vias
 of every level inside that footprint. It takes the resistances from the first, typical style of
 the kit's Magic extraction rules, $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech.
@@ -113,15 +113,15 @@ It rests on these simplifications.
 
 The two sides add up to 135.33 mohm at tt.
 
-## Hand against extraction
+## Estimate against extraction
 
-The extracted straps add 0.12255 ohm and the hand calculation gives 0.13533 ohm, so the extraction
-is 0.906 times the hand figure at tt.
+The extracted straps add 0.12255 ohm and the closed-form estimate gives 0.13533 ohm, so the extraction
+is 0.906 times the estimate at tt.
 
 Every strap and spine places its vias as separate stacks, one a site pitch along its length (2.04
 um along a row, 5.28 um along a spine), with an array space between neighbouring stacks. Note that
 an earlier drawing placed one unbroken via array along each row. Magic then joined each row's band
 to its Metal1 rail through a single resistor at the middle of the row, so every unit's current ran
-along the 0.70 um rail to that point. The straps added 0.266173 ohm (0.873%), 2.19 times the hand
-figure of that drawing (0.121472 ohm). Separate stacks give the extraction a path at every site,
-which is what the hand calculation assumes.
+along the 0.70 um rail to that point. The straps added 0.266173 ohm (0.873%), 2.19 times the
+estimate for that drawing (0.121472 ohm), in `make wiring-report` of 2026-12-19. Separate stacks give the extraction a path at every site,
+which is what the estimate assumes.
