@@ -70,7 +70,8 @@ def box(layout, cell, name, left, bottom, right, top):
 def pcell(layout, name, params):
     """Kit PCell variant from the SG13_dev library, parameters given as strings."""
     if db.Library.library_by_name("SG13_dev") is None:
-        raise RuntimeError("SG13_dev PCell library not loaded: run under klayout -zz with KLAYOUT_PATH at the kit's libs.tech/klayout")
+        raise RuntimeError("SG13_dev PCell library not loaded: run under klayout -zz with "
+                           "KLAYOUT_PATH at the kit's libs.tech/klayout")
     variant = layout.create_cell(name, "SG13_dev", params)
     if variant is None:
         raise RuntimeError(f"SG13_dev has no PCell {name}")
@@ -138,3 +139,9 @@ def strip_annotations(layout, cell):
         doomed = [shape for shape in shapes.each() if shape.is_text() or pin_layer]
         for shape in doomed:
             shapes.erase(shape)
+
+
+def write_views(layout, cell, ports, lines, generator):
+    """Write both views of a cell, its GDS and its SPICE, and say where."""
+    print("wrote", write_gds(layout, cell))
+    print("wrote", write_spice(cell.name, ports, lines, generator))

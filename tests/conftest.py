@@ -24,36 +24,37 @@ def make(*targets):
     return [ROOT / target for target in targets]
 
 
+def views(cell):
+    """A cell's GDS and SPICE, built from source, as paths."""
+    gds, spice = make(f"build/gds/{cell}.gds", f"build/spice/{cell}.spice")
+    return {"gds": gds, "spice": spice}
+
+
 @pytest.fixture(scope="session")
 def pmos_unit_views():
     """The unit leg's GDS and SPICE, built once a session."""
-    gds, spice = make("build/gds/rg_pmos_unit.gds", "build/spice/rg_pmos_unit.spice")
-    return {"gds": gds, "spice": spice}
+    return views("rg_pmos_unit")
 
 
 @pytest.fixture(scope="session")
 def guard_ring_views():
     """The guard ring's GDS and SPICE, built once a session."""
-    gds, spice = make("build/gds/rg_guard_ring.gds", "build/spice/rg_guard_ring.spice")
-    return str(gds), str(spice)
+    return views("rg_guard_ring")
 
 
 @pytest.fixture(scope="session")
 def leg_array_views():
     """The k = 4 leg array's GDS and SPICE, built once a session."""
-    gds, spice = make("build/gds/rg_leg_array_k4.gds", "build/spice/rg_leg_array_k4.spice")
-    return {"gds": gds, "spice": spice}
+    return views("rg_leg_array_k4")
 
 
 @pytest.fixture(scope="session")
 def rail_strap_views():
     """The rail strap's GDS and SPICE, built once a session."""
-    gds, spice = make("build/gds/rg_rail_strap.gds", "build/spice/rg_rail_strap.spice")
-    return {"gds": gds, "spice": spice}
+    return views("rg_rail_strap")
 
 
 @pytest.fixture(scope="session")
 def decap_tile_views():
     """The decap tile's GDS and SPICE, built once a session."""
-    gds, spice = make("build/gds/rg_decap_tile.gds", "build/spice/rg_decap_tile.spice")
-    return {"gds": gds, "spice": spice}
+    return views("rg_decap_tile")

@@ -130,35 +130,35 @@ def ring_boxes(gds_path):
 
 def test_one_top_cell(guard_ring_views):
     print(f"\ncheck: one top cell named {CELL}")
-    assert show(top_cell_problems(guard_ring_views[0])) == []
+    assert show(top_cell_problems(str(guard_ring_views["gds"]))) == []
 
 
 def test_labels(guard_ring_views):
     print("\ncheck: VDD and VSS labels on Metal1.text, each on its ring metal")
-    assert show(label_problems(guard_ring_views[0])) == []
+    assert show(label_problems(str(guard_ring_views["gds"]))) == []
 
 
 def test_n_tap_ring_closed(guard_ring_views):
     print("\ncheck: n-tap Activ and Metal1 rings closed around the inner area")
-    assert show(n_tap_problems(guard_ring_views[0])) == []
+    assert show(n_tap_problems(str(guard_ring_views["gds"]))) == []
 
 
 def test_p_tap_ring_closed(guard_ring_views):
     print("\ncheck: p-tap Activ and Metal1 rings closed around the n-well")
-    assert show(p_tap_problems(guard_ring_views[0])) == []
+    assert show(p_tap_problems(str(guard_ring_views["gds"]))) == []
 
 
 def test_spice(guard_ring_views):
     print(f"\ncheck: .subckt {CELL} VDD VSS with no device")
-    assert show(spice_problems(guard_ring_views[1])) == []
+    assert show(spice_problems(str(guard_ring_views["spice"]))) == []
 
 
 def test_n_tap_side_removed_fails(guard_ring_views, tmp_path):
     print("\ncheck: n-tap ring with its right side removed is reported")
-    n_tap, _, _ = ring_boxes(guard_ring_views[0])
+    n_tap, _, _ = ring_boxes(str(guard_ring_views["gds"]))
     # erase the right side between the corners
     cut = db.DBox(INNER.right, INNER.bottom, n_tap.right, INNER.top)
-    path = damaged_copy(guard_ring_views[0], str(tmp_path),
+    path = damaged_copy(str(guard_ring_views["gds"]), str(tmp_path),
                         ("Activ.drawing", "Cont.drawing", "Metal1.drawing"), cut)
     problems = show(ring_problems(path))
     assert any(problem.startswith("n-tap") for problem in problems)
@@ -167,11 +167,11 @@ def test_n_tap_side_removed_fails(guard_ring_views, tmp_path):
 def test_p_tap_gap_fails(guard_ring_views, tmp_path):
     print("\ncheck: p-tap ring with a gap of one contact pitch is reported")
     contact_pitch = kit.rule("Cnt_a") + kit.rule("Cnt_b")
-    _, well, p_tap = ring_boxes(guard_ring_views[0])
+    _, well, p_tap = ring_boxes(str(guard_ring_views["gds"]))
     # cut one contact pitch out of the right side, halfway up
     middle = well.center().y
     cut = db.DBox(well.right, middle - contact_pitch / 2, p_tap.right, middle + contact_pitch / 2)
-    path = damaged_copy(guard_ring_views[0], str(tmp_path),
+    path = damaged_copy(str(guard_ring_views["gds"]), str(tmp_path),
                         ("Activ.drawing", "pSD.drawing", "Cont.drawing", "Metal1.drawing"), cut)
     problems = show(ring_problems(path))
     assert any(problem.startswith("p-tap") for problem in problems)
@@ -195,7 +195,7 @@ def test_garbled_gds_fails(tmp_path):
 def test_spice_with_device_fails(guard_ring_views, tmp_path):
     print("\ncheck: a SPICE copy with a device line is reported")
     path = tmp_path / f"{CELL}.spice"
-    shutil.copy(guard_ring_views[1], path)
+    shutil.copy(str(guard_ring_views["spice"]), path)
     text = path.read_text().replace(".ends", "R1 VDD VSS 1k\n.ends")
     path.write_text(text)
     assert show(spice_problems(str(path))) != []

@@ -1,7 +1,7 @@
 """Randomized PMOS header, k = 4"""
 
 from rhogate import kit
-from rhogate.layout import box, db, index, new_layout, port, snap_up, write_gds, write_spice
+from rhogate.layout import box, db, index, new_layout, port, snap_up, write_views
 from rhogate.primitives import rg_leg_array_k4 as array
 from rhogate.primitives import rg_decap_tile as tile
 from rhogate.primitives.rg_guard_ring import tap_width
@@ -97,8 +97,7 @@ def netlist_lines(placement):
 def main():
     layout = new_layout()
     top, placement = draw_block(layout)
-    print("wrote", write_gds(layout, top))
-    print("wrote", write_spice(CELL, PORTS, netlist_lines(placement), "rhogate/blocks/rhogate_k4.py"))
+    write_views(layout, top, PORTS, netlist_lines(placement), "rhogate/blocks/rhogate_k4.py")
 
 
 if __name__ == "__main__":

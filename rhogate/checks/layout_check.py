@@ -19,10 +19,6 @@ LAYERS = {"active": "Activ.drawing", "poly": "GatPoly.drawing", "contact": "Cont
           "metal": "Metal1.drawing", "implant": "pSD.drawing", "well": "NWell.drawing"}
 
 
-# A layout that cannot be checked: missing, unreadable, or without one top cell
-CheckError = LayoutError
-
-
 def drawn(layout, top):
     """Flat, merged shapes of each layer the checks read, with the devices and taps they form."""
     shapes = {}
@@ -332,7 +328,7 @@ def main(arguments=None):
     # a layout that cannot be read, or a kit that cannot be found, is never a pass
     try:
         top, results = run_checks(path)
-    except (CheckError, RuntimeError, KeyError, OSError) as error:
+    except (LayoutError, RuntimeError, KeyError, OSError) as error:
         print(f"layout check: {error}", file=sys.stderr)
         return 2
 

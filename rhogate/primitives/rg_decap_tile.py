@@ -1,8 +1,7 @@
 """Decap tile"""
 
 from rhogate import kit
-from rhogate.layout import (db, index, new_layout, pcell, place_flat, port, strip_annotations, um,
-                            write_gds, write_spice)
+from rhogate.layout import db, index, new_layout, pcell, place_flat, port, um, write_views
 
 CELL = "rg_decap_tile"
 MODEL = "cap_cmim"
@@ -10,6 +9,7 @@ PORTS = ("TOP", "BOT")
 
 # Tile side in um: three tiles of 66.6 um give 20 pF at typical between VVDD and VSS in the block
 SIDE = 66.6
+
 
 def check_side(side):
     """Raise ValueError for a side whose MIM passes the largest area (Mim.g), is narrower
@@ -72,7 +72,6 @@ def main():
     layout = new_layout()
     cell = layout.create_cell(CELL)
     plates = draw_tile(layout, cell)
-    strip_annotations(layout, cell)
 
     # ports: TOP on the top plate, BOT on the bottom plate beside the MIM
     port(layout, cell, "TopMetal1", "TOP", plates["top"])
@@ -80,8 +79,7 @@ def main():
 
     print(f"mim_area_um2 = {SIDE * SIDE:.2f}")
     print(f"capacitance_typical_fF = {capacitance_ff():.1f}")
-    print("wrote", write_gds(layout, cell))
-    print("wrote", write_spice(CELL, PORTS, [device_line()], "rhogate/primitives/rg_decap_tile.py"))
+    write_views(layout, cell, PORTS, [device_line()], "rhogate/primitives/rg_decap_tile.py")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Guard ring"""
 
 from rhogate import kit
-from rhogate.layout import box, db, new_layout, port, snap_down, snap_up, write_gds, write_spice
+from rhogate.layout import box, db, new_layout, port, snap_down, snap_up, write_views
 
 CELL = "rg_guard_ring"
 PORTS = ("VDD", "VSS")
@@ -114,8 +114,7 @@ def main():
     rings = draw_ring(layout, cell, INNER)
     for name in PORTS:
         port(layout, cell, "Metal1", name, rings[name]["bottom"])
-    print("wrote", write_gds(layout, cell))
-    print("wrote", write_spice(CELL, PORTS, [], "rhogate/primitives/rg_guard_ring.py"))
+    write_views(layout, cell, PORTS, [], "rhogate/primitives/rg_guard_ring.py")
 
 
 if __name__ == "__main__":

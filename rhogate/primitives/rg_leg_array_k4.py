@@ -1,7 +1,7 @@
 """Common-centroid leg array, k = 4"""
 
 from rhogate import kit
-from rhogate.layout import box, db, index, new_layout, port, snap_up, strip_annotations, write_gds, write_spice
+from rhogate.layout import box, db, index, new_layout, port, snap_up, strip_annotations, write_views
 from rhogate.placement import EDGE, FILLER, leg_map, map_problems, weight_names
 from rhogate.primitives.rg_guard_ring import draw_ring
 from rhogate.primitives.rg_pmos_unit import (DUMMY_DIFFUSIONS, DUMMY_GATES, FILLER_GATES, device_lines,
@@ -223,8 +223,7 @@ def netlist_lines(placement):
 def main():
     layout = new_layout()
     top, placement = draw_array(layout)
-    print("wrote", write_gds(layout, top))
-    print("wrote", write_spice(CELL, PORTS, netlist_lines(placement), "rhogate/primitives/rg_leg_array_k4.py"))
+    write_views(layout, top, PORTS, netlist_lines(placement), "rhogate/primitives/rg_leg_array_k4.py")
 
 
 if __name__ == "__main__":

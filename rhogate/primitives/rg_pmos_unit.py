@@ -1,8 +1,8 @@
 """Unit PMOS leg"""
 
 from rhogate import kit
-from rhogate.layout import (boxes, box, new_layout, pcell, place_flat, port, snap_up,
-                            strip_annotations, um, write_gds, write_spice)
+from rhogate.layout import (box, boxes, new_layout, pcell, place_flat, port, snap_up,
+                            strip_annotations, um, write_views)
 
 CELL = "rg_pmos_unit"
 MODEL = "sg13_lv_pmos"
@@ -157,8 +157,7 @@ def device_lines(prefix="XM", diffusions=DIFFUSIONS, gates=GATES, rename=None):
 def main():
     layout = new_layout()
     cell = draw_unit(layout)
-    print("wrote", write_gds(layout, cell))
-    print("wrote", write_spice(CELL, PORTS, device_lines(), "rhogate/primitives/rg_pmos_unit.py"))
+    write_views(layout, cell, PORTS, device_lines(), "rhogate/primitives/rg_pmos_unit.py")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Rail strap"""
 
 from rhogate import kit
-from rhogate.layout import box, db, new_layout, port, snap_down, write_gds, write_spice
+from rhogate.layout import box, db, new_layout, port, snap_down, write_views
 
 CELL = "rg_rail_strap"
 PORTS = ("A",)
@@ -191,8 +191,7 @@ def main():
     port(layout, cell, "TopMetal1", "A", strap["metals"]["TopMetal1"])
     for via, count in strap["vias"].items():
         print(f"{via}_count = {count}")
-    print("wrote", write_gds(layout, cell))
-    print("wrote", write_spice(CELL, PORTS, [], "rhogate/primitives/rg_rail_strap.py"))
+    write_views(layout, cell, PORTS, [], "rhogate/primitives/rg_rail_strap.py")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rhogate import kit
+from rhogate.layout import LayoutError, read_top
 from rhogate.placement import BIAS, EDGE, FILLER, leg_map, weight_names
 from rhogate.primitives.rg_leg_array_k4 import BITS, EDGE_CELL, FILLER_CELL, LEG_CELL
 from rhogate.primitives.rg_leg_array_k4 import CELL as ARRAY
@@ -362,14 +363,13 @@ def spine_resistance(sheet, width, pin_y, loads):
 
 def read_layout(path):
     """Top cell of the array's GDS and its layout."""
-    if not os.path.isfile(path):
-        raise ReportError(f"{path}: no such file")
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != ARRAY:
-        raise ReportError(f"{path}: top cells {[cell.name for cell in tops]}, expected {ARRAY}")
-    return layout, tops[0]
+    try:
+        layout, top = read_top(str(path))
+    except LayoutError as error:
+        raise ReportError(str(error)) from None
+    if top.name != ARRAY:
+        raise ReportError(f"{path}: top cell {top.name}, expected {ARRAY}")
+    return layout, top
 
 
 def read_sites(layout, top):
@@ -533,8 +533,8 @@ def spine_terms(side, spine, loads, resistances):
 
 
 def hand_straps(layout, top, resistances):
-    """Closed-form estimate of the strap resistance at code 0, term by term, in ohm, and the dimensions and
-    counts it used. The bias units draw equal currents; each row strap and spine takes
+    """Closed-form estimate of the strap resistance at code 0, term by term, in ohm, and
+    the dimensions and counts it used. The bias units draw equal currents; each row strap and spine takes
     the distributed-load rule of its function above; each via level divides Magic's
     per-via resistance by the vias of its strap."""
     pitch_x, pitch_y, placement = read_sites(layout, top)
@@ -579,8 +579,8 @@ def hand_straps(layout, top, resistances):
 
 
 def width_figures():
-    """Gate width on each gate net from the unit counts, on the schematic and on the extracted netlist,
-    and the bias leg's unit count."""
+    """Gate width on each gate net from the unit counts, on the schematic and on the
+    extracted netlist, and the bias leg's unit count."""
     hand = hand_gate_widths()
     widths = {"hand": hand}
     for source, path in (("schematic", SCHEMATIC), ("extracted", EXTRACTED)):

@@ -8,19 +8,14 @@ import tempfile
 import klayout.db as db
 
 from rhogate import kit
+from rhogate.blocks.rhogate_k4 import PORTS as BLOCK_PORTS
 from rhogate.layout import LayoutError, read_top
 
-# Direction and use of each port of the supply header, in the order the PINs are written
-PORTS = {
-    "VDD": ("INOUT", "POWER"),
-    "VVDD": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
-    "G0": ("INPUT", "SIGNAL"),
-    "G1": ("INPUT", "SIGNAL"),
-    "G2": ("INPUT", "SIGNAL"),
-    "G3": ("INPUT", "SIGNAL"),
-    "GB": ("INPUT", "SIGNAL"),
-}
+# Direction and use of each port of the supply header, in the order the PINs are written:
+# the supplies are inout, the gates inputs
+SUPPLIES = {"VDD": "POWER", "VVDD": "POWER", "VSS": "GROUND"}
+PORTS = {name: ("INOUT", SUPPLIES[name]) if name in SUPPLIES else ("INPUT", "SIGNAL")
+         for name in BLOCK_PORTS}
 
 # LEF database units per um, as written in UNITS DATABASE MICRONS
 LEF_UNITS = 1000
