@@ -10,7 +10,20 @@ from rhogate.primitives.rg_rail_strap import draw_strap
 CELL = "rhogate_k4"
 PORTS = array.PORTS
 TILES = 3
-TILE_SIDE = 66.6
+TILE_SIDE = tile.SIDE
+
+# The specification's decap between VVDD and VSS, at typical
+DECAP_MIN_FF = 20000.0
+
+
+def check_decap(tiles=TILES, side=TILE_SIDE):
+    """Raise ValueError when the tiles give less than the specification's decap at typical,
+    by the kit's closed form (cmim_caspec, cmim_cpspec, less cmim_lwd)."""
+    total = tiles * tile.capacitance_ff(side)
+    if total < DECAP_MIN_FF:
+        raise ValueError(f"{tiles} tiles of {side:g} um give {total / 1000:.4f} pF at typical, "
+                         f"less than {DECAP_MIN_FF / 1000:g} pF")
+    return total
 
 
 def place_array(layout, top):
@@ -33,6 +46,7 @@ def layer_box(layout, cell, name):
 
 
 def draw_block(layout):
+    check_decap()
     top = layout.create_cell(CELL)
     placement = place_array(layout, top)
     wide_space = kit.rule("Mn_e")

@@ -7,8 +7,9 @@ CELL = "rg_decap_tile"
 MODEL = "cap_cmim"
 PORTS = ("TOP", "BOT")
 
-# Tile side in um: three tiles of 66.6 um give 20 pF at typical between VVDD and VSS in the block
-SIDE = 66.6
+# Tile side in um: three tiles of 67 um give at least the specification's 20 pF at typical
+# between VVDD and VSS in the block, by the kit's formula and its model (docs/block.md)
+SIDE = 67.0
 
 
 def check_side(side):
