@@ -7,7 +7,8 @@
 *   g_c00_ms .. g_c15_ms  G(c) in mS
 *   lsb_ms                LSB in mS
 *   monotonic             1 when all 15 steps G(c+1) - G(c) are positive, else 0
-*   dnl_max_lsb           largest |DNL(c)|, DNL(c) = (G(c+1) - G(c)) / LSB - 1, c = 0..14
+*   dnl_c00_lsb .. dnl_c14_lsb  DNL(c) = (G(c+1) - G(c)) / LSB - 1, signed, c = 0..14
+*   dnl_max_lsb           largest |DNL(c)|
 *   dnl_worst_step        the c of that step (c -> c+1)
 *   inl_max_lsb           largest |INL(c)|, INL(c) = (G(c) - G(0)) / LSB - c, c = 0..15
 *   min_step_lsb          smallest step (G(c+1) - G(c)) / LSB
@@ -32,6 +33,7 @@ let codes = 16
 let g = vector(codes)
 let c = 0
 set suffix = "_ms"
+set unit = "_lsb"
 while c < codes
   * bit i of c is 1: Gi at 0 V (on); bit i is 0: Gi at VDD (off)
   let b0 = c - 2 * floor(c / 2)
@@ -67,10 +69,16 @@ while c < codes - 1
     let monotonic = 0
   end
   let step = rise / lsb
+  let dnl_signed = step - 1
+  if c < 10
+    echo "dnl_c0$&c$unit = $&dnl_signed"
+  else
+    echo "dnl_c$&c$unit = $&dnl_signed"
+  end
   if step < min_step
     let min_step = step
   end
-  let dnl = abs(step - 1)
+  let dnl = abs(dnl_signed)
   if dnl > dnl_max
     let dnl_max = dnl
     let dnl_worst_step = c
