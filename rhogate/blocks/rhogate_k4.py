@@ -79,10 +79,14 @@ def draw_block(layout):
         top.insert(db.DCellInstArray(tile_cell.cell_index(), db.DTrans(x, origin_y)))
         plates.append((top_plate.moved(x, origin_y), bottom_plate.moved(x, origin_y)))
 
-    # VVDD: TopMetal1 from the spine across every top plate
+    # VVDD: TopMetal1 from the spine to the first top plate, over the height they share, and
+    # one plate across every top plate at their full height, so no TopMetal1 notch (TM1.b)
+    # is left between neighbouring plates where they pass the spine's ends
     bridge_bottom = max(vvdd_spine.bottom, plates[0][0].bottom)
     bridge_top = min(vvdd_spine.top, plates[0][0].top)
-    box(layout, top, "TopMetal1.drawing", vvdd_spine.left, bridge_bottom, plates[-1][0].right, bridge_top)
+    box(layout, top, "TopMetal1.drawing", vvdd_spine.left, bridge_bottom, plates[0][0].left, bridge_top)
+    box(layout, top, "TopMetal1.drawing", plates[0][0].left, plates[0][0].bottom, plates[-1][0].right,
+        plates[0][0].top)
 
     # VSS: strap under the array from the p-tap ring into the bottom plates
     strap = db.DBox(ring.left, strap_bottom, plates[0][1].left - wide_space, strap_top)
