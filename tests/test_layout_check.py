@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 from rhogate import kit
 from rhogate.checks import layout_check
-from rhogate.checks.layout_check import CHECKS, EDGE_CELL, LEG_CELL
+from rhogate.checks.layout_check import CHECKS, EDGE_CELL, FILLER_CELL, LEG_CELL
 
 
 def layer(layout, name):
@@ -37,21 +37,29 @@ def command(path):
     return result
 
 
-def assert_only_fails(path, failing):
-    """The named check reports problems, each on a line that begins with FAIL and its
-    name, and the command exits 1; the other checks pass."""
+def assert_fails(path, failing):
+    """Each named check reports problems, each on a line that begins with FAIL and its
+    name, and the command exits 1; the other checks pass. Returns the problems by check."""
     results = results_of(path)
     for name in CHECKS:
         problems = results[name][1]
-        if name == failing:
+        if name in failing:
             assert problems, f"{name} passed a layout it must fail"
         else:
             assert problems == [], f"{name} failed too"
     result = command(path)
     assert result.returncode == 1
     lines = result.stdout.splitlines()
-    for problem in results[failing][1]:
-        assert f"FAIL {failing}: {problem}" in lines
+    for name in failing:
+        for problem in results[name][1]:
+            assert f"FAIL {name}: {problem}" in lines
+    return {name: results[name][1] for name in CHECKS}
+
+
+def assert_only_fails(path, failing):
+    """The named check reports problems, each on a line that begins with FAIL and its
+    name, and the command exits 1; the other checks pass."""
+    return assert_fails(path, (failing,))
 
 
 def copy_of(gds, folder, name, change):
@@ -118,6 +126,38 @@ def mirrored(layout, top):
     top.transform(db.Trans(db.Trans.M90))
 
 
+def turned(layout, top, name, where, code):
+    """Turn the instance of the named cell at the given site about its own origin, so it
+    keeps its displacement. Returns that site as the check prints it."""
+    instances = [instance for instance in top.each_inst() if instance.cell.name == name]
+    if where == "centre":
+        instance = next(instance for instance in instances if instance.trans.disp == db.Vector(0, 0))
+    else:
+        # right of the centre row
+        instance = max((instance for instance in instances if instance.trans.disp.y == 0),
+                       key=lambda instance: instance.trans.disp.x)
+    origin = instance.trans.disp
+    instance.transform(db.Trans(origin) * db.Trans(getattr(db.Trans, code)) * db.Trans(-origin))
+    site = layout_check.um_point(layout, db.Point() + origin)
+    print(f"  turned the {name} at {site} to {instance.trans}")
+    return site
+
+
+def turned_dummy(gds, folder, code):
+    """Copy of the GDS with the rg_edge_dummy right of the centre row turned about its
+    origin, and the message the check must give for it."""
+    sites = []
+    path = copy_of(gds, folder, f"edge_dummy_{code}",
+                   lambda layout, top: sites.append(turned(layout, top, EDGE_CELL, "right", code)))
+    return path, (f"{EDGE_CELL} at {sites[0]}, next to border site", f"not placed: in {code}, expected R0 "
+                  f"(the orientation of the grid's {LEG_CELL} and {FILLER_CELL})")
+
+
+def one_problem_like(problems, begins, ends):
+    assert len(problems) == 1, f"{len(problems)} problems, expected one"
+    assert problems[0].startswith(begins) and problems[0].endswith(ends), problems[0]
+
+
 def fingers_per_active(path):
     layout, top = layout_check.read_top(str(path))
     actives = layout_check.read_actives(layout, layout_check.drawn(layout, top))
@@ -169,6 +209,57 @@ def test_edge_dummy_deleted_fails(leg_array_views, tmp_path):
         doomed.delete()
 
     assert_only_fails(copy_of(leg_array_views["gds"], tmp_path, "edge_dummy_deleted", change), "edge dummies")
+
+
+# turns about the origin that keep the active inside its own site
+@pytest.mark.parametrize("code", ["M0", "M45", "R270"])
+def test_edge_dummy_turned_fails(leg_array_views, tmp_path, code):
+    print(f"\ncheck: the {EDGE_CELL} right of the centre row in {code} about its origin fails edge dummies")
+    path, (begins, ends) = turned_dummy(leg_array_views["gds"], tmp_path, code)
+    problems = assert_only_fails(path, "edge dummies")
+    one_problem_like(problems["edge dummies"], begins, ends)
+
+
+# R180 and R90 about the origin (the lower left corner of the active) put the active on the
+# border leg's active, so finger dummies fails as well; M90 does the same
+@pytest.mark.xfail(strict=True, reason="turned about its origin, the dummy's active lands on the border "
+                                      "leg's active and finger dummies fails too")
+@pytest.mark.parametrize("code", ["R180", "R90"])
+def test_edge_dummy_turned_fails_edge_dummies_only(leg_array_views, tmp_path, code):
+    print(f"\ncheck: the {EDGE_CELL} right of the centre row in {code} about its origin "
+          f"fails edge dummies only")
+    path, (begins, ends) = turned_dummy(leg_array_views["gds"], tmp_path, code)
+    problems = assert_only_fails(path, "edge dummies")
+    assert any(problem.startswith(begins) and problem.endswith(ends) for problem in problems["edge dummies"])
+
+
+@pytest.mark.parametrize("code", ["R180", "R90", "M90"])
+def test_edge_dummy_turned_onto_leg_fails(leg_array_views, tmp_path, code):
+    print(f"\ncheck: the {EDGE_CELL} right of the centre row in {code} about its origin fails edge dummies, "
+          f"naming its orientation, and finger dummies")
+    path, (begins, ends) = turned_dummy(leg_array_views["gds"], tmp_path, code)
+    problems = assert_fails(path, ("edge dummies", "finger dummies"))
+    assert any(problem.startswith(begins) and problem.endswith(ends) for problem in problems["edge dummies"])
+
+
+def test_leg_turned_fails(leg_array_views, tmp_path):
+    print(f"\ncheck: the centre {LEG_CELL} in R180 about its origin fails edge dummies, naming its "
+          f"orientation, and finger dummies (its active lands on its neighbour's)")
+    sites = []
+    path = copy_of(leg_array_views["gds"], tmp_path, "leg_R180",
+                   lambda layout, top: sites.append(turned(layout, top, LEG_CELL, "centre", "R180")))
+    problems = assert_fails(path, ("edge dummies", "finger dummies"))
+    assert problems["edge dummies"] == [f"{LEG_CELL} at {sites[0]} in R180, expected R0: the orientation "
+                                        f"of 80 of the 81 grid cells ({LEG_CELL}, {FILLER_CELL})"]
+
+
+# the odd one first and last, and a tie in both orders
+@pytest.mark.parametrize("orientations, expected", [(["R180", "R0", "R0"], "R0"),
+                                                    (["R0", "R0", "R180"], "R0"),
+                                                    (["M90", "R0"], "M90"), (["R0", "M90"], "M90")])
+def test_grid_orientation_is_most_common(orientations, expected):
+    print(f"\ncheck: the grid orientation of {orientations} is {expected}")
+    assert layout_check.most_common(orientations) == expected
 
 
 @pytest.mark.parametrize("end", ["drain", "source"])

@@ -1,6 +1,7 @@
 """Layout check: finger dummies, edge dummies, guard ring"""
 
 import sys
+from collections import Counter
 
 import klayout.db as db
 
@@ -153,6 +154,24 @@ def placements(top, names):
     return found
 
 
+def orientation(trans):
+    """Name of a placement's orientation as KLayout writes it: R0, R90, R180, R270 for a
+    rotation, M0, M45, M90, M135 for a mirror (the angle of its axis); any other angle in
+    degrees, and a magnification other than 1 after an x."""
+    angle = round(trans.angle, 6) % 360
+    name = f"M{angle / 2:g}" if trans.is_mirror() else f"R{angle:g}"
+    if round(trans.mag, 6) != 1:
+        name += f" x{trans.mag:g}"
+    return name
+
+
+def most_common(values):
+    """The value most entries hold; on a tie the first in sort order, so the pick does not
+    depend on the order the entries come in."""
+    counts = Counter(values)
+    return min(counts, key=lambda value: (-counts[value], value))
+
+
 def pitch(values):
     """Smallest step between distinct values; None for fewer than two."""
     values = sorted(set(values))
@@ -208,9 +227,11 @@ def edge_sites(sites):
 
 
 def edge_dummies(layout, top, actives):
-    """An rg_edge_dummy on every site outside the rg_leg grid next to a border site, each
-    holding a PMOS active whose every finger is a dummy."""
-    legs = placements(top, GRID_CELLS)
+    """An rg_edge_dummy on every site outside the rg_leg grid next to a border site, in the
+    orientation of the grid's cells, each holding a PMOS active whose every finger is a
+    dummy; every grid cell in one orientation."""
+    grid_cells = {name: placements(top, name) for name in GRID_CELLS}
+    legs = [leg for name in GRID_CELLS for leg in grid_cells[name]]
     dummies = placements(top, EDGE_CELL)
     found = {"legs": len(legs), "edge_dummies": len(dummies)}
     if not legs:
@@ -219,6 +240,16 @@ def edge_dummies(layout, top, actives):
     if grid is None:
         return found, problems
 
+    # one orientation for the grid: the one most of its cells are in
+    expected = most_common(orientation(leg) for leg in legs)
+    count = sum(orientation(leg) == expected for leg in legs)
+    for name in GRID_CELLS:
+        for leg in grid_cells[name]:
+            if orientation(leg) != expected:
+                problems.append(f"{name} at {um_point(layout, db.Point(leg.disp.x, leg.disp.y))} "
+                                f"in {orientation(leg)}, expected {expected}: the orientation of "
+                                f"{count} of the {len(legs)} grid cells ({', '.join(GRID_CELLS)})")
+
     # sites outside the grid next to a border site, each with an rg_edge_dummy on it
     border, needed = edge_sites(grid["sites"])
     origin, (pitch_x, pitch_y) = grid["origin"], grid["pitch"]
@@ -226,12 +257,20 @@ def edge_dummies(layout, top, actives):
     def centre(site):
         return db.Point(origin[0] + site[0] * pitch_x, origin[1] + site[1] * pitch_y)
 
-    held = {(dummy.disp.x, dummy.disp.y) for dummy in dummies}
+    # a dummy at a site in another orientation than the grid's is not placed there
+    held = {}
+    for dummy in dummies:
+        held.setdefault((dummy.disp.x, dummy.disp.y), set()).add(orientation(dummy))
     for site, beside in sorted(needed.items()):
         point = centre(site)
-        if (point.x, point.y) not in held:
-            problems.append(f"no {EDGE_CELL} at {um_point(layout, point)}, "
-                            f"next to border site {um_point(layout, centre(beside))}")
+        there = held.get((point.x, point.y), set())
+        where = f"{EDGE_CELL} at {um_point(layout, point)}, " \
+                f"next to border site {um_point(layout, centre(beside))}"
+        if not there:
+            problems.append(f"no {where}")
+        elif expected not in there:
+            problems.append(f"{where}, not placed: in {', '.join(sorted(there))}, expected {expected} "
+                            f"(the orientation of the grid's {' and '.join(GRID_CELLS)})")
 
     # every edge dummy holds a PMOS active of dummy fingers only
     cell = layout.cell(EDGE_CELL)
@@ -249,7 +288,8 @@ def edge_dummies(layout, top, actives):
                     problems.append(f"{where}: finger at {um_point(layout, finger['box'].center())} "
                                     f"is not a dummy: {finger['reason']}")
     found.update({"border_sites": len(border), "edge_sites": len(needed),
-                  "pitch_x_um": round(pitch_x * layout.dbu, 3), "pitch_y_um": round(pitch_y * layout.dbu, 3)})
+                  "pitch_x_um": round(pitch_x * layout.dbu, 3), "pitch_y_um": round(pitch_y * layout.dbu, 3),
+                  "orientation": expected})
     return found, problems
 
 

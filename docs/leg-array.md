@@ -99,6 +99,14 @@ closed p-tap ring outside the n-well. It judges the rings by the Metal1 over eac
 rails tied to the n-tap ring do not count as ring. Each problem is printed on a line that begins
 with "FAIL finger dummies", "FAIL edge dummies" or "FAIL guard ring", and the command then exits 1.
 
+The edge-dummy check also compares orientations. The grid's orientation is the one that most
+rg_leg and rg_filler instances are placed in (R0 on the clean build: `make layout-check`,
+2026-12-19, prints "orientation = R0"); a grid cell in another orientation is reported, and an
+rg_edge_dummy at the right site in another orientation counts as not placed there. In the layout
+check's tests, the edge dummy right of the centre row turned M0, M45 or R270 about its origin
+fails edge dummies only; turned R180, R90 or M90, and the centre rg_leg turned R180, their active
+lands on the neighbouring leg's, so finger dummies fails as well.
+
 Six planted faults are listed in signoff/rhogate.toml and run by `signoff run`. Each is a patch
 in tests/faults/.
 
