@@ -38,8 +38,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is si
 | rg_guard_ring | n-tap ring (VDD) around the n-well, p-tap ring (VSS) outside it | VDD VSS | in place, inside the leg array |
 | rg_leg_array_k4 | all 79 units of the k = 4 header and 2 fillers on a common-centroid 9 x 9 grid, a ring of edge-dummy sites, the guard ring, gate buses and source and drain straps (docs/leg-array.md) | VDD VVDD VSS G0 G1 G2 G3 GB | alone |
 | rg_rail_strap | a strap drawn on every metal from Metal1 to TopMetal1 with a via array on every level | A | in place, inside the leg array and the block |
-| rg_decap_tile | one cap_cmim tile of 66.6 um x 66.6 um, 6.66 pF at typical (docs/block.md gives the figure and its run) | TOP BOT | alone |
-| rhogate_k4 | the central block: the leg array, three decap tiles (19.99 pF) and their straps (docs/block.md) | VDD VVDD VSS G0 G1 G2 G3 GB | alone, with every row of the specification |
+| rg_decap_tile | one cap_cmim tile of 67 um x 67 um, 6.74 pF at typical (docs/block.md gives the figure and its run) | TOP BOT | alone |
+| rhogate_k4 | the central block: the leg array, three decap tiles (20.23 pF at typical) and their straps (docs/block.md) | VDD VVDD VSS G0 G1 G2 G3 GB | alone, with every row of the specification |
 
 In rg_pmos_unit the source-side dummy has every terminal on VDD. The drain-side dummy has its
 gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and adds no leakage.
