@@ -28,9 +28,10 @@ Iload vvdd 0 {iload}
 Xdut vdd vvdd 0 g0 g1 g2 g3 gb rhogate_k4
 
 .control
-* vectors made before the first analysis stay in the constants plot, seen by every later one
+* vectors made before the first analysis stay in the constants plot, seen by every later one;
+* g starts at zero, so a code whose operating point fails leaves no made-up conductance
 let codes = 16
-let g = vector(codes)
+let g = 0 * vector(codes)
 let c = 0
 set suffix = "_ms"
 set unit = "_lsb"
@@ -94,12 +95,17 @@ while c < codes
   end
   let c = c + 1
 end
-echo "lsb_ms = $&lsb_ms"
-echo "monotonic = $&monotonic"
-echo "dnl_max_lsb = $&dnl_max"
-echo "dnl_worst_step = $&dnl_worst_step"
-echo "inl_max_lsb = $&inl_max"
-echo "min_step_lsb = $&min_step"
+* the judged figures with 13 digits, so none reads as met only by rounding at its limit
+set numdgt = 12
+let dnl_max_lsb = dnl_max
+let inl_max_lsb = inl_max
+let min_step_lsb = min_step
+print lsb_ms
+print monotonic
+print dnl_max_lsb
+print dnl_worst_step
+print inl_max_lsb
+print min_step_lsb
 .endc
 
 .end

@@ -12,8 +12,9 @@ Xtile2 top 0 rg_decap_tile
 
 .control
 ac lin 1 1meg 1meg
-let c_decap_pf = 1e12 * imag(-i(vtop)) / (2 * pi * frequency)
-echo "c_decap_pf = $&c_decap_pf"
+let c_decap_pf = real(1e12 * imag(-i(vtop)) / (2 * pi * frequency))
+set numdgt = 12
+print c_decap_pf
 .endc
 
 .end

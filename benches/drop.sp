@@ -19,7 +19,8 @@ Xdut vdd vvdd 0 g0 g1 g2 g3 gb rhogate_k4
 .control
 op
 let vdrop_mv = 1000 * (v(vdd) - v(vvdd))
-echo "vdrop_mv = $&vdrop_mv"
+set numdgt = 12
+print vdrop_mv
 .endc
 
 .end

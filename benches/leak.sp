@@ -19,8 +19,9 @@ op
 * a source's current is positive into its + node, so the current it delivers is -i
 let i_off_na = -1e9 * i(vdd)
 let i_vvdd_na = 1e9 * i(vvvdd)
-echo "i_off_na = $&i_off_na"
-echo "i_vvdd_na = $&i_vvdd_na"
+set numdgt = 12
+print i_off_na
+print i_vvdd_na
 .endc
 
 .end

@@ -318,13 +318,13 @@ def test_garbled_stand_in_fails(tmp_path):
 @pytest.mark.parametrize("bench", ["drop", "leak", "decap"])
 def test_op_that_cannot_converge_fails(tmp_path, bench):
     """A stand-in with a node that has no DC solution (bench_standin_no_op.spice): ngspice
-    gives up on the op point, the run is void, and the figure line has no number, so the
-    parser raises too."""
+    gives up on the op point, the run is void, and the figure is printed with no number or not at
+    all (print refuses a vector that was never made), so the parser raises too."""
     print(f"\ncheck: {bench} on a stand-in whose op point cannot converge is void and unparsed")
     with pytest.raises(RuntimeError, match="operating point could not be simulated"):
         run_bench(bench, tmp_path, "bench_standin_no_op.spice", {})
     _status, output = simulate(bench, tmp_path, "bench_standin_no_op.spice", {})
-    with pytest.raises(ValueError, match="without a number"):
+    with pytest.raises(ValueError, match="without a number|not printed"):
         figures(output, FIGURES[bench])
 
 
@@ -334,14 +334,10 @@ def test_cond_op_that_cannot_converge_is_void(tmp_path):
         run_bench("cond", tmp_path, "bench_standin_no_op.spice", {})
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "cond.sp starts g as vector(16) = 0, 1, ..., 15 S; when an op point fails, `let g[c] = ...` "
-    "fails and g[c] keeps c S, so the deck prints a linear header: g_cNN_ms = 1000 c, monotonic 1, "
-    "dnl_max_lsb 0, inl_max_lsb 0, min_step_lsb 1. Only ngspice's exit status and error lines "
-    "mark the run void. Proposed fix: start g at zero (let g = 0 * vector(codes))"))
 def test_cond_op_that_cannot_converge_prints_no_pass(tmp_path):
     """cond's own figures after op points that all failed must not read as a pass: a figure line
-    without a number, or monotonic 0, or dnl_max_lsb past 0.5."""
+    without a number, or monotonic 0, or dnl_max_lsb past 0.5. (This case failed while the deck
+    started g as vector(16), 0 to 15 S, which a failed op point left as a linear table.)"""
     print("\ncheck: cond's figures after failed op points do not read as a pass")
     _status, output = simulate("cond", tmp_path, "bench_standin_no_op.spice", {})
     try:
