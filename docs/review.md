@@ -1,8 +1,9 @@
 # Design review: what answers each finding
 
-The design review of the rhogate plan found eleven faults in it. Each row below gives the
-test or run that answers a finding today, or the part of the library that will bring that
-answer. A row says only what was run. "Open" means that nothing answers the finding yet.
+The design review of the rhogate plan found eleven faults in it in its first round (O1 to O5,
+L1 to L3, B1 to B3), and five more in its second round on the benches, the LFSR, the leakage
+study, the views and the CI budget (N1 to N5). Each row below gives the test or run that answers
+a finding today, or the part of the library that will bring that answer. A row says only what was run. "Open" means that nothing answers the finding yet.
 
 | finding | failing case in short | answered by | state |
 |---------|-----------------------|-------------|-------|
@@ -14,6 +15,11 @@ answer. A row says only what was run. "Open" means that nothing answers the find
 | L1 | a single dummy check cannot catch both missing kinds | `make layout-check` tests the two kinds on their own: finger dummies at both ends of every PMOS active (read from the wiring) and an rg_edge_dummy instance beyond every border site (read by cell name). `tests/test_layout_check.py` removes one dummy finger of one unit, and one edge-dummy site, and each fails its own check. The faults no_finger_dummies and no_edge_dummies run in `signoff run signoff/rhogate.toml` (CI log). | answered |
 | L2 | the period check could hang on a non-maximal tap mask | `make lfsr-check` stopping after 2^WIDTH + 1 clocks | open |
 | L3 | the SNR trend rule had no numbers | rules fixed in the architecture before code, closed-form values in the study report | open |
-| B1 | the array and the block were each far over one work item | the leg array was split into placement with drawn rows and dummies, then routing with LVS, and the block came after them. rg_leg_array_k4 measures 2392.9 um2 and rhogate_k4 16618.8 um2 in `signoff run signoff/rhogate.toml`, and the area row is met. | answered |
+| B1 | the array and the block were each far over one work item | the leg array was split into placement with drawn rows and dummies, then routing with LVS, and the block came after them. rg_leg_array_k4 measures 2392.9 um2 and rhogate_k4 16799 um2 (with the 67 um decap tiles) in `signoff run signoff/rhogate.toml` of 2026-12-19, and the area row is met. | answered |
 | B2 | the settling band was wrong for the smallest step | the settle bench with a per-corner band, and the recorded reltol run at ff | open |
 | B3 | dummies could use up the leakage headroom | the drain-side dummy of rg_pmos_unit has its gate on VDD and both diffusions on VVDD, which `tests/test_pmos_unit.py` checks in the netlist and on the layout. The leak bench at ff with and without dummies comes with the benches. | layout answered, leakage figure open |
+| N1 | the table-against-transient compare passes forever if the behavioural table is rebuilt from the layout just built | the tran_table bench reading only the committed behavioural table, and the faults lsb_half_table and swapped_codes; they come with the hand-over views | open |
+| N2 | at 1e5 samples the seed decided the SNR trend test | x and n drawn once per sigma and shared by every k, the estimator's bias subtracted, the 1e5 estimate held to the closed form within 3 standard errors, the sampled rules judged at 1e7 in `make snr-full`; they come with the leakage study | open |
+| N3 | the hand-over views had no off state | the Verilog and Verilog-A views taking GB, with G_off = i_off / vdd at tt. The leak bench now measures i_off: 3.787 nA at tt and 27 C (docs/benches.md), so G_off = 3.16 nS; the views come later | open |
+| N4 | the settle short form could push CI past 60 minutes | one chained settle run with its tolerances in the deck's own .options, and its cost in docs/ci-budget.md; the settle bench comes with the LFSR. No tolerance was put in [spice]: signoff/rhogate.toml has no [spice] section | open |
+| N5 | signoff refuses a catch text that the clean run also prints | `make lfsr-check` printing "FAIL period" only on failure, and the lfsr_tap fault; they come with the LFSR | open |

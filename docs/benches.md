@@ -1,0 +1,177 @@
+# Benches
+
+The benches measure the central block rhogate_k4 on Magic's extracted netlist (parasitics "rc":
+wire resistance and capacitance) at the three corners of the specification: tt (1.2 V, 27 C),
+ss (1.08 V, 125 C, res and cap wcs) and ff (1.32 V, -40 C, res and cap bcs). Each is an ngspice
+deck in benches/, listed as a [[bench]] in signoff/rhogate.toml, so that `signoff run
+signoff/rhogate.toml` runs every deck at every corner and judges the rows of the specification
+that name its figures. While designing, `signoff sim signoff/rhogate.toml BENCH [--corner tt]`
+runs one bench and prints its figures.
+
+Every figure on this page comes from one run of `signoff run signoff/rhogate.toml` of
+2026-12-19 on a fresh clone of commit f941938 (the 67 um decap tiles), read from the run logs
+in build/signoff/rhogate/spec/BENCH/CORNER/run.log. It took 4 min 12 s on 8 cores with other
+work on the machine. The decks print `name = number`; the tables round the printed figures.
+
+| bench | deck | what it measures | load | rows it feeds |
+|-------|------|------------------|------|---------------|
+| cond | benches/cond.sp | G(c) = I / (VDD - VVDD) for each of the 16 codes, one DC operating point a code | 1 mA DC sink from VVDD | monotonic, dnl, dnl_mc |
+| drop | benches/drop.sp | VDD - VVDD at code 0 (bias leg only, the lowest conductance) | 1 mA DC sink from VVDD | rail_drop |
+| leak | benches/leak.sp | current drawn from VDD with G0..G3 and GB at VDD and VVDD held at 0 V | none | leak_off (stretch, at 27 C) |
+| decap | benches/decap.sp | capacitance of the three extracted decap tiles, 1 MHz AC point | none | decap (the project's own row, tt only) |
+
+Sources and loads are in the decks only. Code bit i = 1 drives Gi to 0 V (that leg on) and bit
+i = 0 holds it at VDD; GB sits at VSS, so the bias leg is always on, as in use.
+
+## Summary against the specification
+
+Margin is the limit less the worst figure, in the row's unit.
+
+| row | figure | tt | ss | ff | worst | limit | margin |
+|-----|--------|----|----|----|-------|-------|--------|
+| monotonic | cond.monotonic | 1 | 1 | 1 | 1 | at least 1 | met at every corner |
+| dnl | cond.dnl_max_lsb | 0.0035 LSB | 0.0023 LSB | 0.0053 LSB | 0.0053 LSB (ff) | at most 0.5 LSB | 0.495 LSB |
+| dnl_mc | cond.dnl_max_lsb, 30 samples at tt | 0.016 to 0.146 LSB | | | 0.146 LSB (sample 25) | at most 0.5 LSB in each sample | 0.354 LSB |
+| rail_drop | drop.vdrop_mv | 30.76 mV | 45.60 mV | 20.34 mV | 45.60 mV (ss) | at most 100 mV | 54.4 mV |
+| leak_off (stretch) | leak.i_off_na at 27 C | 3.79 nA | 0.22 nA | 40.71 nA | 40.71 nA (ff) | under 100 nA | 59.3 nA |
+| decap (own row) | decap.c_decap_pf | 20.277 pF | | | 20.277 pF (tt) | at least 20 pF | 0.277 pF |
+
+Not measured yet: the settling row (the settle bench comes with the LFSR) and the stretch row
+snr_reduction (the leakage study); both stay on signoff/pending. The area row is met
+(rhogate_k4.area_um2 = 16799 in the same run; docs/block.md).
+
+## cond: conductance of each code
+
+G(c) by one DC operating point a code with a 1 mA sink from VVDD. The deck prints the table
+g_c00_ms .. g_c15_ms, the end-point LSB lsb_ms = (G(15) - G(0)) / 15, the signed DNL of each step
+dnl_c00_lsb .. dnl_c14_lsb with DNL(c) = (G(c+1) - G(c)) / LSB - 1, and monotonic (1 when every
+step G(c+1) - G(c) is above zero), dnl_max_lsb (largest |DNL|), dnl_worst_step (its c),
+inl_max_lsb (largest |INL|, INL(c) = (G(c) - G(0)) / LSB - c) and min_step_lsb (smallest step in
+LSB). The judged figures are printed with 13 digits, so none can read as met only by rounding at
+its limit.
+
+| code | G at tt (mS) | G at ss (mS) | G at ff (mS) | DNL of the step c -> c+1 at tt (LSB) |
+|------|---------|---------|---------|--------------|
+| 0 | 32.515 | 21.927 | 49.161 | +0.0026 |
+| 1 | 33.033 | 22.285 | 49.937 | +0.0017 |
+| 2 | 33.551 | 22.642 | 50.711 | +0.0007 |
+| 3 | 34.068 | 22.999 | 51.484 | +0.0001 |
+| 4 | 34.585 | 23.355 | 52.257 | +0.0022 |
+| 5 | 35.103 | 23.713 | 53.032 | +0.0013 |
+| 6 | 35.620 | 24.070 | 53.806 | +0.0004 |
+| 7 | 36.138 | 24.426 | 54.579 | -0.0035 |
+| 8 | 36.653 | 24.782 | 55.347 | +0.0006 |
+| 9 | 37.170 | 25.139 | 56.120 | -0.0004 |
+| 10 | 37.686 | 25.495 | 56.893 | -0.0012 |
+| 11 | 38.203 | 25.851 | 57.664 | -0.0024 |
+| 12 | 38.718 | 26.207 | 58.434 | +0.0003 |
+| 13 | 39.235 | 26.564 | 59.207 | -0.0007 |
+| 14 | 39.752 | 26.920 | 59.978 | -0.0015 |
+| 15 | 40.268 | 27.276 | 60.749 | |
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| lsb_ms (mS) | 0.5169 | 0.3566 | 0.7725 |
+| dnl_max_lsb (LSB) | 0.0035 | 0.0023 | 0.0053 |
+| dnl_worst_step | 7 | 7 | 7 |
+| inl_max_lsb (LSB) | 0.0090 | 0.0086 | 0.0126 |
+| min_step_lsb (LSB) | 0.9965 | 0.9977 | 0.9947 |
+
+The worst step at every corner is 7 -> 8, where the 8-unit leg replaces the 1-, 2- and 4-unit
+legs. Its DNL is small and negative. The INL is a smooth bow: at a fixed 1 mA load a higher code
+drops less across the legs, and a triode leg's conductance rises as its drain-source voltage falls.
+
+Against the probe figures on the block as first drawn (architecture, section 1): G(0) 32.5 /
+21.9 / 49.2 mS and LSB 0.517 / 0.357 / 0.774 mS at tt / ss / ff; the bench gives 32.515 / 21.927
+/ 49.161 mS and 0.5169 / 0.3566 / 0.7725 mS, within 0.2% of each.
+
+### Monte Carlo: 30 fixed-seed mismatch samples at tt (row dnl_mc)
+
+signoff runs the cond deck 30 times at tt with the kit's mismatch sections (mos_tt_mismatch and
+the others) and `.option seed=N` for N = 1 to 30. Over the 30 samples of the run above:
+
+| figure | least | greatest | mean | standard deviation |
+|--------|-------|----------|------|--------------------|
+| dnl_max_lsb (LSB) | 0.0162 | 0.1456 | 0.0737 | 0.0363 |
+| inl_max_lsb (LSB) | 0.0168 | 0.0895 | 0.0522 | 0.0191 |
+| min_step_lsb (LSB) | 0.8747 | 0.9860 | 0.9455 | 0.0311 |
+| dnl_c07_lsb, the 7 -> 8 step (LSB) | -0.1253 | +0.1456 | +0.0037 | 0.0767 |
+| lsb_ms (mS) | 0.5138 | 0.5238 | 0.5176 | 0.0025 |
+| g_c00_ms (mS) | 32.368 | 32.670 | 32.545 | 0.068 |
+
+Every sample is monotonic. The worst step of a sample is 7 -> 8 in 16 of the 30, and steps 1, 3,
+11 and 13 in the others. The worst sample, 0.146 LSB, leaves 0.354 LSB to the limit of 0.5 LSB.
+The plan's stand-in probes with 79 separate legs gave 0.17 LSB.
+
+A sample's seed fixes a sequence of random numbers, and the kit's model gives them to the devices
+in the order of the extracted netlist. A change of layout that renumbers the devices therefore
+draws other samples from the same seeds: the run with the first 66.6 um tiles
+(`signoff sim signoff/rhogate.toml cond --corner tt`, 2026-12-19) gave 0.025 to 0.165 LSB over its
+30 samples, and the run above 0.016 to 0.146 LSB.
+
+## drop: rail drop at code 0 (row rail_drop)
+
+| corner | vdrop_mv | limit | margin |
+|--------|----------|-------|--------|
+| tt | 30.755 | 100 mV | 69.2 mV |
+| ss | 45.605 | 100 mV | 54.4 mV |
+| ff | 20.341 | 100 mV | 79.7 mV |
+
+Probe figures on the block as first drawn: 30.8 / 45.6 / 20.3 mV. The drop agrees with
+1 mA / G(0) from the cond bench: 1 mA / 32.515 mS = 30.755 mV at tt.
+
+## leak: off-state current (stretch row leak_off)
+
+The row holds at 27 C at every process corner (`at = {temp = 27}` in the locked specification),
+so signoff runs the deck at 27 C with each corner's process and supply.
+
+| corner at 27 C | VDD | i_off_na (from VDD) | i_vvdd_na (into the 0 V source on VVDD) | limit | margin |
+|--------|-----|----------|-----------|-------|--------|
+| tt | 1.2 V | 3.787 | 3.833 | under 100 nA | 96.2 nA |
+| ss | 1.08 V | 0.220 | 0.230 | under 100 nA | 99.8 nA |
+| ff | 1.32 V | 40.715 | 40.907 | under 100 nA | 59.3 nA |
+
+Probe figures: 3.8 / 0.22 / 40.7 nA. The source holding VVDD at 0 V takes about 0.5% more than
+VDD gives, because the gate sources, also at VDD, leak into the drains through the gate oxide.
+The finger dummies add no leakage: the drain-side dummy has both diffusions on VVDD and the
+source-side one every terminal on VDD, and the edge-dummy ring every terminal on VDD (docs/sizing.md
+gives the off current with and without them at the schematic level).
+
+## decap: the decap tiles (the project's row decap)
+
+Three extracted rg_decap_tile cells in parallel between a node at VDD and 0 V, one AC point at
+1 MHz: c_decap_pf = 20.2765 pF at tt. docs/block.md compares it with the kit's closed form and
+model card (20.233 pF from the model card, plus 0.044 pF of extracted wiring).
+
+## Planted faults that these rows catch
+
+Both run in `signoff run signoff/rhogate.toml` (faults item), each in its own copy of the project,
+with the cond bench on the block extracted from the patched layout.
+
+| fault | patch | fails | figure under the fault (same run) |
+|-------|-------|-------|-----------------------------------|
+| msb_half | tests/faults/msb_half.patch: two point-symmetric pairs of G3's sites become fillers, so the MSB leg has 4 units in both layout and netlist | spec:dnl | dnl_max_lsb 5.0914 to 5.0917 LSB at the three corners, at step 7 -> 8; closed form -56/11 = -5.091 LSB |
+| open_gate_g2_mono | tests/faults/open_gate_g2_lvs.patch (the same cut as open_gate_g2_lvs): the 4-unit leg's gate stubs lose their Via1 | spec:monotonic | monotonic 0 at the three corners; at tt G(4) = 32.515 mS, equal to G(0), below G(3) = 34.068 mS |
+
+Under the open gate the run is not voided, so no shunt option was needed in the bench. The cut
+gates float; G(4) equals G(0) to the printed digit, so the 4-unit leg stays off, as the plan's
+probe found (gate current holding the floating gate near 1.18 V, architecture section 4). This run
+did not probe the gate's voltage.
+
+## Tests of the decks
+
+The decks are product code. tests/test_benches.py runs each deck in ngspice on stand-in
+subcircuits in tests/cases/ (a table of conductances chosen by the gate voltages, and a known
+capacitor for the tile), with the figures expected from the table in closed form: an ideal
+table; a DNL of 0.51 and of 0.49 at the 7 -> 8 step; the greatest |DNL|, greatest |INL| and least
+step each set at an early and a late step, in both orders; a negative step and a zero step
+(monotonic 0); the msb_half table; the drop, leak and decap figures with their sense; and
+stand-ins that must fail: the cell missing, the file missing, a garbled value, an operating point
+that cannot converge, a flat table (LSB of 0), a missing figure and garbled figure lines. Writing
+these cases found that the cond deck started its table at 0, 1, ..., 15 S, so a code whose
+operating point failed kept a made-up conductance and the figures read as a pass; the table now
+starts at zero.
+
+Second computations of one point of each bench (G(0) against 64 unit legs, the drop against
+1 mA / G(0), the off current against 79 unit widths, and the Monte Carlo spread against Pelgrom's
+law) are in docs/second-computations.md.
