@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef test signoff layout-check wiring-report check pictures pending clean
+.PHONY: all gds spice views lef test signoff layout-check wiring-report bench-report check pictures pending clean
 
 all: gds spice
 
@@ -60,6 +60,14 @@ wiring-report: build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice \
 	build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
 	signoff extract signoff/rhogate.toml rg_leg_array_k4 rg_pmos_unit
 	$(PYTHON) -m rhogate.reports.wiring
+
+# Bench figures at tt against a closed-form estimate or a simulation of one unit leg:
+# G(0), the drop, the off current and the mismatch sigma of the 7 -> 8 step. BENCH_RUNS
+# names the folders of the signoff runs to read, by default the last `signoff run`.
+BENCH_RUNS ?= build/signoff/rhogate
+bench-report: build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
+	signoff extract signoff/rhogate.toml rg_pmos_unit
+	$(PYTHON) -m rhogate.reports.benches $(BENCH_RUNS)
 
 # Tests, then the whole sign-off run, then what is still open
 check: clean

@@ -214,6 +214,13 @@ def model_libraries(netlist):
     return libraries
 
 
+def model_lines(netlist, corner):
+    """A deck's kit model libraries, its netlist and its temperature at the corner."""
+    return [*(f".lib {library} {section}" for library, section in model_libraries(netlist)),
+            f".include {Path(netlist['path']).name}",
+            f".temp {corner['temp']:g}"]
+
+
 def code0_deck(netlist, levels, sink, corner):
     """DC operating-point deck of one cell: each port at its level in V, a DC sink of
     sink A from VVDD, and the resistance (VDD - VVDD) / sink printed as r_ohm."""
@@ -226,9 +233,7 @@ def code0_deck(netlist, levels, sink, corner):
              "* and the ports at " + ", ".join(f"{port} = {level:g} V" for port, level in levels.items())
              + ".",
              "* Prints r_ohm.",
-             *(f".lib {library} {section}" for library, section in model_libraries(netlist)),
-             f".include {Path(netlist['path']).name}",
-             f".temp {corner['temp']:g}",
+             *model_lines(netlist, corner),
              "",
              f"XDUT {' '.join(ports)} {netlist['name']}",
              *(f"V_{port} {port} 0 DC {level:g}" for port, level in levels.items()),
@@ -244,16 +249,19 @@ def code0_deck(netlist, levels, sink, corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(run, netlist, levels, sink, corner):
-    """One batch ngspice run in its own folder under build/wiring; returns r_ohm."""
-    folder = ROOT / RUNS / run
+def run_deck(run, netlist, deck, names, runs=RUNS):
+    """One batch ngspice run of a deck in its own folder runs/run, beside a copy of the
+    netlist it includes; returns the value of each of names, which the deck prints once
+    each as 'name = number'. Any error, a missing figure or one that is not a finite
+    number voids the run."""
+    folder = ROOT / runs / run
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 
     # the kit's .spiceinit loads the PSP model and finds the model libraries
     shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     shutil.copy(netlist["path"], folder / Path(netlist["path"]).name)
-    (folder / "deck.sp").write_text(code0_deck(netlist, levels, sink, corner))
+    (folder / "deck.sp").write_text(deck)
 
     # run; the .spiceinit names the kit as $PDK_ROOT/$PDK
     environment = dict(os.environ, PDK=kit.KIT_NAME)
@@ -265,13 +273,24 @@ def simulate(run, netlist, levels, sink, corner):
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
 
-    # read r_ohm; any error voids the run
+    # read each figure; any error voids the run
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    found = re.findall(r"^r_ohm = (\S+)$", log, re.M)
-    value = spice_number(found[0]) if len(found) == 1 else None
-    if result.returncode != 0 or errors or value is None or not math.isfinite(value) or value <= 0:
-        detail = errors[0] if errors else f"exit {result.returncode}, r_ohm {found or 'not printed'}"
-        raise ReportError(f"ngspice run {run} failed ({detail}); see {RUNS}/{run}/ngspice.log")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.M)
+        value = spice_number(found[0]) if len(found) == 1 else None
+        if result.returncode != 0 or errors or value is None or not math.isfinite(value):
+            detail = errors[0] if errors else f"exit {result.returncode}, {name} {found or 'not printed'}"
+            raise ReportError(f"ngspice run {run} failed ({detail}); see {runs}/{run}/ngspice.log")
+        values[name] = value
+    return values
+
+
+def simulate(run, netlist, levels, sink, corner):
+    """One code-0 run in its own folder under build/wiring; returns r_ohm."""
+    value = run_deck(run, netlist, code0_deck(netlist, levels, sink, corner), ["r_ohm"])["r_ohm"]
+    if value <= 0:
+        raise ReportError(f"ngspice run {run} failed (r_ohm {value}); see {RUNS}/{run}/ngspice.log")
     return value
 
 

@@ -54,6 +54,7 @@ gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and 
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
+| `bench-report` | G(0), the drop, the off current and the 7 -> 8 mismatch sigma of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
 | `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
@@ -71,4 +72,4 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 | views/ | committed hand-over views: lef/ |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, extraction, review table, CI budget, pictures in img/ |
+| docs/ | block, leg array, wiring, second computations for the benches, extraction, review table, CI budget, pictures in img/ |
