@@ -69,7 +69,8 @@ bench-report: build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
 	signoff extract signoff/rhogate.toml rg_pmos_unit
 	$(PYTHON) -m rhogate.reports.benches $(BENCH_RUNS)
 
-# Tests, then the whole sign-off run, then what is still open
+# Tests, the whole sign-off run, the bench figures of that run against their second
+# computations, then what is still open
 check: clean
 	@echo "== build: every GDS and netlist from source ($$(date +%T))"
 	$(MAKE) gds spice
@@ -81,6 +82,7 @@ check: clean
 	$(MAKE) -s views
 	@echo "== signoff run signoff/rhogate.toml ($$(date +%T))"
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
+	echo "== bench-report ($$(date +%T))"; $(MAKE) -s bench-report || status=1; \
 	echo "== done ($$(date +%T))"; $(MAKE) -s pending; exit $$status
 
 # Pictures of layouts for the docs, drawn from the built GDS

@@ -23,7 +23,7 @@ Run the main job (build every GDS and netlist from source, then sign off):
 
     bash .ci/install && make signoff
 
-Run the tests (what CI runs: build, pytest, the whole sign-off run, the open items):
+Run the tests (what CI runs: build, pytest, the whole sign-off run, the bench report on it, the open items):
 
     bash .ci/install && make check
 
@@ -44,6 +44,21 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is si
 In rg_pmos_unit the source-side dummy has every terminal on VDD. The drain-side dummy has its
 gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and adds no leakage.
 
+## Benches
+
+Each bench is an ngspice deck in benches/ that `signoff run signoff/rhogate.toml` runs on the
+extracted rhogate_k4 at tt, ss and ff; `signoff sim signoff/rhogate.toml BENCH` runs one while
+designing. docs/benches.md gives every figure with its corner, limit, margin and run.
+
+| bench | measures | rows |
+|-------|----------|------|
+| cond | G(c) of each of the 16 codes at a 1 mA DC load; monotonic, DNL, INL, smallest step; also 30 fixed-seed mismatch samples at tt | monotonic, dnl, dnl_mc |
+| drop | VDD - VVDD at a 1 mA DC load and code 0 | rail_drop |
+| leak | current from VDD in the off state (every gate at VDD, VVDD at 0 V), at 27 C | leak_off (stretch) |
+| decap | the three decap tiles by a 1 MHz AC point | decap (the project's own row: at least 20 pF at typical) |
+
+The settle and snr benches are not built yet; their rows stay on signoff/pending.
+
 ## Make targets
 
 | target | what it does |
@@ -56,7 +71,7 @@ gate on VDD and both diffusions on VVDD, so it sees no drain-source voltage and 
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current and the 7 -> 8 mismatch sigma of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
-| `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, then prints signoff/pending |
+| `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, `bench-report` on that run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
 
 ## Open items
@@ -70,6 +85,7 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 |--------|----------|
 | rhogate/ | generators (primitives/, blocks/), the placement map, checks/, views/, reports/, kit access and drawing helpers |
 | views/ | committed hand-over views: lef/ |
+| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, second computations for the benches, extraction, review table, CI budget, pictures in img/ |
+| docs/ | block, leg array, wiring, benches, second computations for the benches, extraction, review table, CI budget, pictures in img/ |

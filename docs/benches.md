@@ -135,7 +135,12 @@ Probe figures: 3.8 / 0.22 / 40.7 nA. The source holding VVDD at 0 V takes about 
 VDD gives, because the gate sources, also at VDD, leak into the drains through the gate oxide.
 The finger dummies add no leakage: the drain-side dummy has both diffusions on VVDD and the
 source-side one every terminal on VDD, and the edge-dummy ring every terminal on VDD (docs/sizing.md
-gives the off current with and without them at the schematic level).
+gives the off current with and without them at the schematic level). The two filler sites do
+leak: a filler is drawn as a leg with its gate on VDD, so its middle finger has the full VDD
+across it in the off state, like an off leg. 81 units leak, not the 79 of the header legs, and
+the fillers add 2.5% to the off current (docs/second-computations.md counts them in the
+placement map and in the extracted block). In use, with VVDD about 31 mV under VDD, they carry
+next to nothing.
 
 ## decap: the decap tiles (the project's row decap)
 
