@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef test signoff layout-check wiring-report bench-report check pictures pending clean
+.PHONY: all gds spice views lef test signoff layout-check wiring-report bench-report sizing check pictures pending clean
 
 all: gds spice
 
@@ -60,6 +60,13 @@ wiring-report: build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice \
 	build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
 	signoff extract signoff/rhogate.toml rg_leg_array_k4 rg_pmos_unit
 	$(PYTHON) -m rhogate.reports.wiring
+
+# Sizing study of the unit leg (docs/sizing.md): the leg array and block drawn at each unit
+# size for their areas, then schematic runs of rhogate_k4 at each size (drop at ss, DNL over
+# 30 mismatch samples at tt, off current at ff and 27 C), two ngspice runs at once
+sizing: benches/cond.sp
+	$(KLAYOUT_RUN) -r rhogate/studies/sizing_area.py || status=$$?; rm -rf $$tmp; exit $$status
+	$(PYTHON) -m rhogate.studies.sizing
 
 # Bench figures at tt against a closed-form estimate or a simulation of one unit leg:
 # G(0), the drop, the off current and the mismatch sigma of the 7 -> 8 step. BENCH_RUNS

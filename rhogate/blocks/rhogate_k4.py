@@ -26,10 +26,10 @@ def check_decap(tiles=TILES, side=TILE_SIDE):
     return total
 
 
-def place_array(layout, top):
+def place_array(layout, top, width, length):
     """Leg array flattened one level, so its pin labels sit in the block's top cell;
     its VSS pin moves to the block's VSS strap."""
-    cell, placement = array.draw_array(layout)
+    cell, placement = array.draw_array(layout, width, length)
     instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
     instance.flatten(1)
     for name in ("Metal1.pin", "Metal1.text"):
@@ -45,10 +45,12 @@ def layer_box(layout, cell, name):
     return cell.dbbox_per_layer(index(layout, name))
 
 
-def draw_block(layout):
+def draw_block(layout, width=array.UNIT_WIDTH, length=array.UNIT_LENGTH):
+    """The block with unit fingers width by length in um; the drawn product uses the
+    unit leg's own size."""
     check_decap()
     top = layout.create_cell(CELL)
-    placement = place_array(layout, top)
+    placement = place_array(layout, top, width, length)
     wide_space = kit.rule("Mn_e")
 
     # outlines the supplies leave from
@@ -105,8 +107,10 @@ def draw_block(layout):
     return top, placement
 
 
-def netlist_lines(placement):
-    lines = array.netlist_lines(placement)
+def netlist_lines(placement, width=array.UNIT_WIDTH, length=array.UNIT_LENGTH, diffusions=array.DIFFUSIONS,
+                  gates=array.GATES):
+    """The array's lines, with the arguments of array.netlist_lines, and the decap tiles."""
+    lines = array.netlist_lines(placement, width, length, diffusions, gates)
     for number in range(TILES):
         lines.append(tile.device_line(TILE_SIDE, "VVDD", "VSS", f"XC{number}"))
     return lines

@@ -4,8 +4,8 @@ from rhogate import kit
 from rhogate.layout import box, db, index, new_layout, port, snap_up, strip_annotations, write_views
 from rhogate.placement import EDGE, FILLER, leg_map, map_problems, weight_names
 from rhogate.primitives.rg_guard_ring import draw_ring
-from rhogate.primitives.rg_pmos_unit import (DUMMY_DIFFUSIONS, DUMMY_GATES, FILLER_GATES, device_lines,
-                                             draw_leg)
+from rhogate.primitives.rg_pmos_unit import (DIFFUSIONS, DUMMY_DIFFUSIONS, DUMMY_GATES, FILLER_GATES, GATES,
+                                             UNIT_LENGTH, UNIT_WIDTH, device_lines, draw_leg)
 from rhogate.primitives.rg_rail_strap import draw_strap
 
 CELL = "rg_leg_array_k4"
@@ -26,14 +26,14 @@ PITCH_RULES = (("Activ.drawing", "Act_b"), ("GatPoly.drawing", "Gat_b"),
                ("Cont.drawing", "Cnt_b"), ("Metal1.drawing", "M1_b"))
 
 
-def draw_site_cells(layout):
-    """Leg, filler and edge dummy, all without a well tie. Returns the cells and the
-    leg's port shapes, which every site shares."""
+def draw_site_cells(layout, width=UNIT_WIDTH, length=UNIT_LENGTH):
+    """Leg, filler and edge dummy, all without a well tie, with fingers width by length
+    in um. Returns the cells and the leg's port shapes, which every site shares."""
     cells = {}
     for name, gates, diffusions in ((LEG_CELL, None, None), (FILLER_CELL, FILLER_GATES, None),
                                     (EDGE_CELL, DUMMY_GATES, DUMMY_DIFFUSIONS)):
         cell = layout.create_cell(name)
-        arguments = {}
+        arguments = {"width": width, "length": length}
         if gates:
             arguments["gates"] = gates
         if diffusions:
@@ -102,13 +102,15 @@ def place_sites(layout, top, placement, cells, leg):
     return pitch_x, pitch_y, stubs
 
 
-def draw_array(layout):
+def draw_array(layout, width=UNIT_WIDTH, length=UNIT_LENGTH):
+    """The array with unit fingers width by length in um; the drawn product uses the
+    unit leg's own size."""
     top = layout.create_cell(CELL)
     placement = leg_map(BITS)
     problems = map_problems(placement, BITS)
     if problems:
         raise RuntimeError("site map: " + "; ".join(problems))
-    cells, leg = draw_site_cells(layout)
+    cells, leg = draw_site_cells(layout, width, length)
     pitch_x, pitch_y, stubs = place_sites(layout, top, placement, cells, leg)
 
     # guard ring around every site, the edge dummies included
@@ -206,17 +208,21 @@ def site_name(column, row):
     return f"c{column + 5}r{row + 5}"
 
 
-def netlist_lines(placement):
-    """Three fingers a site: legs on their weight's gate, fillers and edge dummies tied off."""
+def netlist_lines(placement, width=UNIT_WIDTH, length=UNIT_LENGTH, diffusions=DIFFUSIONS, gates=GATES):
+    """Three fingers a site: legs on their weight's gate, fillers and edge dummies tied off.
+    The drawn product uses the defaults; a study may pass another finger size in um, or
+    another row of leg diffusions and gates, which the fillers follow with G on VDD."""
+    filler_gates = FILLER_GATES if gates == GATES else tuple("VDD" if gate == "G" else gate for gate in gates)
+    size = {"width": width, "length": length}
     lines = []
     for (column, row), name in sorted(placement.items()):
         prefix = f"XM{site_name(column, row)}_"
         if name == EDGE:
-            lines += device_lines(prefix, DUMMY_DIFFUSIONS, DUMMY_GATES)
+            lines += device_lines(prefix, DUMMY_DIFFUSIONS, DUMMY_GATES, **size)
         elif name == FILLER:
-            lines += device_lines(prefix, gates=FILLER_GATES)
+            lines += device_lines(prefix, diffusions, filler_gates, **size)
         else:
-            lines += device_lines(prefix, rename={"G": name})
+            lines += device_lines(prefix, diffusions, gates, rename={"G": name}, **size)
     return lines
 
 

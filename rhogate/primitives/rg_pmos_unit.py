@@ -22,10 +22,10 @@ DUMMY_GATES = ("VDD", "VDD", "VDD")
 FILLER_GATES = ("VDD", "VDD", "VDD")
 
 
-def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES):
-    """Fingers on one active with the VDD rail above and the VVDD rail below.
-    A gate on VDD is contacted under the VDD rail; the gate G runs down under the
-    VVDD rail to its pad. Returns the port shapes."""
+def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES, width=UNIT_WIDTH, length=UNIT_LENGTH):
+    """Fingers on one active with the VDD rail above and the VVDD rail below, each
+    finger width by length in um. A gate on VDD is contacted under the VDD rail; the
+    gate G runs down under the VVDD rail to its pad. Returns the port shapes."""
     metal_space = kit.rule("M1_b")
     metal_endcap = kit.rule("M1_c1")
     metal_area = kit.rule("M1_d")
@@ -43,7 +43,7 @@ def draw_leg(layout, cell, diffusions=DIFFUSIONS, gates=GATES):
     fingers = len(gates)
     if len(diffusions) != fingers + 1:
         raise ValueError(f"{fingers} gates need {fingers + 1} diffusions, not {len(diffusions)}")
-    device = pcell(layout, "pmos", {"w": um(fingers * UNIT_WIDTH), "l": um(UNIT_LENGTH),
+    device = pcell(layout, "pmos", {"w": um(fingers * width), "l": um(length),
                                     "ng": str(fingers)})
     place_flat(cell, device)
     strips = boxes(layout, cell, "Metal1.drawing")
@@ -142,10 +142,12 @@ def draw_unit(layout):
     return cell
 
 
-def device_lines(prefix="XM", diffusions=DIFFUSIONS, gates=GATES, rename=None):
-    """One line a finger, left to right: source on its left diffusion, drain on its right."""
+def device_lines(prefix="XM", diffusions=DIFFUSIONS, gates=GATES, rename=None, width=UNIT_WIDTH,
+                 length=UNIT_LENGTH):
+    """One line a finger, left to right: source on its left diffusion, drain on its right;
+    each finger width by length in um."""
     rename = rename or {}
-    size = f"w={um(UNIT_WIDTH)} l={um(UNIT_LENGTH)} ng=1 m=1"
+    size = f"w={um(width)} l={um(length)} ng=1 m=1"
     lines = []
     for index, gate in enumerate(gates):
         source, drain = diffusions[index], diffusions[index + 1]

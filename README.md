@@ -70,6 +70,7 @@ The settle and snr benches are not built yet; their rows stay on signoff/pending
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current and the 7 -> 8 mismatch sigma of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
+| `sizing` | sizing study of the unit leg on the schematic: drop at ss, worst DNL over 30 mismatch samples, off current at ff and 27 C, and areas, at four unit sizes (docs/sizing.md); needs benches/cond.sp |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
 | `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, `bench-report` on that run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
@@ -83,9 +84,9 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, views/, reports/, kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, views/, reports/, studies/, kit access and drawing helpers |
 | views/ | committed hand-over views: lef/ |
 | benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, benches, second computations for the benches, extraction, review table, CI budget, pictures in img/ |
+| docs/ | block, leg array, wiring, benches, second computations for the benches, extraction, sizing, review table, CI budget, pictures in img/ |

@@ -17,7 +17,7 @@ a finding today, or the part of the library that will bring that answer. A row s
 | L3 | the SNR trend rule had no numbers | rules fixed in the architecture before code, closed-form values in the study report | open |
 | B1 | the array and the block were each far over one work item | the leg array was split into placement with drawn rows and dummies, then routing with LVS, and the block came after them. rg_leg_array_k4 measures 2392.9 um2 and rhogate_k4 16799 um2 (with the 67 um decap tiles) in `signoff run signoff/rhogate.toml` of 2026-12-19, and the area row is met. | answered |
 | B2 | the settling band was wrong for the smallest step | the settle bench with a per-corner band, and the recorded reltol run at ff | open |
-| B3 | dummies could use up the leakage headroom | the drain-side dummy of rg_pmos_unit has its gate on VDD and both diffusions on VVDD, which `tests/test_pmos_unit.py` checks in the netlist and on the layout. The leak bench at ff with and without dummies comes with the benches. | layout answered, leakage figure open |
+| B3 | dummies could use up the leakage headroom | the drain-side dummy of rg_pmos_unit has its gate on VDD and both diffusions on VVDD, which `tests/test_pmos_unit.py` checks in the netlist and on the layout. On the schematic, `make sizing` of 2026-12-19 gives an off current at ff and 27 C of 41.0 nA as drawn, 40.2 nA without finger dummies and 80.8 nA with the drain-side dummy's outer diffusion on VDD (docs/sizing.md, section "Finger dummies at the drawn unit"). On the extracted block the leak bench gives 40.7 nA at ff and 27 C in `signoff run signoff/rhogate.toml` of 2026-12-19, 59.3 nA under the stretch row's 100 nA (docs/benches.md). The sizing study keeps the unit at W = 1 um, L = 0.13 um. | answered |
 | N1 | the table-against-transient compare passes forever if the behavioural table is rebuilt from the layout just built | the tran_table bench reading only the committed behavioural table, and the faults lsb_half_table and swapped_codes; they come with the hand-over views | open |
 | N2 | at 1e5 samples the seed decided the SNR trend test | x and n drawn once per sigma and shared by every k, the estimator's bias subtracted, the 1e5 estimate held to the closed form within 3 standard errors, the sampled rules judged at 1e7 in `make snr-full`; they come with the leakage study | open |
 | N3 | the hand-over views had no off state | the Verilog and Verilog-A views taking GB, with G_off = i_off / vdd at tt. The leak bench now measures i_off: 3.787 nA at tt and 27 C (docs/benches.md), so G_off = 3.16 nS; the views come later | open |
