@@ -5,9 +5,11 @@ specification, and answers finding B3 of the design review (dummies could use th
 headroom) at schematic level. It keeps the drawn unit, W = 1 um and L = 0.13 um, and names the
 size to move to if a later bench takes the margin.
 
-Every figure of the study on this page comes from one run of `make sizing` on 2026-12-19,
-started at 23:56 UTC: 258 ngspice runs and one KLayout run, 5 min 23 s on a shared 8-core
-machine with two ngspice runs at once, 15.5 CPU-minutes (15 min 6 s user, 22 s system). The target prints each figure as `name = number`, the unit in the
+Every figure of the study on this page comes from one run of `make sizing` on a fresh clone
+of the block with its 67 um decap tiles, started at 00:05 UTC on 2026-12-20: 258 ngspice runs
+and one KLayout run, 5 min 39 s on a shared 8-core machine with two ngspice runs at once,
+16.3 CPU-minutes (15 min 53 s user, 23 s system). An earlier run on 2026-12-19, with the first
+66.6 um tiles, printed the same simulated figures; only the block areas changed. The target prints each figure as `name = number`, the unit in the
 name, and exits non-zero when a netlist is missing or a run fails or prints no readable figure.
 
     make sizing
@@ -21,7 +23,7 @@ and layout come from the same functions at their defaults and are unchanged). Ea
 leg finger between its source-side and drain-side finger dummies, one `sg13_lv_pmos` line a
 finger; the 40 edge-dummy sites and the 2 fillers are in the netlist at the same finger size.
 
-Each deck takes the header of sign-off's own run decks, as the lead read it from them: a title
+Each deck takes the header of sign-off's own run decks, as read from those decks: a title
 line; the kit's corner libraries `cornerMOSlv.lib` and `cornerMOShv.lib` at `mos_tt`, `mos_ss` or `mos_ff`,
 `cornerRES.lib` at `res_typ`, `res_wcs` or `res_bcs`, `cornerCAP.lib` at `cap_typ`, `cap_wcs`
 or `cap_bcs`, `cornerHBT.lib hbt_typ` and `cornerDIO.lib dio_tt`; `.option seed=N`, `.temp T`,
@@ -33,7 +35,7 @@ models. Corners, supplies and temperatures are those of the specification (the p
 | figure | bench | corner |
 |--------|-------|--------|
 | drop | `rhogate/studies/drop.sp`: 1 mA DC sink from VVDD, code 0 (G0..G3 at VDD, GB at 0 V); prints vdrop_mv = VDD - VVDD | ss: mos_ss, res_wcs, cap_wcs, 1.08 V, 125 C |
-| DNL | `benches/cond.sp`, the lead's cond bench as it stands: G(c) at a 1 mA sink for c = 0..15, end-point LSB = (G(15) - G(0)) / 15, prints dnl_max_lsb = largest abs DNL(c) | tt: 1.2 V, 27 C; 30 mismatch samples |
+| DNL | `benches/cond.sp`, the cond bench: G(c) at a 1 mA sink for c = 0..15, end-point LSB = (G(15) - G(0)) / 15, prints dnl_max_lsb = largest abs DNL(c) | tt: 1.2 V, 27 C; 30 mismatch samples |
 | off current | `rhogate/studies/leak.sp`: G0..G3 and GB at VDD, VVDD held at 0 V, no load; prints i_off_na, the current drawn from VDD | ff: mos_ff, res_bcs, cap_bcs, 1.32 V, at 27 C as the leak_off row |
 | area | `rhogate/studies/sizing_area.py`: the leg array and the block drawn by their generators at the unit size, bounding box | drawn, no corner |
 
@@ -43,17 +45,17 @@ Worst DNL is the largest dnl_max_lsb over the 30 samples, the first seed winning
 
 | unit W / L (um) | drop at ss (mV) | worst DNL over 30 samples at tt (LSB) | off current at ff, 27 C (nA) | leg array area (um2) | block area (um2) |
 |-----------------|-----------------|---------------------------------------|------------------------------|----------------------|------------------|
-| 0.5 / 0.13 | 92.29 | 0.192 (seed 24) | 25.4 | 2,166.8 | 16,618.8 |
-| **1 / 0.13, drawn** | **45.33** | **0.156 (seed 24)** | **41.0** | **2,392.9** | **16,618.8** |
-| 2 / 0.13 | 22.75 | 0.140 (seed 21) | 69.4 | 2,845.2 | 17,802.7 |
-| 2 / 0.26 | 45.09 | 0.066 (seed 24) | 8.46 | 3,142.0 | 18,114.3 |
+| 0.5 / 0.13 | 92.29 | 0.192 (seed 24) | 25.4 | 2,166.8 | 16,798.7 |
+| **1 / 0.13, drawn** | **45.33** | **0.156 (seed 24)** | **41.0** | **2,392.9** | **16,798.7** |
+| 2 / 0.13 | 22.75 | 0.140 (seed 21) | 69.4 | 2,845.2 | 17,889.9 |
+| 2 / 0.26 | 45.09 | 0.066 (seed 24) | 8.46 | 3,142.0 | 18,201.4 |
 | limit (row) | <= 100 (rail_drop) | <= 0.5 (dnl_mc) | < 100 (leak_off, stretch) | | <= 50,000 (area) |
 
 All 30 samples are monotonic at every size. The longer length is W = 2 um at L = 0.26 um
 because it keeps the drawn W/L, so it keeps the drop (45.09 against 45.33 mV at ss), and has
 four times the gate area, whose square root divides the kit's threshold and mobility mismatch
 terms (see the last section). The block area at W = 0.5 um equals the drawn one: the block is
-67.8 um tall at both, the height of the decap tiles, with the array 52.7 and 58.2 um tall
+68.2 um tall at both, the height of the decap tiles, with the array 52.7 and 58.2 um tall
 beside them.
 
 The table rounds the printed figures SIZE.vdrop_ss_mv, SIZE.dnl_mc_max_lsb with
@@ -100,14 +102,16 @@ leak_off figure, which is the current from VDD).
 ## Against the plan's figures
 
 The plan (section 1) gives figures of stand-in probes (79 separate legs, no wiring) and of the
-block as first drawn (extracted rc netlist). The lead reported a worst dnl_mc of 0.165 LSB at tt
-from the first sign-off run on the extracted block.
+block as first drawn (extracted rc netlist). On the extracted block, the first cond run with its
+30 samples (`signoff sim signoff/rhogate.toml cond --corner tt` of 2026-12-19, 66.6 um tiles)
+gave a worst dnl_mc of 0.165 LSB at tt, and `signoff run signoff/rhogate.toml` of 2026-12-19 with
+the 67 um tiles 0.146 LSB (Benches, section "Monte Carlo").
 
 | figure at W = 1 um, L = 0.13 um | this study (schematic) | stand-in probes | extracted block |
 |---------------------------------|------------------------|-----------------|-----------------|
 | drop at ss, 1 mA, code 0 | 45.33 mV | 45.3 mV | 45.6 mV |
 | drop at tt, 1 mA, code 0 | 30.49 mV | 30.5 mV | 30.8 mV |
-| worst DNL over 30 samples at tt | 0.156 LSB | 0.17 LSB | 0.165 LSB (lead's first sign-off run) |
+| worst DNL over 30 samples at tt | 0.156 LSB | 0.17 LSB | 0.165 LSB (66.6 um tiles) and 0.146 LSB (67 um tiles) |
 | off current at ff, 27 C | 41.0 nA, 0.506 nA per um | about 40 nA, 0.5 nA per um | 40.7 nA |
 
 The drop at tt, 30.4877 mV, equals the schematic figure of *Wiring of the leg array*, section
@@ -119,7 +123,7 @@ instance its own deviations with `agauss` as the netlist is read, so the same se
 different samples. The worst of 30 moves a good deal from one set of draws to another: in this
 study two sets of 30 samples at the drawn unit with nearly the same mean (0.0708 and 0.0697
 LSB, all terms and the length term alone, in the last section) have worsts of 0.156 and 0.202
-LSB. The 0.156, 0.165 and 0.17 LSB of the three netlists differ by much less than that. The
+LSB. The 0.146 to 0.17 LSB of the netlists (schematic, extracted at both tile sizes, stand-in) differ by much less than that. The
 samples of the four sizes come from one seed list on netlists of one structure, so the sizes are
 compared on the same draws (seed 24 is the worst at three of them).
 
@@ -162,7 +166,7 @@ against 0.5 LSB, off current at ff and 27 C 41.0 nA against the 100 nA stretch r
 - W = 2 um, L = 0.13 um: halves the drop, but the off current rises to 69.4 nA (31 nA under
   the stretch row) and the matching does not improve (mean 0.071 LSB). Not taken.
 - W = 2 um, L = 0.26 um: the same drop as the drawn unit (45.1 mV), worst DNL 0.066 LSB and
-  8.5 nA off, for 749 um2 more array (+31%) and 1,495.5 um2 more block (+9%, 18,114 um2 against
+  8.5 nA off, for 749 um2 more array (+31%) and 1,402.7 um2 more block (+8%, 18,201 um2 against
   the 50,000 um2 row). Each unit has four times the gate area and twice the gate width, so the
   code drivers switch between two and four times the gate capacitance (overlap grows with W,
   channel with W L); that was not simulated, and the settle bench was not run at this size.
