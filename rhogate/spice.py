@@ -1,5 +1,6 @@
-"""SPICE netlist reading"""
+"""SPICE netlist and ngspice figure reading"""
 
+import math
 import os
 import re
 
@@ -9,8 +10,16 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?")
 
 
+# A figure line of an ngspice run, as the decks print it: name = number
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+
+
 class NetlistError(Exception):
     """A netlist that cannot be read."""
+
+
+class FigureError(Exception):
+    """An ngspice log whose figure lines cannot be read."""
 
 
 def spice_number(text):
@@ -40,3 +49,21 @@ def statements(path):
             continue
         found.append([number, text])
     return found
+
+
+def read_figures(text, where):
+    """Every `name = number` line of an ngspice log, by name. A figure line whose value is
+    not a finite number, or a name printed twice, raises FigureError naming where and the line."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value_text = match.groups()
+        value = spice_number(value_text)
+        if value is None or not math.isfinite(value):
+            raise FigureError(f"{where}:{number}: garbled figure line {line.strip()!r}")
+        if name in figures:
+            raise FigureError(f"{where}:{number}: {name} printed twice")
+        figures[name] = value
+    return figures

@@ -32,10 +32,10 @@ def test_log_with_every_figure():
 
 
 @pytest.mark.parametrize("name, says", [
-    ("sizing_garbled_number.txt", "is not a number"),
-    ("sizing_not_finite.txt", "is not finite"),
-    ("sizing_missing_figure.txt", "printed 0 times"),
-    ("sizing_printed_twice.txt", "printed 2 times"),
+    ("sizing_garbled_number.txt", "garbled figure line"),
+    ("sizing_not_finite.txt", "garbled figure line"),
+    ("sizing_missing_figure.txt", "not printed"),
+    ("sizing_printed_twice.txt", "printed twice"),
     ("sizing_aborted.txt", "aborted"),
     ("sizing_error_line.txt", "couldn't be loaded"),
 ])

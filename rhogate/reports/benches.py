@@ -18,18 +18,17 @@ figure is missing or garbled, or a simulation fails.
 
 import math
 import os
-import re
 import sys
 import tomllib
 
-from rhogate import kit
+from rhogate import kit, spice
 from rhogate.placement import BIAS, EDGE, FILLER, leg_map, weight_names
 from rhogate.primitives.rg_leg_array_k4 import BITS
 from rhogate.primitives.rg_pmos_unit import CELL as UNIT
 from rhogate.primitives.rg_pmos_unit import DIFFUSIONS, DUMMY_DIFFUSIONS, MODEL
 from rhogate.reports.wiring import (EXTRACTED, LIMITS, ROOT, TYPICAL, ReportError, model_lines, nets,
                                     read_netlist, run_deck, typical_corner)
-from rhogate.spice import NetlistError, spice_number
+from rhogate.spice import FigureError, NetlistError, spice_number
 
 RUNS = "build/signoff/rhogate"
 UNIT_RUNS = "build/bench-report"
@@ -61,10 +60,6 @@ TOLERANCES = {
     "dnl_sigma": (0.6, 1.5),
 }
 
-# A figure line of a run log, as the decks print it
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
-
-
 # --- run logs -----------------------------------------------------------------------------
 
 def run_log(folders, bench, corner):
@@ -81,20 +76,12 @@ def run_log(folders, bench, corner):
 def read_figures(path):
     """Every `name = number` line of a run log, by name. A figure line whose value is not
     a finite number, or a name printed twice, fails."""
-    figures = {}
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            match = FIGURE.match(line.strip())
-            if not match:
-                continue
-            name, text = match.groups()
-            value = spice_number(text)
-            if value is None or not math.isfinite(value):
-                raise ReportError(f"{path}:{number}: garbled figure line {line.strip()!r}")
-            if name in figures:
-                raise ReportError(f"{path}:{number}: {name} printed twice")
-            figures[name] = value
-    return figures
+        text = handle.read()
+    try:
+        return spice.read_figures(text, path)
+    except FigureError as error:
+        raise ReportError(str(error)) from None
 
 
 def figure(folders, bench, corner, name):

@@ -20,7 +20,7 @@ from rhogate.primitives.rg_leg_array_k4 import CELL as ARRAY
 from rhogate.primitives.rg_pmos_unit import CELL as UNIT
 from rhogate.primitives.rg_pmos_unit import DUMMY_GATES, FILLER_GATES, GATES, MODEL, UNIT_WIDTH
 from rhogate.primitives.rg_rail_strap import METALS, VIAS
-from rhogate.spice import NetlistError, spice_number, statements
+from rhogate.spice import FigureError, NetlistError, read_figures, spice_number, statements
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = "build/spice/{cell}.spice"
@@ -273,17 +273,17 @@ def run_deck(run, netlist, deck, names, runs=RUNS):
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
 
-    # read each figure; any error voids the run
+    # read each figure; any error, a garbled or twice-printed figure or a missing one voids the run
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.M)
-        value = spice_number(found[0]) if len(found) == 1 else None
-        if result.returncode != 0 or errors or value is None or not math.isfinite(value):
-            detail = errors[0] if errors else f"exit {result.returncode}, {name} {found or 'not printed'}"
-            raise ReportError(f"ngspice run {run} failed ({detail}); see {runs}/{run}/ngspice.log")
-        values[name] = value
-    return values
+    try:
+        printed = read_figures(log, "ngspice.log")
+    except FigureError as error:
+        errors.append(str(error))
+    missing = [name for name in names if name not in printed] if not errors else []
+    if result.returncode != 0 or errors or missing:
+        detail = errors[0] if errors else f"exit {result.returncode}, {', '.join(missing) or 'no figure'} not printed"
+        raise ReportError(f"ngspice run {run} failed ({detail}); see {runs}/{run}/ngspice.log")
+    return {name: printed[name] for name in names}
 
 
 def simulate(run, netlist, levels, sink, corner):

@@ -10,7 +10,6 @@ figure as `name = number`, the unit in the name. Exits non-zero when a netlist i
 missing or a run fails or prints no readable figure.
 """
 
-import math
 import os
 import re
 import shutil
@@ -20,11 +19,12 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from rhogate import kit
+from rhogate import kit, spice
 from rhogate.blocks import rhogate_k4 as block
 from rhogate.placement import EDGE, leg_map
 from rhogate.primitives import rg_leg_array_k4 as array
 from rhogate.primitives import rg_pmos_unit as unit
+from rhogate.spice import FigureError
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "sizing"
@@ -71,7 +71,6 @@ LIBRARIES = (("cornerMOSlv.lib", "{mos}"), ("cornerMOShv.lib", "{mos}"), ("corne
 
 # Lines of an ngspice log that void a run
 FAILURES = re.compile(r"\berror\b|aborted|timestep too small|singular matrix|no convergence", re.I)
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # Figures each bench prints
 PRINTS = {"cond": ("dnl_max_lsb", "monotonic", "lsb_ms", "g_c00_ms"), "drop": ("vdrop_mv",),
@@ -165,28 +164,18 @@ def compose(netlist, bench, title, corner, temp, seed, mismatch, zeroed=()):
 
 def read_figures(log, names, run):
     """The named figures printed as `name = number` in an ngspice log. Any error line, a
-    figure missing, printed twice or not a finite number fails."""
+    garbled figure line, a figure printed twice or a named figure missing fails."""
     failures = [line.strip() for line in log.splitlines() if FAILURES.search(line)]
     if failures:
         raise StudyError(f"run {run}: ngspice reported '{failures[0]}'")
-    printed = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            printed.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
-    for name in names:
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise StudyError(f"run {run}: {name} printed {len(values)} times, not once")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise StudyError(f"run {run}: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise StudyError(f"run {run}: {name} = {values[0]} is not finite")
-        figures[name] = value
-    return figures
+    try:
+        printed = spice.read_figures(log, f"run {run}")
+    except FigureError as error:
+        raise StudyError(str(error)) from None
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise StudyError(f"run {run}: {', '.join(missing)} not printed")
+    return {name: printed[name] for name in names}
 
 
 def simulate(folder, deck, names):
