@@ -13,8 +13,19 @@ ihp-sg13g2.magicrc. LVS compares Magic's netlist with the schematic in Netgen 1.
 
 With "rc", signoff runs `extract all`, then `extresist all` with threshold 0 and tolerance 1e-6,
 and writes the netlist with `ext2spice extresist on`. The extracted netlists it simulates are
-build/signoff/rhogate/netlists/CELL.spice. In the run of 2026-12-19 rhogate_k4's netlist holds
-2663 resistors and 235 capacitors beside its devices. docs/wiring.md compares the array's
+build/signoff/rhogate/netlists/CELL.spice. In the run of `bash .ci/run` of 2026-12-20 (the
+block with its 67 um decap tiles) rhogate_k4's netlist holds 8048 resistors and 235 capacitors
+beside its 363 PMOS fingers and 3 cap_cmim. This page gave 2663 resistors before; `signoff run
+signoff/rhogate.toml --only pex` of 2026-12-20 on the last commit with the 66.6 um tiles also
+gives 8048 resistors and 235 capacitors, so that figure came from a run older than the layout it
+described.
+
+Magic's resistance extraction is not the same to the byte from one run to the next: two runs of
+`signoff run` on one layout (2026-12-19 and 2026-12-20) named the pieces of VVDD differently
+(VVDD__label1xt41 in one, VVDD__label1xt60 in the other), with the same device order and the same
+count of resistors. The cond bench's nominal figures agreed to six digits (dnl_max_lsb 3.477893e-3
+and 3.477896e-3 at tt), and the standard deviation of dnl_c07_lsb over the 30 mismatch samples
+moved in its third digit (0.07672 and 0.07679 LSB). docs/wiring.md compares the array's
 extracted wiring with a closed-form estimate.
 
 ## Second extraction with klayout-pex
@@ -119,4 +130,4 @@ A CI step would need Python 3.12, the venv with klayout-pex fetched from PyPI (2
 in the run above), tries 2 and 3 (42 s and 103 s of one core) and the comparison (6.5 s). Run one
 after the other, that is about 3 minutes. Try 1's mode, RC, took 46 minutes to its netlist, and that netlist gave no DC solution within
 600 s. The step is not wired
-in; whether the comparison is worth it in CI is for the lead to decide.
+in: CI runs Magic only, and klayout-pex in CI is an open choice.
