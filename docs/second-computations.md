@@ -25,6 +25,11 @@ The cond run covers tt, ss, ff and the 30 mismatch samples at tt. It took 2 min 
 time on the 8 shared cores. `make bench-report` took 2.8 s of wall time, including its
 `signoff extract`.
 
+These runs were on the block before its TopMetal1 plate over the decap tiles was redrawn at
+full height (docs/block.md). CI runs `make bench-report` after `signoff run` on every build; on
+the current layout, `bash .ci/run` of 2026-12-20 printed the ratios g0_ratio = 0.996146,
+vdrop_ratio = 0.999999, i_off_ratio = 1.00019 and dnl_sigma_ratio = 0.98631.
+
 For comparison, architecture section 1 gives probe figures for the block as first drawn at tt:
 G(0) = 32.5 mS, LSB = 0.517 mS, drop 30.8 mV and off current 3.8 nA at 27 C. The cond run above
 printed lsb_ms = 0.516884 at tt.
