@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 
 # SPICE scale suffixes
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -67,3 +68,17 @@ def read_figures(text, where):
             raise FigureError(f"{where}:{number}: {name} printed twice")
         figures[name] = value
     return figures
+
+
+def print_figures(figures, who):
+    """Print each (name, value) as `name = number`. A value that is not a finite number is
+    never printed as a figure: it is named on standard error under who, and returned in the
+    list of problems, which is empty when every figure was printed."""
+    problems = []
+    for name, value in figures:
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            problems.append(f"{name} is {value}")
+            print(f"{who}: FAIL {name} is {value}", file=sys.stderr)
+    return problems

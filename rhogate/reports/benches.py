@@ -28,7 +28,7 @@ from rhogate.primitives.rg_pmos_unit import CELL as UNIT
 from rhogate.primitives.rg_pmos_unit import DIFFUSIONS, DUMMY_DIFFUSIONS, MODEL
 from rhogate.reports.wiring import (EXTRACTED, LIMITS, ROOT, TYPICAL, ReportError, model_lines, nets,
                                     read_netlist, run_deck, typical_corner)
-from rhogate.spice import FigureError, NetlistError, spice_number
+from rhogate.spice import FigureError, NetlistError, print_figures, spice_number
 
 RUNS = "build/signoff/rhogate"
 UNIT_RUNS = "build/bench-report"
@@ -385,10 +385,7 @@ def main(arguments):
         return 1
 
     # a figure that is not a finite number is never printed as one
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-        if not math.isfinite(value):
-            failures.append(f"{name} is {value}")
+    failures += print_figures(figures, "bench report")
     for failure in failures:
         print(f"bench report: FAIL {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -13,7 +13,6 @@ gives the commands. Magic's netlist is build/extracted/rg_leg_array_k4.spice, wh
 non-zero when a netlist cannot be read or a simulation fails.
 """
 
-import math
 import sys
 from collections import defaultdict
 
@@ -22,7 +21,7 @@ from rhogate.primitives.rg_leg_array_k4 import BITS
 from rhogate.primitives.rg_leg_array_k4 import CELL as ARRAY
 from rhogate.reports.wiring import (ARRAY_SINK_A, EXTRACTED, ROOT, SCHEMATIC, ReportError, nets,
                                     read_netlist, read_two_terminal, simulate, typical_corner)
-from rhogate.spice import NetlistError, statements
+from rhogate.spice import NetlistError, print_figures, statements
 
 # The supply pair whose coupling is most of the array's wiring capacitance
 SUPPLY_PAIR = ("VDD", "VVDD")
@@ -104,14 +103,8 @@ def main(arguments):
         print(f"kpex comparison: {error}", file=sys.stderr)
         return 1
 
-    # a figure that is not a finite number is never printed
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"kpex comparison: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    # a figure that is not a finite number is never printed as one
+    return 1 if print_figures(figures, "kpex comparison") else 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Wiring report of the leg array"""
 
-import math
 import os
 import re
 import shutil
@@ -20,7 +19,7 @@ from rhogate.primitives.rg_leg_array_k4 import CELL as ARRAY
 from rhogate.primitives.rg_pmos_unit import CELL as UNIT
 from rhogate.primitives.rg_pmos_unit import DUMMY_GATES, FILLER_GATES, GATES, MODEL, UNIT_WIDTH
 from rhogate.primitives.rg_rail_strap import METALS, VIAS
-from rhogate.spice import FigureError, NetlistError, read_figures, spice_number, statements
+from rhogate.spice import FigureError, NetlistError, print_figures, read_figures, spice_number, statements
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = "build/spice/{cell}.spice"
@@ -697,14 +696,8 @@ def main():
         print(f"wiring report: {error}", file=sys.stderr)
         return 1
 
-    # a figure that is not a finite number is never printed
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"wiring report: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    # a figure that is not a finite number is never printed as one
+    return 1 if print_figures(figures, "wiring report") else 0
 
 
 if __name__ == "__main__":

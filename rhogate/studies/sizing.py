@@ -24,7 +24,7 @@ from rhogate.blocks import rhogate_k4 as block
 from rhogate.placement import EDGE, leg_map
 from rhogate.primitives import rg_leg_array_k4 as array
 from rhogate.primitives import rg_pmos_unit as unit
-from rhogate.spice import FigureError
+from rhogate.spice import FigureError, print_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "sizing"
@@ -306,9 +306,7 @@ def main():
     except (StudyError, RuntimeError, OSError) as error:
         print(f"sizing: FAIL {error}", file=sys.stderr)
         return 1
-    for name, value in summary(figures):
-        print(f"{name} = {value:.6g}")
-    return 0
+    return 1 if print_figures(summary(figures), "sizing") else 0
 
 
 if __name__ == "__main__":
