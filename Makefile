@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef test signoff layout-check wiring-report bench-report sizing check pictures pending clean
+.PHONY: all gds spice views lef test signoff layout-check lfsr-check lfsr-xspice wiring-report bench-report sizing check pictures pending clean
 
 all: gds spice
 
@@ -54,6 +54,32 @@ signoff: gds spice views
 layout-check: build/gds/rg_leg_array_k4.gds
 	$(PYTHON) -m rhogate.checks.layout_check build/gds/rg_leg_array_k4.gds
 
+# The LFSR (architecture, section 5). rtl/rg_lfsr.v holds WIDTH and TAPS, the one source of
+# truth. lfsr-check runs its Icarus bench: period and balance from seed 0...01 in at most
+# 2^WIDTH + 1 clocks; the bench takes WIDTH, for its wires only, from the RTL's parameter line.
+# LFSR_RTL names another copy of the RTL, LFSR_BUILD the folder for the run, and LFSR_CODES
+# the number of codes to print after the checks (for the known-answer test).
+LFSR_RTL ?= rtl/rg_lfsr.v
+LFSR_BUILD ?= build/lfsr
+LFSR_CODES ?= 0
+
+lfsr-check: $(LFSR_RTL) tb/rg_lfsr_tb.v rhogate/model/lfsr.py
+	@mkdir -p $(LFSR_BUILD)
+	@width=$$($(PYTHON) -m rhogate.model.lfsr --width $(LFSR_RTL)) || exit 1; \
+	iverilog -g2005 -Wall -P rg_lfsr_tb.WIDTH=$$width -o $(LFSR_BUILD)/rg_lfsr_tb.vvp \
+		tb/rg_lfsr_tb.v $(LFSR_RTL) || { echo "lfsr-check: FAIL compile of $(LFSR_RTL)"; exit 1; }; \
+	status=0; vvp -n $(LFSR_BUILD)/rg_lfsr_tb.vvp +codes=$(LFSR_CODES) \
+		>$(LFSR_BUILD)/lfsr-check.log 2>&1 || status=$$?; \
+	cat $(LFSR_BUILD)/lfsr-check.log; \
+	[ $$status -eq 0 ] && grep -qx 'lfsr-check: pass' $(LFSR_BUILD)/lfsr-check.log || \
+		{ echo "lfsr-check: FAIL, vvp exit $$status"; exit 1; }
+
+# The LFSR's XSPICE subcircuit for the settle bench, generated from the RTL's WIDTH and TAPS
+lfsr-xspice: benches/rg_lfsr_xspice.sp
+
+benches/rg_lfsr_xspice.sp: rtl/rg_lfsr.v rhogate/views/lfsr_xspice.py rhogate/model/lfsr.py
+	$(PYTHON) -m rhogate.views.lfsr_xspice rtl/rg_lfsr.v $@
+
 # The leg array's extracted netlist against closed-form estimates: gate widths, code-0
 # resistance at tt on the schematic and the extracted netlist, and the straps' estimate
 wiring-report: build/gds/rg_leg_array_k4.gds build/spice/rg_leg_array_k4.spice \
@@ -76,13 +102,15 @@ bench-report: build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
 	signoff extract signoff/rhogate.toml rg_pmos_unit
 	$(PYTHON) -m rhogate.reports.benches $(BENCH_RUNS)
 
-# Tests, the whole sign-off run, the bench figures of that run against their second
-# computations, then what is still open
+# Tests, the LFSR check, the layout check, the whole sign-off run, the bench figures of that
+# run against their second computations, then what is still open
 check: clean
 	@echo "== build: every GDS and netlist from source ($$(date +%T))"
 	$(MAKE) gds spice
 	@echo "== pytest ($$(date +%T))"
 	$(PYTHON) -m pytest -v tests
+	@echo "== lfsr-check ($$(date +%T))"
+	$(MAKE) -s lfsr-check
 	@echo "== layout-check ($$(date +%T))"
 	$(MAKE) -s layout-check
 	@echo "== views ($$(date +%T))"
