@@ -14,7 +14,7 @@
 // the state is 0001. A clean run prints its findings and never a line starting FAIL (review N5).
 //
 // +codes=N (make lfsr-check LFSR_CODES=N) prints the first N codes after loading the seed 0001,
-// one a clock, as "code[k] = c" lines, for the known-answer test.
+// one a clock, as "code_kk = c" lines, for the known-answer test.
 module rg_lfsr_tb;
 
     parameter WIDTH = 0;   // given by make lfsr-check from rtl/rg_lfsr.v
@@ -128,7 +128,7 @@ module rg_lfsr_tb;
         reset_and_load(1);
         for (i = 1; i <= codes; i = i + 1) begin
             tick;
-            $display("code[%0d] = %0d", i, code);
+            $display("code_%02d = %0d", i, code);
         end
 
         if (failures != 0)
