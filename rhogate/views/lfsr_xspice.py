@@ -24,7 +24,7 @@ COMMAND = "python3 -m rhogate.views.lfsr_xspice"
 # thousandth of the code period, so the code edge sits about 100 ps after the clock edge.
 FLOP_DELAY_PS = 100
 # d_dff adds its rise_delay or fall_delay (1 ns unless given) to clk_delay; ngspice takes no
-# value under 1 ps for them (it raises a smaller one to 1e-12 with a warning), so 1 ps.
+# value under 1 ps for them (it warns that a smaller one is below its limit of 1e-12), so 1 ps.
 FLOP_EDGE_PS = 1
 # Every gate of the next-state logic: a tenth of the flip-flop's delay, so the next state (at
 # most four gates deep) settles within 50 ps of a state change, long before the next clock

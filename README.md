@@ -14,8 +14,8 @@ writes its SPICE netlist from the same parameters.
 
 ## Set-up
 
-You need a chip machine (Debian 13 with KLayout, Magic, Netgen, ngspice and the kit ihp-sg13g2
-under `PDK_ROOT`) and the sign-off tool `signoff`, which this project uses as installed on that
+You need a chip machine (Debian 13 with KLayout, Magic, Netgen, ngspice, Icarus Verilog and the
+kit ihp-sg13g2 under `PDK_ROOT`) and the sign-off tool `signoff`, which this project uses as installed on that
 machine. `.ci/install` installs the Debian and Python packages and stops with an error naming
 any machine tool that is missing.
 
@@ -23,7 +23,8 @@ Run the main job (build every GDS and netlist from source, then sign off):
 
     bash .ci/install && make signoff
 
-Run the tests (what CI runs: build, pytest, the whole sign-off run, the bench report on it, the open items):
+Run the tests (what CI runs: build, pytest, the LFSR check, the layout check, the whole sign-off
+run, the bench report on it, the open items):
 
     bash .ci/install && make check
 
@@ -66,13 +67,15 @@ The settle and snr benches are not built yet; their rows stay on signoff/pending
 | `gds`, `spice` | runs every generator into build/gds and build/spice |
 | `test` | pytest on the built views |
 | `layout-check` | the project's own check of finger dummies, edge dummies and the guard ring on the leg array |
+| `lfsr-check` | the LFSR's Icarus bench on rtl/rg_lfsr.v: period and per-bit balance from seed 0001 in at most 2^WIDTH + 1 clocks, and the zero-seed guard; prints "FAIL ..." and fails on a fault (docs/lfsr.md) |
+| `lfsr-xspice` | writes the LFSR's XSPICE subcircuit benches/rg_lfsr_xspice.sp from rtl/rg_lfsr.v's WIDTH and TAPS |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current and the 7 -> 8 mismatch sigma of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
 | `sizing` | sizing study of the unit leg on the schematic: drop at ss, worst DNL over 30 mismatch samples, off current at ff and 27 C, and areas, at four unit sizes (docs/sizing.md); needs benches/cond.sp |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
-| `check` | clean build, pytest, `layout-check`, `views`, the whole sign-off run, `bench-report` on that run, then prints signoff/pending |
+| `check` | clean build, pytest, `lfsr-check`, `layout-check`, `views`, the whole sign-off run, `bench-report` on that run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
 
 ## Open items
@@ -84,9 +87,10 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, views/, reports/, studies/, kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, model/ (the LFSR), views/, reports/, studies/, kit access and drawing helpers |
 | views/ | committed hand-over views: lef/ |
-| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap |
+| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap; the LFSR's generated XSPICE subcircuit |
+| rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, benches, second computations for the benches, extraction, sizing, review table, CI budget, pictures in img/ |
+| docs/ | block, leg array, wiring, benches, LFSR, second computations for the benches, extraction, sizing, review table, CI budget, pictures in img/ |

@@ -16,6 +16,7 @@ with an empty HOME and the Debian and Python packages already installed, on 2026
 | set-up | `bash .ci/install` (packages already present) | 5 s | 5 s |
 | build | `make gds spice` (5 primitives and the block) | 21 s | 20 s |
 | tests | `python3 -m pytest -v tests` (262 passed, 2 listed misses) | 36 s | 33 s |
+| LFSR check | `make lfsr-check` (measured on its own, see below) | 0.45 s | 0.35 s |
 | own layout check | `make layout-check` | 1 s | 1 s |
 | views | `make views` (the LEF of rhogate_k4) | 1 s | 1 s |
 | sign-off | `signoff run signoff/rhogate.toml` | 2 min 29 s | 4 min 38 s |
@@ -40,6 +41,12 @@ Not in CI: `make sizing` (258 schematic runs, 16.3 CPU-minutes; docs/sizing.md) 
 `make wiring-report`. The settle bench, whose tight setting costs about 16.5 CPU-minutes per
 microsecond of one corner (design review, N4), is not built yet; the 60-minute bound leaves
 about 54 minutes of 2-core time for it and the parts still to come.
+
+The LFSR check came after those CI runs: its line gives the slowest of three runs of
+`make lfsr-check` alone on 2026-12-20, on 8 cores and on 2 cores by `taskset -c 0,1` (0.32 to
+0.45 s and 0.20 to 0.35 s of wall time). Its tests, `python3 -m pytest -q tests/test_lfsr.py`
+(56 tests, Icarus and ngspice runs among them), took 2.1 to 3.0 s of wall time on 8 cores the
+same day, in three runs.
 
 On a machine where the Debian packages are not yet installed, the set-up part also downloads
 and installs them.

@@ -11,9 +11,9 @@ a finding today, or the part of the library that will bring that answer. A row s
 | O2 | the device-free ring and strap cannot pass analog LVS alone | rg_guard_ring and rg_rail_strap are not listed alone in signoff/rhogate.toml. Both are drawn in place inside rg_leg_array_k4, whose drc, lvs and pex items pass in `signoff run signoff/rhogate.toml`, and `make layout-check` finds both rings closed there. | answered for the array; the block brings the strap into rhogate_k4 |
 | O3 | paper-form SNR curves do not meet at sigma = 1e1 | trend tests in closed form and at 1e5 samples, in the leakage study | open |
 | O4 | CI built no views and never ran the table compare | `make check` runs `make views` before `signoff run`, and the [[rebuilt]] item compares views/lef/rhogate_k4.lef with the LEF just built (CI log). The tran_table bench and its table_agreement row come with the benches. | views answered, table compare open |
-| O5 | a wrong but maximal LFSR tap escapes the period check | known-answer first period from seed 0001 in tests/cases, and the lfsr_tap fault | open |
+| O5 | a wrong but maximal LFSR tap escapes the period check | tests/cases/lfsr_known_answer.txt writes out the first period from seed 0001, derived from the recurrence. `tests/test_lfsr.py` plants x^4 + x + 1 (4'b1001) in copies of the RTL: `make lfsr-check` passes its period and balance checks on it, and the RTL in Icarus, the Python model and the generated XSPICE subcircuit in ngspice each fail the known answer with "FAIL sequence" (pytest of 2026-12-20). The lfsr_tap fault (taps (4, 2), period 6) was caught by `make lfsr-check` saying "FAIL period" in `signoff run signoff/rhogate.toml --only faults` of 2026-12-20 (the LFSR page). | answered |
 | L1 | a single dummy check cannot catch both missing kinds | `make layout-check` tests the two kinds on their own: finger dummies at both ends of every PMOS active (read from the wiring) and an rg_edge_dummy instance beyond every border site (read by cell name). `tests/test_layout_check.py` removes one dummy finger of one unit, and one edge-dummy site, and each fails its own check. The faults no_finger_dummies and no_edge_dummies run in `signoff run signoff/rhogate.toml` (CI log). | answered |
-| L2 | the period check could hang on a non-maximal tap mask | `make lfsr-check` stopping after 2^WIDTH + 1 clocks | open |
+| L2 | the period check could hang on a non-maximal tap mask | `make lfsr-check` clocks the RTL in a loop bounded by count, at most 2^WIDTH + 1 clocks (17). `tests/test_lfsr.py` runs it on copies of the RTL with the bit-reversed mask 4'b0011 and the single-tap masks 4'b0100 and 4'b0001: each run ends and fails "FAIL period: the seed 0001 has not come back within 17 clocks"; the model's sweep stops after the same count and reports the same (pytest of 2026-12-20). | answered |
 | L3 | the SNR trend rule had no numbers | rules fixed in the architecture before code, closed-form values in the study report | open |
 | B1 | the array and the block were each far over one work item | the leg array was split into placement with drawn rows and dummies, then routing with LVS, and the block came after them. rg_leg_array_k4 measures 2392.9 um2 and rhogate_k4 16799 um2 (with the 67 um decap tiles) in `signoff run signoff/rhogate.toml` of 2026-12-19, and the area row is met. | answered |
 | B2 | the settling band was wrong for the smallest step | the settle bench with a per-corner band, and the recorded reltol run at ff | open |
@@ -22,4 +22,4 @@ a finding today, or the part of the library that will bring that answer. A row s
 | N2 | at 1e5 samples the seed decided the SNR trend test | x and n drawn once per sigma and shared by every k, the estimator's bias subtracted, the 1e5 estimate held to the closed form within 3 standard errors, the sampled rules judged at 1e7 in `make snr-full`; they come with the leakage study | open |
 | N3 | the hand-over views had no off state | the Verilog and Verilog-A views taking GB, with G_off = i_off / vdd at tt. The leak bench now measures i_off: 3.787 nA at tt and 27 C (docs/benches.md), so G_off = 3.16 nS; the views come later | open |
 | N4 | the settle short form could push CI past 60 minutes | one chained settle run with its tolerances in the deck's own .options, and its cost in docs/ci-budget.md; the settle bench comes with the LFSR. No tolerance was put in [spice]: signoff/rhogate.toml has no [spice] section | open |
-| N5 | signoff refuses a catch text that the clean run also prints | `make lfsr-check` printing "FAIL period" only on failure, and the lfsr_tap fault; they come with the LFSR | open |
+| N5 | signoff refuses a catch text that the clean run also prints | a clean `make lfsr-check` prints "lfsr: period 15 clocks, every bit 1 in 8 of 15 states" and no line starting FAIL (`tests/test_lfsr.py`, test_clean_run_never_prints_fail_period); the lfsr_tap entry says "FAIL period". In `signoff run signoff/rhogate.toml --only faults` of 2026-12-20 the unpatched command printed no "FAIL period" and the patched one did, and the item passed. | answered |
