@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef test signoff layout-check lfsr-check lfsr-xspice wiring-report bench-report sizing check pictures pending clean
+.PHONY: all gds spice views lef test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report sizing check pictures pending clean
 
 all: gds spice
 
@@ -79,6 +79,20 @@ lfsr-xspice: benches/rg_lfsr_xspice.sp
 
 benches/rg_lfsr_xspice.sp: rtl/rg_lfsr.v rhogate/views/lfsr_xspice.py rhogate/model/lfsr.py
 	$(PYTHON) -m rhogate.views.lfsr_xspice rtl/rg_lfsr.v $@
+
+# Settling over whole LFSR periods at every corner (docs/benches.md, section Settling): the
+# settle deck with nper = 21 code periods (2.1 us a corner: the forced steps, then a whole
+# LFSR period from seed 7), one ngspice run a corner, three at once
+settle-full: gds spice
+	signoff sim signoff/rhogate.toml settle --corner tt,ss,ff --at nper=21 -j 3 --out build/signoff/settle-full
+
+# The settle bench's convergence run (docs/benches.md, section Settling): the short form at
+# every corner, then each step's t_settle under looser and tighter tolerances than the
+# deck's own; SETTLE_JOBS ngspice runs at once, one thread each
+SETTLE_JOBS ?= 6
+settle-convergence: gds spice
+	signoff sim signoff/rhogate.toml settle --corner tt,ss,ff -j 3 --out build/signoff/settle-short
+	$(PYTHON) -m rhogate.studies.settle_convergence build/signoff/settle-short -j $(SETTLE_JOBS)
 
 # The leg array's extracted netlist against closed-form estimates: gate widths, code-0
 # resistance at tt on the schematic and the extracted netlist, and the straps' estimate
