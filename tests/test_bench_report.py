@@ -8,8 +8,8 @@ import pytest
 from conftest import ROOT
 from rhogate.reports.benches import (TOLERANCES, ReportError, block_figures, dnl_sigma_check,
                                      extracted_off_units, g0_check, i_off_check, kit_mismatch, off_units,
-                                     read_netlist, step_units, typical_corner, unit_leg, unit_run,
-                                     unit_sigma, vdrop_check)
+                                     read_netlist, settle_check, settle_figures, step_units,
+                                     typical_corner, unit_leg, unit_run, unit_sigma, vdrop_check)
 
 CASES = ROOT / "tests" / "cases"
 RUNS = CASES / "bench_runs"
@@ -74,6 +74,10 @@ def inputs(check, ratio):
         return vdrop_check, ({"g0_ms": 32.5, "vdrop_mv": ratio * 1000 / 32.5},)
     if check == "i_off":
         return i_off_check, ({"i_off_na": ratio * 81 * UNIT["i_off_a"] * 1e9}, UNIT, (79, 2))
+    if check == "settle":
+        # ln(100) * 20 pF / 40 mS = 2.30259 ns
+        return settle_check, ({"t_settle_ns": ratio * math.log(100) * 0.5, "g_final_ms": 40.0,
+                               "c_decap_pf": 20.0},)
     sigma = ratio * math.sqrt(15) * unit_sigma(UNIT, MISMATCH)[2]
     # two samples at +-x have a sample sigma of x * sqrt(2)
     spread = sigma / math.sqrt(2)
@@ -101,6 +105,33 @@ def test_a_factor_of_two_fails_every_check():
     for check in sorted(TOLERANCES):
         for ratio in (0.5, 2.0):
             assert inputs(check, ratio)[0](*inputs(check, ratio)[1])[1], f"{check} passes at {ratio}"
+
+
+def test_settle_figures_from_the_logs():
+    print("\ncheck: t_settle of 7 -> 8 from the settle post script's log, G(8) from cond, the decap from decap")
+    settle = settle_figures(folders("cond", "decap", "settle"))
+    print(f"  {settle}")
+    assert settle == {"t_settle_ns": 3.06, "g_final_ms": 36.65, "c_decap_pf": 20.28}
+    found, failures = settle_check(settle)
+    hand = math.log(100) * 20.28 / 36.65
+    print(f"  {found} {failures}")
+    assert dict(found)["settle_c07_c08_hand_ns"] == pytest.approx(hand, rel=1e-12)
+    assert dict(found)["settle_ratio"] == pytest.approx(3.06 / hand, rel=1e-12)
+    assert not failures
+
+
+@pytest.mark.parametrize("names, says", [
+    (("cond", "decap", "settle_no_step"), "0 figures of the step 7 -> 8"),
+    (("cond", "decap", "settle_twice"), "2 figures of the step 7 -> 8"),
+    (("cond", "settle"), "no run log of decap at tt"),
+    (("cond", "decap"), "no run log of settle at tt"),
+    (("drop", "decap", "settle"), "no run log of cond at tt"),
+])
+def test_missing_or_doubled_settle_figures_fail(names, says):
+    print(f"\ncheck: folders {names} must fail with '{says}'")
+    with pytest.raises(ReportError, match=says) as error:
+        settle_figures(folders(*names))
+    print(f"  {error.value}")
 
 
 def test_counts_from_the_design():

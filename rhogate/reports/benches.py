@@ -8,9 +8,12 @@ estimate or a simulation of one unit leg (rg_pmos_unit, from Magic's extracted n
 - the drop, drop.vdrop_mv, against the 1 mA load over G(0);
 - the off current, leak.i_off_na, against the off units times one unit's off current;
 - the mismatch spread of the 7 -> 8 step, the sigma of cond.dnl_c07_lsb over signoff's
-  samples, against Pelgrom's law with the kit's mismatch figures.
+  samples, against Pelgrom's law with the kit's mismatch figures;
+- the settling of the 7 -> 8 step, the settle bench's t_settle of that step, against
+  ln(100) R C, with R = 1 / G(8) from the cond bench and C the decap bench's figure.
 
-Reads the run logs of a signoff run, folder/spec/BENCH/CORNER/run.log, from one or more
+Reads the run logs of a signoff run, folder/spec/BENCH/CORNER/run.log (and the settle bench's
+post script's log, post.log, beside it), from one or more
 folders (default: the last `signoff run`, build/signoff/rhogate); prints every figure as
 `name = number` and exits non-zero when a ratio is outside its tolerance, a run log or a
 figure is missing or garbled, or a simulation fails.
@@ -36,6 +39,8 @@ UNIT_RUNS = "build/bench-report"
 # The load of the cond and drop benches, and the step whose mismatch spread is compared
 LOAD_A = 1e-3
 STEP = 7
+# The code step whose settling is compared with ln(100) R C
+SETTLE_STEP = (7, 8)
 
 # The kit's mismatch figures for the 1.2 V PMOS, and the PSP instance that its
 # sg13_lv_pmos subcircuit places (whose operating point holds vth)
@@ -58,13 +63,20 @@ TOLERANCES = {
     # a sigma of 30 samples has a standard error of sigma / sqrt(2 * 29) = 0.131 sigma;
     # 3 standard errors either side is 0.61 to 1.39, widened to 0.6 to 1.5
     "dnl_sigma": (0.6, 1.5),
+    # ln(100) R C is the settling of one R and one C; the block adds the gates' 100 ps edges,
+    # the charge that the switching gates put on VVDD through their overlap capacitance, the
+    # wiring between the legs and the decap, and the legs' own capacitance on VVDD, which all
+    # slow it: from 10% under (the band read between samples) to 50% over. Half or twice the
+    # closed form fails.
+    "settle": (0.9, 1.5),
 }
 
 # --- run logs -----------------------------------------------------------------------------
 
-def run_log(folders, bench, corner):
-    """The one run log of a bench at a corner among the folders of signoff runs."""
-    found = [os.path.join(folder, "spec", bench, corner, "run.log") for folder in folders]
+def run_log(folders, bench, corner, log="run.log"):
+    """The one run log of a bench at a corner among the folders of signoff runs (or, with
+    log = "post.log", the log of the bench's post script)."""
+    found = [os.path.join(folder, "spec", bench, corner, log) for folder in folders]
     found = [path for path in found if os.path.isfile(path)]
     if not found:
         raise ReportError(f"no run log of {bench} at {corner} in {', '.join(folders)}")
@@ -141,6 +153,22 @@ def block_figures(folders, samples, temp):
             "i_off_na": figure(folders, "leak", f"{TYPICAL}_temp_{temp:g}", "i_off_na"),
             "dnl_step_samples": [figure(folders, "cond", f"{TYPICAL}_sample_{sample}", step)
                                  for sample in range(1, samples + 1)]}
+
+
+def settle_figures(folders):
+    """At tt: t_settle of the step SETTLE_STEP in ns from the settle bench's post script, G of
+    the step's final code in mS from the cond bench and the decap in pF from the decap bench.
+    The settle log must hold that step exactly once."""
+    path = run_log(folders, "settle", TYPICAL, log="post.log")
+    printed = read_figures(path)
+    ending = f"_c{SETTLE_STEP[0]:02d}_c{SETTLE_STEP[1]:02d}_t_settle_ns"
+    names = [name for name in printed if name.startswith("s") and name.endswith(ending)]
+    if len(names) != 1:
+        raise ReportError(f"{path}: {len(names)} figures of the step {SETTLE_STEP[0]} -> {SETTLE_STEP[1]} "
+                          f"(*{ending}), expected one")
+    return {"t_settle_ns": printed[names[0]],
+            "g_final_ms": figure(folders, "cond", TYPICAL, f"g_c{SETTLE_STEP[1]:02d}_ms"),
+            "c_decap_pf": figure(folders, "decap", TYPICAL, "c_decap_pf")}
 
 
 # --- counts from the design ---------------------------------------------------------------
@@ -361,6 +389,18 @@ def dnl_sigma_check(block, unit, mismatch):
             (f"dnl_sigma_c{STEP:02d}_hand_lsb", hand), ("dnl_sigma_ratio", ratio)], failures
 
 
+def settle_check(settle):
+    """t_settle of the step against ln(100) R C: R = 1 / G of its final code, C the decap."""
+    rc_ns = 1e9 * (settle["c_decap_pf"] * 1e-12) / (settle["g_final_ms"] * 1e-3)
+    hand = math.log(100) * rc_ns
+    ratio, failures = judge("settle", settle["t_settle_ns"], hand)
+    step = f"c{SETTLE_STEP[0]:02d}_c{SETTLE_STEP[1]:02d}"
+    return [(f"settle_{step}_block_ns", settle["t_settle_ns"]),
+            (f"settle_g_c{SETTLE_STEP[1]:02d}_ms", settle["g_final_ms"]),
+            ("settle_c_decap_pf", settle["c_decap_pf"]), ("settle_rc_ns", rc_ns),
+            (f"settle_{step}_hand_ns", hand), ("settle_ratio", ratio)], failures
+
+
 def report(folders):
     """Every figure, in print order, as (name, value), and the failures."""
     specification = limits()
@@ -370,7 +410,7 @@ def report(folders):
     figures, failures = [], []
     extracted = extracted_off_units(folders, temp)
     for found, failed in (g0_check(block, unit), vdrop_check(block), i_off_check(block, unit, extracted),
-                          dnl_sigma_check(block, unit, kit_mismatch())):
+                          dnl_sigma_check(block, unit, kit_mismatch()), settle_check(settle_figures(folders))):
         figures += found
         failures += failed
     return figures, failures
