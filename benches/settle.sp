@@ -90,7 +90,7 @@ am3b [dnsel dc3] dm3b settle_and
 am3 [dm3a dm3b] dng3 settle_nor
 agate [dng0 dng1 dng2 dng3] [g0 g1 g2 g3] settle_dac
 
-.model settle_adc adc_bridge(in_low = {0.3 * vdd} in_high = {0.7 * vdd})
+.model settle_adc adc_bridge(in_low = {0.3 * vdd} in_high = {0.7 * vdd} rise_delay = 1n fall_delay = 1n)
 .model settle_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 100p t_fall = 100p)
 .model settle_reg_0 d_dff(clk_delay = 100p rise_delay = 1p fall_delay = 1p ic = 0)
 .model settle_reg_1 d_dff(clk_delay = 100p rise_delay = 1p fall_delay = 1p ic = 1)
