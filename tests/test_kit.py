@@ -47,3 +47,11 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     with pytest.raises(RuntimeError, match="ihp-sg13g2"):
         kit.kit_root()
+
+
+def test_spiceinit_is_the_kits_with_one_thread(tmp_path):
+    """A run folder's .spiceinit loads the kit's PSP model and holds ngspice to one thread."""
+    kit.write_spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "psp103.osdi" in text
+    assert text.rstrip().endswith("set num_threads=1")

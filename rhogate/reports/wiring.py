@@ -257,8 +257,8 @@ def run_deck(run, netlist, deck, names, runs=RUNS):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 
-    # the kit's .spiceinit loads the PSP model and finds the model libraries
-    shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    # the kit's .spiceinit loads the PSP model and finds the model libraries; one thread
+    kit.write_spiceinit(folder)
     shutil.copy(netlist["path"], folder / Path(netlist["path"]).name)
     (folder / "deck.sp").write_text(deck)
 

@@ -67,8 +67,7 @@ def run_one(source, folder, options, tstep):
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     shutil.copy(os.path.join(source, "cells.spice"), folder)
-    # the kit's .spiceinit loads the PSP model; it names the kit as $PDK_ROOT/$PDK
-    shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder)
+    kit.write_spiceinit(folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(rewrite(deck, options, tstep))
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT_NAME)

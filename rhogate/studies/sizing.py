@@ -12,7 +12,6 @@ missing or a run fails or prints no readable figure.
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -250,7 +249,7 @@ def plan():
 def run_all(runs):
     """Every run, PARALLEL at once; figures keyed by (folder name, deck name)."""
     for folder in {folder for folder, _, _, _ in runs}:
-        shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+        kit.write_spiceinit(folder)
     for folder, deck, text, _ in runs:
         (folder / deck).write_text(text)
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
