@@ -17,10 +17,10 @@
 * `make settle-full` runs nper = 21: periods 5 to 20 give a whole LFSR period,
 * 7 15 14 12 8 1 2 4 9 3 6 13 10 5 11 7.
 *
-* benches/settle_post.py reads VVDD and the gates from settle.dat and, for each step,
-* takes V_final as the mean of VVDD over the last 10 ns of the code period and t_settle
-* as the last time after the gate edge at which |VVDD - V_final| > 1% of
-* |V_final - V_initial|. It prints t_settle_ns (the worst step) and that step's codes.
+* The post script, rhogate/measure/settle.py, reads VVDD and the gates from settle.dat
+* and, for each step, takes V_final as the mean of VVDD over the last 10 ns of the code
+* period and t_settle as the last time after the gate edge at which |VVDD - V_final| >
+* 1% of |V_final - V_initial|. It prints t_settle_ns (the worst step) and that step's codes.
 *
 * Tolerances (this deck's own; no other bench shares them): the 1% band of the
 * smallest step is 1 to 3 uV, at the solver's noise. They were chosen by the convergence

@@ -277,11 +277,7 @@ def test_missing_lfsr_include_fails(tmp_path):
 
 @pytest.mark.parametrize("weights, period, step", [
     ([1, 2, 4, 0], 6, "7 -> 15"),
-    pytest.param([1, 2, 4, 7], 4, "7 -> 8", marks=pytest.mark.xfail(strict=True, reason=(
-        "the post takes a step as absent only when V_final == V_initial exactly; here both means "
-        "are of samples that all print 1.18507463 V, yet they differ by float rounding (4.4e-16 V), "
-        "so the step 7 -> 8 is measured with a band of 4.4e-18 V, reads as never settled "
-        "(t_settle 98.8 ns, the rest of the period), and the post fails only at the next step"))),
+    ([1, 2, 4, 7], 4, "7 -> 8"),
 ], ids=["g3_ignored", "g3_worth_7"])
 def test_step_without_change_fails(tmp_path, weights, period, step):
     """A header whose leg G3 is worth weights[3] unit legs. With G3 ignored (0), the chain's one step
@@ -301,14 +297,12 @@ def test_step_without_change_fails(tmp_path, weights, period, step):
         settle.measure(tmp_path, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="the post has no floor on a step: a step of 3e-8 V, three "
-                   "steps of wrdata's 9-digit print of VVDD, gives a band of 3e-10 V, below what "
-                   "the file can show, and is measured and passed as a settling time")
 def test_step_at_the_print_resolution_fails(tmp_path):
     """G3 ignored as above, except G(15) = G(7) (1 + 2e-6): the step 7 -> 15 moves VVDD by
     I / G(7) 2e-6 = 3e-8 V. Its 1% band, 3e-10 V, is narrower than the 1e-8 V to which settle.dat
     prints VVDD, so no settling time can be read in it; the post should fail on this step. It
-    printed s06_c07_c15_t_settle_ns = 1.6994 for it and exited 0 when this test was written."""
+    printed s06_c07_c15_t_settle_ns = 1.6994 for it and exited 0 when this test was written; the
+    post now fails any step under 10 uV (rhogate.measure.settle.MIN_STEP)."""
     table = [G_BIAS + G_UNIT * (c & 7) for c in range(16)]
     table[15] = table[7] * (1 + 2e-6)
     print("\ncheck: a step of 3e-8 V, 3 steps of the file's print, makes the post fail")

@@ -90,6 +90,17 @@ def test_late_excursion_just_past_the_band(tmp_path, fraction, counted):
         assert found["t_settle"] == pytest.approx(tau * math.log(100), rel=0.01)
 
 
+@pytest.mark.parametrize("step, verdict", [(10.2e-6, "pass"), (9.8e-6, "fail")])
+def test_step_just_past_the_least_measurable(tmp_path, capsys, step, verdict):
+    """A step of 10.2 uV is measured; one of 9.8 uV, whose 1% band is under 0.1 uV, fails."""
+    write_run(tmp_path, waveform([7, 8], [None, 0.6e-9], [1.17, 1.17 + step]), 2)
+    status = settle.main(["settle", str(tmp_path), str(VDD)])
+    err = capsys.readouterr().err
+    assert status == (0 if verdict == "pass" else 1)
+    if verdict == "fail":
+        assert "step 1: |V_final - V_initial| = 9.8 uV, under the 10 uV" in err
+
+
 def test_step_never_settled_reads_the_whole_period(tmp_path):
     """A step whose VVDD is still moving by more than the band at the period's end."""
     write_run(tmp_path, waveform([0, 15], [None, 60e-9], [1.17, 1.173]), 2)

@@ -7,6 +7,7 @@ clock edge comes at k * code_period for k = 1 .. code_periods - 1. For each such
 - the gate edge is the first time after the clock edge at which a gate crosses VDD / 2;
 - V_initial and V_final are the time-weighted means of VVDD over the last 10 ns of the
   code periods before and after the edge;
+- a step of under MIN_STEP (10 uV) fails: its band would be narrower than the solver resolves;
 - t_settle is the last time after the gate edge at which |VVDD - V_final| is more than
   1% of |V_final - V_initial|, found between samples by linear interpolation and given
   from the gate edge. A step still outside the band at the end of its period reads the
@@ -31,6 +32,10 @@ WINDOW = 10e-9        # V_final: mean over the last 10 ns of the code period (pl
 BAND = 0.01           # settled: within 1% of the step
 CODE_READ = 1e-9      # the code of a period is read this long before its end
 EDGE_SEARCH = 5e-9    # the gate edge must follow the clock edge within this time
+# The least step that can be measured: its 1% band, 0.1 uV, is then no narrower than the
+# settle deck's vntol. The header's smallest step, one LSB at 0.5 mA, is about 100 uV at ff;
+# a step under this is a leg that did not switch, and no settling time can be read in it.
+MIN_STEP = 10e-6
 
 
 class SettleError(Exception):
@@ -158,8 +163,10 @@ def steps(columns, period, periods, vdd):
         v_initial = mean_over(time, vvdd, clock_edge - WINDOW, clock_edge)
         v_final = mean_over(time, vvdd, stop - WINDOW, stop)
         step = v_final - v_initial
-        if step == 0:
-            raise SettleError(f"step {k}: V_final equals V_initial, so there is no band to settle in")
+        if abs(step) < MIN_STEP:
+            raise SettleError(f"step {k}: |V_final - V_initial| = {abs(step) * 1e6:.4g} uV, under the "
+                              f"{MIN_STEP * 1e6:g} uV whose 1% band the solver resolves: no settling "
+                              "time can be read in it")
         band = BAND * abs(step)
         edge = gate_edge(time, gates, clock_edge, vdd)
         found.append({
