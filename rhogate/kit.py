@@ -21,11 +21,12 @@ def kit_root():
 def write_spiceinit(folder):
     """Write folder/.spiceinit for a batch ngspice run in folder: the kit's own, which loads
     the PSP model and names the kit as $PDK_ROOT/$PDK (so the run needs PDK=KIT_NAME set),
-    then one thread a run (ngspice evaluates OSDI models on two threads unless told)."""
+    then one thread a run (ngspice evaluates OSDI models on two threads unless told) and no
+    progress lines in the log."""
     with open(os.path.join(kit_root(), "libs.tech", "ngspice", ".spiceinit")) as handle:
         text = handle.read()
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(text + "\n* one thread a run\nset num_threads=1\n")
+        handle.write(text + "\n* one thread a run, and no progress lines\nset num_threads=1\nset norefvalue\n")
 
 
 def klayout_tech_dir():

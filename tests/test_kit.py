@@ -54,4 +54,4 @@ def test_spiceinit_is_the_kits_with_one_thread(tmp_path):
     kit.write_spiceinit(tmp_path)
     text = (tmp_path / ".spiceinit").read_text()
     assert "psp103.osdi" in text
-    assert text.rstrip().endswith("set num_threads=1")
+    assert "\nset num_threads=1\n" in text and text.rstrip().endswith("set norefvalue")

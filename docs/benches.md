@@ -19,6 +19,7 @@ work on the machine. The decks print `name = number`; the tables round the print
 | drop | benches/drop.sp | VDD - VVDD at code 0 (bias leg only, the lowest conductance) | 1 mA DC sink from VVDD | rail_drop |
 | leak | benches/leak.sp | current drawn from VDD with G0..G3 and GB at VDD and VVDD held at 0 V | none | leak_off (stretch, at 27 C) |
 | decap | benches/decap.sp | capacitance of the three extracted decap tiles, 1 MHz AC point | none | decap (the project's own row, tt only) |
+| settle | benches/settle.sp | VVDD after each code step, the codes from the XSPICE LFSR and a bench register; post script rhogate/measure/settle.py | 0.5 mA DC sink from VVDD, on before the first code edge | settling |
 
 Sources and loads are in the decks only. Code bit i = 1 drives Gi to 0 V (that leg on) and bit
 i = 0 holds it at VDD; GB sits at VSS, so the bias leg is always on, as in use.
@@ -36,9 +37,12 @@ Margin is the limit less the worst figure, in the row's unit.
 | leak_off (stretch) | leak.i_off_na at 27 C | 3.79 nA | 0.22 nA | 40.71 nA | 40.71 nA (ff) | under 100 nA | 59.3 nA |
 | decap (own row) | decap.c_decap_pf | 20.277 pF | | | 20.277 pF (tt) | at least 20 pF | 0.277 pF |
 
-Not measured yet: the settling row (the settle bench comes with the LFSR) and the stretch row
-snr_reduction (the leakage study); both stay on signoff/pending. The area row is met
-(rhogate_k4.area_um2 = 16799 in the same run; docs/block.md).
+| settling | settle.t_settle_ns | 3.093 ns | 4.925 ns | 1.945 ns | 4.925 ns (ss, 15 -> 0) | at most 50 ns | 45.1 ns |
+
+The settling figures come from another run, of the settle bench alone (section settle below).
+Not measured yet: the stretch row snr_reduction (the leakage study), which stays on
+signoff/pending. The area row is met (rhogate_k4.area_um2 = 16799 in the same run;
+docs/block.md).
 
 ## cond: conductance of each code
 
@@ -147,6 +151,92 @@ next to nothing.
 Three extracted rg_decap_tile cells in parallel between a node at VDD and 0 V, one AC point at
 1 MHz: c_decap_pf = 20.2765 pF at tt. docs/block.md compares it with the kit's closed form and
 model card (20.233 pF from the model card, plus 0.044 pF of extracted wiring).
+
+## settle: code-step settling (row settling)
+
+The deck benches/settle.sp runs the extracted block in one transient with its codes from XSPICE
+digital models: the LFSR's generated subcircuit rg_lfsr (benches/rg_lfsr_xspice.sp, the LFSR page)
+with its code register, and a bench register that forces codes while a select bit says so. A
+10 MHz code clock loads a new code at each rising edge; each code bit, inverted to the active-low
+gate, drives G0..G3 through a dac_bridge with 100 ps edges. GB is at VSS. A 0.5 mA sink from VVDD
+comes on at 10 ns and is held; the decap is the block's own three tiles. The clock reaches the
+digital side through the adc_bridge's 1 ns delay and the registers' 101 ps, so a gate edge comes
+about 1.18 ns after the clock edge; t_settle counts from the gate edge itself.
+
+The short form, which `signoff run` judges at tt, ss and ff, is one chained run of 8 code
+periods (800 ns):
+
+| period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|--------|---|---|---|---|---|---|---|---|
+| code | 0 | 15 | 0 | 7 | 8 | 7 | 15 | 14 |
+| from | reset | bench | bench | bench | bench | LFSR | LFSR | LFSR |
+
+The bench forces 0 -> 15, 15 -> 0, 0 -> 7 and 7 -> 8; the LFSR is loaded with seed 7 at the
+fourth edge, so its code register gives 7 (the step 8 -> 7), then 15 and 14: the sequence's
+largest step, 7 -> 15, and a smallest, 15 -> 14, one after the other (architecture, section 4;
+design review N4). `make settle-full` runs the same deck with 21 periods (2.1 us), so that periods
+5 to 20 hold a whole LFSR period, 7 15 14 12 8 1 2 4 9 3 6 13 10 5 11 7.
+
+The post script rhogate/measure/settle.py reads VVDD and the gates that the deck writes with
+wrdata (settle.dat in the run's folder). For each clock edge k it finds the gate edge, the first
+crossing of VDD / 2 by a gate within 5 ns; takes V_initial and V_final as the time-weighted means
+of VVDD over the last 10 ns of the periods before and after the edge; and takes t_settle as the
+last time after the gate edge at which |VVDD - V_final| > 1% of |V_final - V_initial|, between
+samples by linear interpolation. A step still outside its band at the end of its period reads
+the whole rest of the period. A step of under 10 uV fails: its band would be under 0.1 uV, the
+deck's vntol. The codes of each step are read from the gates 1 ns before each period's end. It
+prints, for every step sNN_cFF_cTT (period NN, from code FF to code TT), dv_uv, band_uv and
+t_settle_ns, then t_settle_ns of the worst step, worst_step_from, worst_step_to,
+worst_step_period and worst_step_band_uv.
+
+Figures of `signoff sim signoff/rhogate.toml settle --corner tt,ss,ff` of 2026-12-20, deck as at
+commit f7030ac (the deck's later edits are comments only), reltol 1e-6 and 20 ps steps:
+
+| step (period) | dv tt (uV) | t_settle tt (ns) | dv ss (uV) | t_settle ss (ns) | dv ff (uV) | t_settle ff (ns) |
+|---------------|-----------|------------------|-----------|------------------|-----------|------------------|
+| 0 -> 15 (1) | +2904.7 | 2.534 | +4298.4 | 4.009 | +1920.6 | 1.576 |
+| 15 -> 0 (2) | -2904.7 | 3.093 | -4298.4 | 4.925 | -1920.6 | 1.913 |
+| 0 -> 7 (3) | +1510.8 | 2.795 | +2237.2 | 4.446 | +998.9 | 1.727 |
+| 7 -> 8 (4) | +190.8 | 3.062 | +282.6 | 4.743 | +125.9 | 1.945 |
+| 8 -> 7 (5) | -190.8 | 2.760 | -282.6 | 4.345 | -125.9 | 1.744 |
+| 7 -> 15 (6) | +1393.9 | 2.553 | +2061.2 | 4.027 | +921.7 | 1.595 |
+| 15 -> 14 (7) | -158.5 | 2.537 | -234.2 | 4.023 | -104.8 | 1.575 |
+| worst | | 3.093 (15 -> 0) | | 4.925 (15 -> 0) | | 1.945 (7 -> 8) |
+
+The bands run from 1.05 uV (15 -> 14 at ff) to 43 uV (0 -> 15 at ss). The worst figure of the
+three corners is 4.925 ns at ss, on the step into code 0, whose conductance is the lowest; the
+limit is 50 ns (margin 45.1 ns). Against the probe figures on the block as first drawn
+(architecture, section 1: 7 -> 8 at 0.5 mA, 191 / 282 / 126 uV settling in 3.1 / 4.7 / 2.1 ns at
+tt / ss / ff) the bench gives 190.8 / 282.6 / 125.9 uV in 3.06 / 4.74 / 1.94 ns.
+
+A first-order R C settles to 1% in ln(100) R C. At tt the 7 -> 8 step reads 3.062 ns against
+ln(100) x 20.2765 pF / 36.653 mS = 2.547 ns, and 15 -> 0 reads 3.093 ns against
+ln(100) x 20.2765 pF / 32.515 mS = 2.872 ns (G from the cond bench, C from the decap bench,
+both at tt). The block is 8% to 20% slower than the lone R C: the switching gates put charge
+on VVDD through their overlap capacitance (at tt VVDD first dips 29 uV below its old level on
+the 7 -> 8 step, then rises), and the wiring lies between the legs and the decap. CI compares
+the 7 -> 8 step with ln(100) R C in `make bench-report` (docs/second-computations.md).
+
+### Tolerances: the convergence run (design review B2)
+
+CONVERGENCE
+
+### Whole LFSR periods: `make settle-full`
+
+FULL
+
+### Tests of the deck
+
+tests/test_settle_measure.py tests the post script on waveforms written in the test, first-order
+steps with a closed-form t_settle of tau ln(100): rising and falling steps, an excursion of 1.02
+and of 0.98 times the band at 30 ns, a step never settled, the worst of two steps in both orders
+and of two equal ones, a step of 10.2 and of 9.8 uV, and garbled, missing or short inputs.
+tests/test_settle_bench.py runs the deck itself in ngspice on a stand-in block (a conductance
+table G(c) = 30 mS + c x 0.5 mS chosen by the gates, with 20 pF on VVDD): the chain of codes
+read back is the one above, each step's dv is 0.5 mA (1 / G(from) - 1 / G(to)), each t_settle is
+ln(100) x 20 pF / G(to) within 20 ps, the worst step is 15 -> 0 (and 15 -> 14 when G(14) is made
+the lowest), and with 21 periods the LFSR's whole period comes back; a missing block, a missing
+LFSR include and a header whose leg G3 does not switch each fail.
 
 ## Planted faults that these rows catch
 
