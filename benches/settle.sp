@@ -104,6 +104,8 @@ let tstop = nper * tper
 tran $&tstep_max $&tstop 0 $&tstep_max
 set wr_singlescale
 set wr_vecnames
+* 12 digits: time to 1e-19 s near 100 ns and VVDD to 1 pV, whatever the runner's numdgt
+set numdgt = 12
 wrdata settle.dat v(vvdd) v(g0) v(g1) v(g2) v(g3)
 * the clock for the post script, which finds the code edges from it
 let code_period_ns = tper * 1e9

@@ -151,7 +151,7 @@ def test_waveform_shorter_than_the_clock_fails(tmp_path, capsys):
     ("nan.dat", "not finite"),
     ("short_row.dat", "fields where the header has"),
     ("no_vvdd.dat", "no column v(vvdd)"),
-    ("time_back.dat", "time does not rise"),
+    ("time_back.dat", "time falls"),
     ("empty.dat", "empty"),
 ])
 def test_garbled_waveforms_fail(tmp_path, capsys, case, message):
@@ -159,6 +159,27 @@ def test_garbled_waveforms_fail(tmp_path, capsys, case, message):
     (tmp_path / settle.LOG).write_text("code_period_ns = 100\ncode_periods = 2\n")
     assert settle.main(["settle", str(tmp_path), str(VDD)]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_rows_printed_with_the_same_time_keep_the_last(tmp_path):
+    """The solver's steps at a breakpoint can be closer than the file prints time: of rows with
+    the same time, the last stands, and the result is as without the earlier ones."""
+    columns = waveform([0, 15], [None, 0.6e-9], [1.17, 1.173])
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    write_run(plain, columns, 2)
+    index = 10050   # 100.5 ns, inside the settling of the step
+    # a row with the time of row index and a VVDD 1 mV off, printed before it
+    doubled = {name: values[:index] + [values[index] if name == "time" else values[index] + 1e-3]
+               + values[index:] for name, values in columns.items()}
+    twice = tmp_path / "twice"
+    twice.mkdir()
+    write_run(twice, doubled, 2)
+    read = settle.read_waveforms(str(twice / settle.DATA))
+    assert len(read["time"]) == len(columns["time"])
+    assert read["v(vvdd)"][index] == pytest.approx(columns["v(vvdd)"][index], abs=1e-9)
+    assert settle.measure(str(twice), VDD)[0]["t_settle"] == pytest.approx(
+        settle.measure(str(plain), VDD)[0]["t_settle"], rel=1e-9)
 
 
 def test_missing_waveform_fails(tmp_path, capsys):

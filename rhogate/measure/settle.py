@@ -44,7 +44,8 @@ class SettleError(Exception):
 
 def read_waveforms(path):
     """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
-    Every column of COLUMNS must be there, every value a finite number, and time must rise."""
+    Every column of COLUMNS must be there, every value a finite number, and time must never
+    fall; of rows printed with the same time, the last stands."""
     if not os.path.isfile(path):
         raise SettleError(f"{path}: no such file")
     with open(path) as handle:
@@ -66,14 +67,18 @@ def read_waveforms(path):
             raise SettleError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise SettleError(f"{path}:{number}: a value that is not finite: {line.strip()!r}")
+        time = columns["time"]
+        if time and values[0] < time[-1]:
+            raise SettleError(f"{path}:{number}: time falls ({time[-1]!r} then {values[0]!r})")
+        if time and values[0] == time[-1]:
+            # two time points closer than the file prints (the solver's steps at a breakpoint):
+            # the later sample stands for both
+            for name in names:
+                columns[name].pop()
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2:
+    if len(columns["time"]) < 2:
         raise SettleError(f"{path}: fewer than two samples")
-    for index in range(1, len(time)):
-        if time[index] <= time[index - 1]:
-            raise SettleError(f"{path}:{index + 2}: time does not rise ({time[index - 1]:g} then {time[index]:g})")
     return columns
 
 
