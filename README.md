@@ -57,8 +57,9 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | drop | VDD - VVDD at a 1 mA DC load and code 0 | rail_drop |
 | leak | current from VDD in the off state (every gate at VDD, VVDD at 0 V), at 27 C | leak_off (stretch) |
 | decap | the three decap tiles by a 1 MHz AC point | decap (the project's own row: at least 20 pF at typical) |
+| settle | VVDD after each code step, the codes from the XSPICE LFSR and a bench register, 0.5 mA load; t_settle of the worst step from its post script rhogate/measure/settle.py (short form: 0->15, 15->0, 0->7, 7->8, 8->7, then the LFSR's 7->15 and 15->14) | settling |
 
-The settle and snr benches are not built yet; their rows stay on signoff/pending.
+The snr bench is not built yet; its row stays on signoff/pending.
 
 ## Make targets
 
@@ -69,10 +70,12 @@ The settle and snr benches are not built yet; their rows stay on signoff/pending
 | `layout-check` | the project's own check of finger dummies, edge dummies and the guard ring on the leg array |
 | `lfsr-check` | the LFSR's Icarus bench on rtl/rg_lfsr.v: period and per-bit balance from seed 0001 in at most 2^WIDTH + 1 clocks, and the zero-seed guard; prints "FAIL ..." and fails on a fault (docs/lfsr.md) |
 | `lfsr-xspice` | writes the LFSR's XSPICE subcircuit benches/rg_lfsr_xspice.sp from rtl/rg_lfsr.v's WIDTH and TAPS |
+| `settle-full` | the settle bench over 21 code periods at tt, ss and ff: the forced steps, then a whole LFSR period (about 21 CPU-minutes a corner; docs/benches.md) |
+| `settle-convergence` | the settle bench's short form at every corner, then again under five other solver settings from reltol 1e-3 with 100 ps steps to reltol 1e-7 with 10 ps steps, each step's t_settle against the tightest (docs/benches.md) |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
-| `bench-report` | G(0), the drop, the off current and the 7 -> 8 mismatch sigma of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
+| `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
 | `sizing` | sizing study of the unit leg on the schematic: drop at ss, worst DNL over 30 mismatch samples, off current at ff and 27 C, and areas, at four unit sizes (docs/sizing.md); needs benches/cond.sp |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
 | `check` | clean build, pytest, `lfsr-check`, `layout-check`, `views`, the whole sign-off run, `bench-report` on that run, then prints signoff/pending |
@@ -87,9 +90,9 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, model/ (the LFSR), views/, reports/, studies/, kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle bench's post script), model/ (the LFSR), views/, reports/, studies/, kit access and drawing helpers |
 | views/ | committed hand-over views: lef/ |
-| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap; the LFSR's generated XSPICE subcircuit |
+| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle; the LFSR's generated XSPICE subcircuit |
 | rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |

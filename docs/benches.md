@@ -190,7 +190,8 @@ t_settle_ns, then t_settle_ns of the worst step, worst_step_from, worst_step_to,
 worst_step_period and worst_step_band_uv.
 
 Figures of `signoff sim signoff/rhogate.toml settle --corner tt,ss,ff` of 2026-12-20, deck as at
-commit f7030ac (the deck's later edits are comments only), reltol 1e-6 and 20 ps steps:
+commit fc45a76, reltol 1e-6 and 20 ps steps (the deck's later edits change only its comments,
+write out the adc_bridge's delay at its default, and print settle.dat with more digits):
 
 | step (period) | dv tt (uV) | t_settle tt (ns) | dv ss (uV) | t_settle ss (ns) | dv ff (uV) | t_settle ff (ns) |
 |---------------|-----------|------------------|-----------|------------------|-----------|------------------|
@@ -223,7 +224,37 @@ CONVERGENCE
 
 ### Whole LFSR periods: `make settle-full`
 
-FULL
+`make settle-full` runs `signoff sim signoff/rhogate.toml settle --corner tt,ss,ff --at nper=21`:
+the same deck for 21 code periods (2.1 us a corner), so that the forced steps of periods 1 to 5
+are followed by a whole LFSR period. Its run of 2026-12-20 (deck as at commit fc45a76, three
+corners at once on the shared 8 cores) took 22 min 54 s of wall time and 63 CPU-minutes, about
+21 CPU-minutes a corner. Periods 1 to 7 read the same t_settle as the short form to the printed
+digit (4 significant digits or better). The LFSR's whole period:
+
+| period | step | tt (ns) | ss (ns) | ff (ns) |
+|--------|------|---------|---------|---------|
+| 5 | 8 -> 7 | 2.760 | 4.345 | 1.744 |
+| 6 | 7 -> 15 | 2.553 | 4.027 | 1.595 |
+| 7 | 15 -> 14 | 2.537 | 4.023 | 1.575 |
+| 8 | 14 -> 12 | 2.602 | 4.129 | 1.613 |
+| 9 | 12 -> 8 | 2.746 | 4.363 | 1.701 |
+| 10 | 8 -> 1 | 3.048 | 4.851 | 1.887 |
+| 11 | 1 -> 2 | 3.027 | 4.818 | 1.869 |
+| 12 | 2 -> 4 | 2.954 | 4.688 | 1.831 |
+| 13 | 4 -> 9 | 2.779 | 4.386 | 1.734 |
+| 14 | 9 -> 3 | 2.962 | 4.705 | 1.837 |
+| 15 | 3 -> 6 | 2.852 | 4.530 | 1.766 |
+| 16 | 6 -> 13 | 2.626 | 4.142 | 1.640 |
+| 17 | 13 -> 10 | 2.658 | 4.224 | 1.647 |
+| 18 | 10 -> 5 | 2.863 | 4.547 | 1.777 |
+| 19 | 5 -> 11 | 2.702 | 4.263 | 1.686 |
+| 20 | 11 -> 7 | 2.796 | 4.430 | 1.741 |
+
+The slowest step of the LFSR's own sequence is 8 -> 1 at every corner (3.048 / 4.851 / 1.887 ns
+at tt / ss / ff): code 1 is the lowest code the sequence reaches, since code 0 never occurs in it.
+The whole run's worst is the short form's, 15 -> 0 at ss, 4.925 ns: the forced steps into code 0
+and the 7 -> 8 step bound every step of the sequence at each corner, as the short form assumes
+(4.925 against 4.851 ns at ss, 3.093 against 3.048 ns at tt, 1.945 against 1.887 ns at ff).
 
 ### Tests of the deck
 
