@@ -31,6 +31,14 @@ run, the bench report on it, the open items):
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is signed off.
 `SIGNOFF OPEN` means that everything failing is on the pending list, which is not a sign-off.
 
+With the settle bench in, `bash .ci/run` of 2026-12-20 on commit 633c628 ended the sign-off run
+with `SIGNOFF PASS rhogate: 8 passed; not applicable: goals`: every binding row of the
+specification is met on the extracted block at tt, ss and ff, and over 30 mismatch samples. That
+is not a release. The stretch row snr_reduction reads "not measured" (a stretch row gates
+nothing), and signoff/pending still lists the parts of the specification not built: the leakage
+and SNR study with its snr bench, the behavioural Verilog and Verilog-A views, the
+table-against-transient check and the datasheet.
+
 ## Cells
 
 | cell | what it is | ports | signed off |

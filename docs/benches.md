@@ -220,7 +220,72 @@ the 7 -> 8 step with ln(100) R C in `make bench-report` (docs/second-computation
 
 ### Tolerances: the convergence run (design review B2)
 
-CONVERGENCE
+The band of the smallest step is 1 to 3 uV, at the solver's noise, so the deck's tolerances were
+chosen by a convergence run: `make settle-convergence SETTLE_JOBS=5` of 2026-12-20 at commit
+3968dbc. It runs the short form at tt, ss and ff through `signoff sim`, then runs each corner's
+deck again under six settings, replacing the deck's .options line and its largest time step
+(rhogate/studies/settle_convergence.py), one ngspice a run on one thread, and measures every run
+with the bench's own post script. vntol stays at 0.1 uV (1e-8 V in the tightest) and the method
+is gear except in one setting. It took 32 min 28 s of wall time on the shared machine, at most
+five runs at once, and 143 CPU-minutes. "Largest move" is the largest change of any step's t_settle against the tightest
+setting, reltol 1e-7 with 10 ps steps; the CPU time is that of one ngspice run of the 800 ns
+short form.
+
+| corner | setting | worst step | t_settle (ns) | largest move of any step (ns) | CPU of the run (s) |
+|--------|---------|------------|---------------|-------------------------------|--------------------|
+| tt | reltol 1e-3, 100 ps | 15 -> 0 | 3.071 | 0.059 | 103 |
+| tt | reltol 1e-4, 100 ps | 15 -> 0 | 3.071 | 0.041 | 108 |
+| tt | reltol 1e-5, 50 ps | 15 -> 0 | 3.088 | 0.009 | 201 |
+| tt | reltol 1e-6, 20 ps, trap | 15 -> 0 | 3.094 | 0.003 | 508 |
+| tt | **reltol 1e-6, 20 ps (the deck's)** | 15 -> 0 | 3.093 | 0.001 | 511 |
+| tt | reltol 1e-7, 10 ps | 15 -> 0 | 3.094 | 0 | 995 |
+| ss | reltol 1e-3, 100 ps | 15 -> 0 | 4.914 | 0.054 | 100 |
+| ss | reltol 1e-4, 100 ps | 15 -> 0 | 4.913 | 0.034 | 112 |
+| ss | reltol 1e-5, 50 ps | 15 -> 0 | 4.923 | 0.007 | 209 |
+| ss | reltol 1e-6, 20 ps, trap | 15 -> 0 | 4.925 | 0.008 | 494 |
+| ss | **reltol 1e-6, 20 ps (the deck's)** | 15 -> 0 | 4.925 | 0.001 | 508 |
+| ss | reltol 1e-7, 10 ps | 15 -> 0 | 4.926 | 0 | 985 |
+| ff | reltol 1e-3, 100 ps | 15 -> 0 | 1.875 | 0.073 | 95 |
+| ff | reltol 1e-4, 100 ps | 7 -> 8 | 1.883 | 0.063 | 110 |
+| ff | reltol 1e-5, 50 ps | 7 -> 8 | 1.932 | 0.014 | 189 |
+| ff | reltol 1e-6, 20 ps, trap | 7 -> 8 | 1.943 | 0.003 | 482 |
+| ff | **reltol 1e-6, 20 ps (the deck's)** | 7 -> 8 | 1.945 | 0.002 | 530 |
+| ff | reltol 1e-7, 10 ps | 7 -> 8 | 1.946 | 0 | 1015 |
+
+Every setting lies within 0.1 ns of the tightest at every corner, well inside the 0.5 ns that the
+plan asks at tt and at the corner that sets the worst figure (ss); at ff, whose bands are the
+narrowest (1.05 uV), the largest move of a step from reltol 1e-3 to 1e-6 is 0.072 ns (7 -> 8), under the 0.5 ns of design
+review B2. The deck keeps reltol 1e-6 with 20 ps steps: 0.002 ns or less from the tightest at
+every corner, for 8.5 CPU-minutes a corner, which the CI budget holds (docs/ci-budget.md);
+reltol 1e-5 with 50 ps would read within 0.014 ns for 3.4 CPU-minutes. The plan's probe on the
+block as first drawn read 7 -> 8 at tt as 4.7 ns with reltol 1e-4 and 0.1 ns steps against 3.1 ns
+at the tight setting; here, with vntol at 0.1 uV and gear in both, the same step reads 3.022
+against 3.063 ns. The probe's vntol and method are not recorded, so this run does not say which
+of them made its 1.6 ns. Each step of every setting, from build/settle-convergence/table.md:
+
+| step, t_settle (ns) | 0 -> 15 | 15 -> 0 | 0 -> 7 | 7 -> 8 | 8 -> 7 | 7 -> 15 | 15 -> 14 |
+|---|---|---|---|---|---|---|---|
+| tt, reltol 1e-3, 100 ps | 2.503 | 3.071 | 2.770 | 3.004 | 2.774 | 2.523 | 2.512 |
+| tt, reltol 1e-4, 100 ps | 2.503 | 3.071 | 2.769 | 3.022 | 2.754 | 2.523 | 2.511 |
+| tt, reltol 1e-5, 50 ps | 2.528 | 3.088 | 2.790 | 3.054 | 2.758 | 2.547 | 2.531 |
+| tt, reltol 1e-6, 20 ps, trap | 2.536 | 3.094 | 2.797 | 3.066 | 2.760 | 2.554 | 2.539 |
+| tt, reltol 1e-6, 20 ps | 2.534 | 3.093 | 2.795 | 3.062 | 2.760 | 2.553 | 2.537 |
+| tt, reltol 1e-7, 10 ps | 2.535 | 3.094 | 2.796 | 3.063 | 2.760 | 2.554 | 2.538 |
+| ss, reltol 1e-3, 100 ps | 3.990 | 4.914 | 4.429 | 4.691 | 4.392 | 4.007 | 4.008 |
+| ss, reltol 1e-4, 100 ps | 3.990 | 4.913 | 4.429 | 4.710 | 4.358 | 4.008 | 4.008 |
+| ss, reltol 1e-5, 50 ps | 4.005 | 4.923 | 4.443 | 4.737 | 4.346 | 4.023 | 4.019 |
+| ss, reltol 1e-6, 20 ps, trap | 4.010 | 4.925 | 4.448 | 4.737 | 4.345 | 4.027 | 4.023 |
+| ss, reltol 1e-6, 20 ps | 4.009 | 4.925 | 4.446 | 4.743 | 4.345 | 4.027 | 4.022 |
+| ss, reltol 1e-7, 10 ps | 4.010 | 4.926 | 4.447 | 4.744 | 4.345 | 4.027 | 4.023 |
+| ff, reltol 1e-3, 100 ps | 1.521 | 1.875 | 1.677 | 1.873 | 1.708 | 1.539 | 1.526 |
+| ff, reltol 1e-4, 100 ps | 1.521 | 1.870 | 1.680 | 1.883 | 1.703 | 1.540 | 1.522 |
+| ff, reltol 1e-5, 50 ps | 1.565 | 1.904 | 1.718 | 1.932 | 1.735 | 1.583 | 1.564 |
+| ff, reltol 1e-6, 20 ps, trap | 1.578 | 1.914 | 1.729 | 1.943 | 1.744 | 1.597 | 1.577 |
+| ff, reltol 1e-6, 20 ps | 1.576 | 1.913 | 1.727 | 1.945 | 1.744 | 1.595 | 1.575 |
+| ff, reltol 1e-7, 10 ps | 1.577 | 1.914 | 1.729 | 1.946 | 1.745 | 1.596 | 1.577 |
+
+The short form inside this run, `signoff sim` on the deck of commit 3968dbc, printed the same
+t_settle as the run in the table above to 5 significant digits at every step and corner.
 
 ### Whole LFSR periods: `make settle-full`
 

@@ -16,10 +16,10 @@ a finding today, or the part of the library that will bring that answer. A row s
 | L2 | the period check could hang on a non-maximal tap mask | `make lfsr-check` clocks the RTL in a loop bounded by count, at most 2^WIDTH + 1 clocks (17). `tests/test_lfsr.py` runs it on copies of the RTL with the bit-reversed mask 4'b0011 and the single-tap masks 4'b0100 and 4'b0001: each run ends and fails "FAIL period: the seed 0001 has not come back within 17 clocks"; the model's sweep stops after the same count and reports the same (pytest of 2026-12-20). | answered |
 | L3 | the SNR trend rule had no numbers | rules fixed in the architecture before code, closed-form values in the study report | open |
 | B1 | the array and the block were each far over one work item | the leg array was split into placement with drawn rows and dummies, then routing with LVS, and the block came after them. rg_leg_array_k4 measures 2392.9 um2 and rhogate_k4 16799 um2 (with the 67 um decap tiles) in `signoff run signoff/rhogate.toml` of 2026-12-19, and the area row is met. | answered |
-| B2 | the settling band was wrong for the smallest step | the settle bench with a per-corner band, and the recorded reltol run at ff | open |
+| B2 | the settling band was wrong for the smallest step | The settle bench's post script takes each step's band as 1% of its own |V_final - V_initial|, with V_final the mean of the last 10 ns of the period: 1.05 uV (15 -> 14 at ff) to 43 uV (0 -> 15 at ss), and fails a step under 10 uV, whose band would be under the deck's vntol of 0.1 uV (tests/test_settle_measure.py). The deck holds vntol = 0.1 uV and a largest step of 20 ps. `make settle-convergence` of 2026-12-20 ran the short form at tt, ss and ff under six settings from reltol 1e-3 with 100 ps steps to reltol 1e-7 with 10 ps: no step's t_settle moved more than 0.073 ns against the tightest, and at ff 0.072 ns between reltol 1e-3 and 1e-6 (docs/benches.md, section settle). The bench prints the worst step and its codes. | answered |
 | B3 | dummies could use up the leakage headroom | the drain-side dummy of rg_pmos_unit has its gate on VDD and both diffusions on VVDD, which `tests/test_pmos_unit.py` checks in the netlist and on the layout. On the schematic, `make sizing` of 2026-12-19 gives an off current at ff and 27 C of 41.0 nA as drawn, 40.2 nA without finger dummies and 80.8 nA with the drain-side dummy's outer diffusion on VDD (docs/sizing.md, section "Finger dummies at the drawn unit"). On the extracted block the leak bench gives 40.7 nA at ff and 27 C in `signoff run signoff/rhogate.toml` of 2026-12-19, 59.3 nA under the stretch row's 100 nA (docs/benches.md). The sizing study keeps the unit at W = 1 um, L = 0.13 um. | answered |
 | N1 | the table-against-transient compare passes forever if the behavioural table is rebuilt from the layout just built | the tran_table bench reading only the committed behavioural table, and the faults lsb_half_table and swapped_codes; they come with the hand-over views | open |
 | N2 | at 1e5 samples the seed decided the SNR trend test | x and n drawn once per sigma and shared by every k, the estimator's bias subtracted, the 1e5 estimate held to the closed form within 3 standard errors, the sampled rules judged at 1e7 in `make snr-full`; they come with the leakage study | open |
 | N3 | the hand-over views had no off state | the Verilog and Verilog-A views taking GB, with G_off = i_off / vdd at tt. The leak bench now measures i_off: 3.787 nA at tt and 27 C (docs/benches.md), so G_off = 3.16 nS; the views come later | open |
-| N4 | the settle short form could push CI past 60 minutes | one chained settle run with its tolerances in the deck's own .options, and its cost in docs/ci-budget.md; the settle bench comes with the LFSR. No tolerance was put in [spice]: signoff/rhogate.toml has no [spice] section | open |
+| N4 | the settle short form could push CI past 60 minutes | The short form is one chained run of 8 code periods: forced 0 -> 15, 15 -> 0, 0 -> 7, 7 -> 8, then the LFSR seeded at 7 gives 8 -> 7, 7 -> 15 and 15 -> 14. Its tolerances are in the deck's own .options line; signoff/rhogate.toml has no [spice] section. One corner costs 8.5 CPU-minutes (`make settle-convergence` of 2026-12-20). `bash .ci/run` of 2026-12-20 took 23 min 39 s on the 2-core stand-in, with the spec check at 20 min 15 s (docs/ci-budget.md). `make settle-full` ran whole LFSR periods at every corner, and the short form's worst step bounds every step of the sequence (docs/benches.md). | answered |
 | N5 | signoff refuses a catch text that the clean run also prints | a clean `make lfsr-check` prints "lfsr: period 15 clocks, every bit 1 in 8 of 15 states" and no line starting FAIL (`tests/test_lfsr.py`, test_clean_run_never_prints_fail_period); the lfsr_tap entry says "FAIL period". In `signoff run signoff/rhogate.toml --only faults` of 2026-12-20 the unpatched command printed no "FAIL period" and the patched one did, and the item passed. | answered |

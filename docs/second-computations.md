@@ -3,7 +3,7 @@
 The project checks every kind of bench figure that signoff does not simulate again. It compares
 each one, at one point, with a closed-form estimate or with a second simulation. The comparison
 is tight enough to catch a factor of 2, a swapped edge or a swapped sense. This page covers the
-four kinds that the cond, drop and leak benches print (rhogate-primitives: architecture, sections
+four kinds that the cond, drop and leak benches print, and the settle bench's t_settle (rhogate-primitives: architecture, sections
 3 and 4). Each comparison is at tt (1.2 V, 27 C) on the extracted netlists.
 
 | figure, tt | block figure | second figure | ratio | tolerance | made by, 2026-12-19 |
@@ -12,6 +12,8 @@ four kinds that the cond, drop and leak benches print (rhogate-primitives: archi
 | drop at 1 mA, code 0, drop.vdrop_mv | 30.7554 mV | 1 mA / G(0) = 30.7554 mV | 1 | 0.995 to 1.005 | `signoff sim signoff/rhogate.toml drop --corner tt`, `... cond`; `make bench-report` |
 | off current at 27 C, leak.i_off_na | 3.78788 nA | 81 x 1 um x 46.7522 pA/um = 3.78693 nA | 1.00025 | 0.95 to 1.05 | `signoff sim signoff/rhogate.toml leak --corner tt`; `make bench-report` (unit deck rg_pmos_unit_off) |
 | sigma of the 7 -> 8 DNL over 30 samples, cond.dnl_c07_lsb | 0.0767162 LSB | sqrt(15) x 2.00831% = 0.0777814 LSB | 0.986304 | 0.6 to 1.5 | `signoff sim signoff/rhogate.toml cond`; `make bench-report` (unit deck rg_pmos_unit_step) |
+
+| t_settle of the 7 -> 8 step, settle.s04_c07_c08_t_settle_ns | 3.06224 ns | ln(100) x 20.2765 pF / 36.6525 mS = 2.54762 ns | 1.202 | 0.9 to 1.5 | `bash .ci/run` of 2026-12-20 (commit 633c628): `signoff run`, then `make bench-report` |
 
 Every figure in the table comes from one sequence of runs on 2026-12-19, in this order:
 
@@ -29,6 +31,18 @@ These runs were on the block before its TopMetal1 plate over the decap tiles was
 full height (docs/block.md). CI runs `make bench-report` after `signoff run` on every build; on
 the current layout, `bash .ci/run` of 2026-12-20 printed the ratios g0_ratio = 0.996146,
 vdrop_ratio = 0.999999, i_off_ratio = 1.00019 and dnl_sigma_ratio = 0.98631.
+
+The settling row came later: `make bench-report` reads t_settle of the 7 -> 8 step at tt from the
+settle bench's post script (post.log beside run.log), G(8) from the cond run at tt and the decap
+from the decap run at tt, and compares the step with ln(100) R C, the 1% settling of one R and
+one C with R = 1 / G(8). Its figures in the table come from the 2-core stand-in CI run of
+2026-12-20 on commit 633c628 (docs/ci-budget.md). The block is 20% slower than the lone R C: the
+gates' 100 ps edges, the charge they put on VVDD through their overlap capacitance, the wiring
+between the legs and the decap, and the legs' own capacitance on VVDD all slow it. The tolerance,
+0.9 to 1.5, lets none of these through as a factor of 2: half or twice the closed form fails, as
+does a t_settle measured from the clock edge instead of the gate edge (1.18 ns more, a ratio of
+1.67). tests/test_bench_report.py runs the check just past each end of its tolerance, at half
+and twice, and on missing logs and a settle log with the step missing or printed twice.
 
 For comparison, architecture section 1 gives probe figures for the block as first drawn at tt:
 G(0) = 32.5 mS, LSB = 0.517 mS, drop 30.8 mV and off current 3.8 nA at 27 C. The cond run above
