@@ -11,6 +11,7 @@ error; figures are read from the lines 'name = number'.
 import os
 import re
 import subprocess
+import time
 
 import pytest
 
@@ -44,17 +45,24 @@ def near(value):
     return pytest.approx(value, rel=1e-5, abs=1e-9)
 
 
-def simulate(bench, folder, standin, params):
-    """ngspice's exit status and output for the bench's deck on the stand-in."""
+def simulate(bench, folder, standin, params, root=ROOT, append=()):
+    """ngspice's exit status and output for the bench's deck on the stand-in. As signoff does, $ROOT
+    in the deck becomes the repository root (root), and lines of append (--at parameters) follow
+    the deck; the output is also written to run.log in folder, where a post script reads it."""
     _title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(root))
     header = [f"* {bench} on {standin}", ".temp 27", f".param vdd={VDD}"]
     header += [f".param {name}={value!r}" for name, value in params.items()]
     header.append(f".include {CASES / standin}")
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    tail = "".join(line + "\n" for line in append)
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body + tail)
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     output = result.stdout + result.stderr
-    print(f"  {bench} on {standin}: exit {result.returncode}")
+    (folder / "run.log").write_text(output)
+    print(f"  {bench} on {standin} {' '.join(append)}: exit {result.returncode}, "
+          f"{time.monotonic() - start:.1f} s")
     for line in output.splitlines():
         if FIGURE_LINE.fullmatch(line.strip()) or line.strip().lower().startswith("error"):
             print("  |", line)

@@ -15,16 +15,16 @@ is within 1% of the step after t_settle = ln(100) C / G(b).
 """
 
 import math
-import os
 import subprocess
 import sys
-import time
 
 import pytest
 
 from conftest import ROOT
 from rhogate.measure import settle
-from test_benches import FIGURE_LINE, G_BIAS, G_OFF, G_UNIT, VDD, table_params, void_reasons
+from test_benches import (FIGURE_LINE, G_BIAS, G_OFF, G_UNIT, VDD, table_of_weights, table_params,
+                          void_reasons)
+from test_benches import simulate as simulate_bench
 
 CASES = ROOT / "tests" / "cases"
 STANDIN = "bench_standin_settle_k4.spice"
@@ -47,11 +47,12 @@ FULL_CODES = SHORT_CODES[:5] + LFSR_PERIOD
 # A factor 2 in tau moves t_settle by 2.5 ns or more, G(from) in place of G(to) by 33 ps to
 # 0.6 ns, and t_settle taken from the clock edge in place of the gate edge by 1.18 ns.
 T_SETTLE_TOL = TSTEP_MAX
-# wrdata prints VVDD with 9 significant digits, 1e-8 V at 1.2 V. Each settled level, the mean over
-# the last 10 ns of a period (more than 100 tau after the gate edge), is within half of that of the
-# solver's level, so a step, the difference of two, is within 1e-8 V; the rest is margin for the
-# solver's own level.
-DV_TOL = 1.5e-8
+# The deck prints settle.dat with 12 significant digits (set numdgt = 12), VVDD to 1e-11 V at
+# 1.2 V. Each settled level, the mean over the last 10 ns of a period (more than 100 tau after the
+# gate edge), is within half of that of the solver's level, so a step, the difference of two, is
+# within 1e-11 V; the rest is margin for the solver's own level (8.2e-13 V at most in the short
+# form when this tolerance was set).
+DV_TOL = 2e-11
 # The gate edge after the clock edge: the adc_bridge sees the clock's 10 ps rise reach
 # in_high = 0.7 VDD at 7 ps and adds its 1 ns, the register 100 ps + 1 ps, the and and the nor
 # 10 ps each, and the dac_bridge's 100 ps edge crosses VDD / 2 at 50 ps: 1.178 ns.
@@ -64,27 +65,10 @@ def linear_table(g_bias=G_BIAS, g_unit=G_UNIT):
 
 
 def simulate(folder, table, standin=STANDIN, root=ROOT, append=(), c_decap=C_DECAP):
-    """ngspice's exit status and output for the settle deck on the stand-in with the table G(c) in S;
-    the output is also written to run.log in folder, as signoff leaves it for the post script."""
-    _title, body = (ROOT / "benches" / "settle.sp").read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(root))
+    """ngspice's exit status and output for the settle deck on the stand-in with the table G(c) in S,
+    run by the bench tests' simulate, which leaves run.log in folder for the post script."""
     params = {**table_params(table, G_OFF), "c_decap_f": c_decap}
-    header = [f"* settle on {standin}", ".temp 27", f".param vdd={VDD}"]
-    header += [f".param {name}={value!r}" for name, value in params.items()]
-    header.append(f".include {CASES / standin}")
-    tail = "".join(line + "\n" for line in append)
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body + tail)
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    (folder / settle.LOG).write_text(output)
-    print(f"  settle on {standin} {' '.join(append)}: exit {result.returncode}, "
-          f"{time.monotonic() - start:.1f} s")
-    for line in output.splitlines():
-        if FIGURE_LINE.fullmatch(line.strip()) or line.strip().lower().startswith("error"):
-            print("  |", line)
-    return result.returncode, output
+    return simulate_bench("settle", folder, standin, params, root=root, append=append)
 
 
 def measured(folder, table, **options):
@@ -283,9 +267,9 @@ def test_step_without_change_fails(tmp_path, weights, period, step):
     """A header whose leg G3 is worth weights[3] unit legs. With G3 ignored (0), the chain's one step
     that only moves G3 is 7 -> 15 (period 6); 7 -> 8 then falls from G(7) to G(0). With G3 worth
     7 units, G(8) = G(7) and the step 7 -> 8 (period 4) is the first without change. The gates
-    still cross, so the post finds the edge, but VVDD does not move: both settled levels print the
-    same 9 digits, and the post must fail on that step, naming it."""
-    table = [G_BIAS + G_UNIT * sum(w for bit, w in enumerate(weights) if c >> bit & 1) for c in range(16)]
+    still cross, so the post finds the edge, but VVDD does not move: the two settled levels differ by
+    float rounding at most, and the post must fail on that step, naming it."""
+    table = table_of_weights(weights)
     print(f"\ncheck: G3 worth {weights[3]} unit legs: the step {step} (period {period}) leaves VVDD "
           "where it was, and the post fails on it")
     status, output = simulate(tmp_path, table)
@@ -299,14 +283,16 @@ def test_step_without_change_fails(tmp_path, weights, period, step):
 
 def test_step_at_the_print_resolution_fails(tmp_path):
     """G3 ignored as above, except G(15) = G(7) (1 + 2e-6): the step 7 -> 15 moves VVDD by
-    I / G(7) 2e-6 = 3e-8 V. Its 1% band, 3e-10 V, is narrower than the 1e-8 V to which settle.dat
-    prints VVDD, so no settling time can be read in it; the post should fail on this step. It
-    printed s06_c07_c15_t_settle_ns = 1.6994 for it and exited 0 when this test was written; the
-    post now fails any step under 10 uV (rhogate.measure.settle.MIN_STEP)."""
-    table = [G_BIAS + G_UNIT * (c & 7) for c in range(16)]
+    I / G(7) 2e-6 = 3e-8 V. Its 1% band, 3e-10 V, is far under the deck's vntol of 0.1 uV (and was
+    under the 1e-8 V to which settle.dat then printed VVDD), so no settling time can be read in it;
+    the post must fail on this step. It printed s06_c07_c15_t_settle_ns = 1.6994 for it and exited 0
+    when this test was written; the post now fails any step under 10 uV
+    (rhogate.measure.settle.MIN_STEP)."""
+    table = table_of_weights([1, 2, 4, 0])
     table[15] = table[7] * (1 + 2e-6)
     print("\ncheck: a step of 3e-8 V, 3 steps of the file's print, makes the post fail")
     status, output = simulate(tmp_path, table)
     assert void_reasons(status, output) == []
-    status, _printed, _error = run_post(tmp_path)
-    assert status != 0
+    status, _printed, error = run_post(tmp_path)
+    assert status == 1
+    assert "settle: FAIL step 6: " in error and "under the 10 uV" in error

@@ -186,7 +186,6 @@ def report(lfsr, seed=1):
         if result["histogram"][0] == 0:
             lines.append(f"code 0 never occurs in the sequence: the lowest code is {min(result['codes'])}")
         else:
-            lines.append("FAIL code 0 occurs in the sequence")
             result["problems"].append("FAIL code 0 occurs in the sequence")
     lines += result["problems"]
     return lines, result["problems"]
