@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report sizing check pictures pending clean
+.PHONY: all gds spice views lef test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot sizing check pictures pending clean
 
 all: gds spice
 
@@ -116,8 +116,32 @@ bench-report: build/gds/rg_pmos_unit.gds build/spice/rg_pmos_unit.spice
 	signoff extract signoff/rhogate.toml rg_pmos_unit
 	$(PYTHON) -m rhogate.reports.benches $(BENCH_RUNS)
 
-# Tests, the LFSR check, the layout check, the whole sign-off run, the bench figures of that
-# run against their second computations, then what is still open
+# The leakage study (architecture, section 6) on the cond bench's table at tt of the last
+# `signoff run` (its g_c00_ms .. g_c15_ms lines): SNR against sigma for the unprotected, literal
+# and paper forms, closed form and sampled at 1e5 samples a sigma, each estimate held to the
+# closed form within 3 standard errors, and the trend rules decided on the closed form.
+# SNR_TABLE names another cond run log.
+SNR_TABLE ?= build/signoff/rhogate/spec/cond/tt/run.log
+snr-study:
+	@mkdir -p build/leakage
+	$(PYTHON) -m rhogate.model.leakage $(SNR_TABLE) --samples 1e5 --out build/leakage/snr-1e5.txt
+
+# The same study at 1e7 samples a sigma, where the sampled trend rules are judged (review N2),
+# then its plot. docs/leakage/snr-1e7.txt is a committed, generated short report: written here,
+# never by hand; docs/img/snr_sigma.png is drawn from it.
+snr-full:
+	@mkdir -p docs/leakage
+	$(PYTHON) -m rhogate.model.leakage $(SNR_TABLE) --samples 1e7 --out docs/leakage/snr-1e7.txt
+	$(PYTHON) -m rhogate.studies.snr_plot docs/leakage/snr-1e7.txt docs/img/snr_sigma.png
+
+# The plot alone (architecture, sections 6 and 7): SNR against sigma on log-log axes, literal
+# and paper forms, drawn from the committed report docs/leakage/snr-1e7.txt
+snr-plot:
+	$(PYTHON) -m rhogate.studies.snr_plot docs/leakage/snr-1e7.txt docs/img/snr_sigma.png
+
+# Tests, the LFSR check, the layout check, the whole sign-off run, the leakage study on that
+# run's cond table, the bench figures of that run against their second computations, then
+# what is still open
 check: clean
 	@echo "== build: every GDS and netlist from source ($$(date +%T))"
 	$(MAKE) gds spice
@@ -131,6 +155,7 @@ check: clean
 	$(MAKE) -s views
 	@echo "== signoff run signoff/rhogate.toml ($$(date +%T))"
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
+	echo "== snr-study ($$(date +%T))"; $(MAKE) -s snr-study || status=1; \
 	echo "== bench-report ($$(date +%T))"; $(MAKE) -s bench-report || status=1; \
 	echo "== done ($$(date +%T))"; $(MAKE) -s pending; exit $$status
 
