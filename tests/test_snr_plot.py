@@ -7,14 +7,14 @@ from rhogate.studies import snr_plot
 
 from conftest import ROOT
 
-CASES = ROOT / "tests" / "cases" / "leakage"
+CASES = ROOT / "tests" / "cases" / "snr_plot"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 SIGMAS = [1e-3, 0.00316, 0.01, 0.0316, 0.1, 0.316, 1, 3.16, 10]
 
 
 def test_reader_takes_the_header_and_every_curve():
     header, points = snr_plot.read_report(CASES / "good.txt")
-    assert header["table"] == "tests/cases/leakage/made_up_table.txt"
+    assert header["table"] == "tests/cases/snr_plot/made_up_table.txt"
     assert header["samples"] == "100000"
     assert set(snr_plot.REQUIRED) <= set(points)
     assert set(points) - set(snr_plot.REQUIRED) == {"literal k=4 lfsr", "paper k=4 lfsr"}

@@ -1,5 +1,5 @@
 Leakage study reports, written for tests/test_snr_plot.py. good.txt was written by
-`python3 -m rhogate.model.leakage tests/cases/leakage/made_up_table.txt --samples 1e5`
+`python3 -m rhogate.model.leakage tests/cases/snr_plot/made_up_table.txt --samples 1e5`
 from made_up_table.txt, a made-up cond table (G(c) = 32.515 + 0.5169 c mS, not a
 simulation); every other file is good.txt with one change, which its first line names. The
 short ones keep the header and the first three rows only: they fail before the set of
