@@ -35,14 +35,16 @@ Mangard's SNR = Var_x(E[l | x]) / E_x(Var[l | x]) over the 256 classes of x, two
 
 The sampled estimate is held to the closed form within AGREEMENT (3) standard errors at every
 point; a point outside fails the run. The trend rules of the plan are decided on the closed
-form and, from the same samples, on the estimate (judged at 1e7 samples, make snr-full):
+form; on the estimate they are printed at every count and judged only from JUDGED_SAMPLES
+(1e7, make snr-full), as at 1e5 a single seed can decide them (review N2):
 
 - falls: SNR(k+1) < SNR(k) for k = 2..5 at sigma = 1e-3;
 - meet:  max / min of SNR over k = 2..6 at sigma = 1e1 at most 1.10.
 
 The plan predicts, before any code, that the literal form does not fall (the relative spread
 of R is almost the same for every k with the bias at 2^(k+2)); that rule is printed as a
-listed miss, and a rule the plan predicts to hold that is not met fails the run.
+listed miss, and a rule the plan predicts to hold that is not met, where it is judged, fails
+the run.
 
     python3 -m rhogate.model.leakage TABLE [--samples N] [--out FILE]
 
@@ -69,6 +71,7 @@ K_TABLE = 4              # the extracted header's code width
 SIGMAS = tuple(float(f"{10 ** (e / 2):.6g}") for e in range(-6, 3))  # 1e-3 .. 1e1, half decades
 SIGMA_LOW, SIGMA_HIGH = SIGMAS[0], SIGMAS[-1]
 SAMPLES = 100_000        # CI; make snr-full runs 1e7
+JUDGED_SAMPLES = 10_000_000  # the sampled trend rules are judged from this count (review N2)
 CHUNK = 1_000_000        # samples drawn at a time
 BATCHES = 50             # groups of the jackknife
 BYTES = 256
@@ -358,12 +361,15 @@ def by_k(points, form, sigma, column):
     return found
 
 
-def rules(points):
+def rules(points, judge_sampled=False):
     """Each trend rule of each form, on the closed form and on the estimate: lines, and the
-    FAIL lines of rules the plan predicts to hold that are not met."""
+    FAIL lines of rules the plan predicts to hold that are not met. The estimate's rules are
+    judged only with judge_sampled (1e7 samples, make snr-full); below that a single seed can
+    decide them (review N2), and they are printed alone."""
     lines, problems = [], []
     for form in FORMS:
         for source, column in (("closed form", 2), ("sampled", 3)):
+            judge = column == 2 or judge_sampled
             low = by_k(points, form, SIGMA_LOW, column)
             held, first = falls(low)
             values = ", ".join(f"{low[k]:.6g}" for k in K_VALUES)
@@ -371,7 +377,7 @@ def rules(points):
             verdict += expectation(form, "falls", held)
             lines.append(f"rule falls {form} {source}: {verdict}; SNR at sigma {SIGMA_LOW:g}, "
                          f"k = 2..6: {values}")
-            problems += judged(form, "falls", source, held)
+            problems += judged(form, "falls", source, held) if judge else []
             high = by_k(points, form, SIGMA_HIGH, column)
             held, ratio, k_max, k_min = meet(high)
             values = ", ".join(f"{high[k]:.6g}" for k in K_VALUES)
@@ -379,7 +385,7 @@ def rules(points):
             lines.append(f"rule meet {form} {source}: {verdict}; max/min {ratio:.6f} "
                          f"(k={k_max} over k={k_min}, at most {MEET_MAX:g}); SNR at sigma "
                          f"{SIGMA_HIGH:g}, k = 2..6: {values}")
-            problems += judged(form, "meet", source, held)
+            problems += judged(form, "meet", source, held) if judge else []
     return lines, problems
 
 
@@ -425,7 +431,12 @@ def report(table_path, samples=SAMPLES, seed=SEED):
         lines.append(f"{curve.name:<22} | {sigma:<8.3g} | {closed:<12.6g} | {estimate:<12.6g} | "
                      f"{error:<10.3g} | {z:+.2f}")
     lines.append("")
-    rule_lines, problems = rules(points)
+    judge_sampled = samples >= JUDGED_SAMPLES
+    lines.append(f"# trend rules decided on the closed form"
+                 + ("" if not judge_sampled else " and on the estimate")
+                 + f"; the estimate's rules {'are judged' if judge_sampled else 'are printed only'} "
+                 f"at {samples} samples (judged from {JUDGED_SAMPLES})")
+    rule_lines, problems = rules(points, judge_sampled)
     lines += rule_lines
     problems = disagreements(points) + problems
     lines.append("")

@@ -1,0 +1,169 @@
+# Leakage study: Mangard's SNR of the randomized header for k = 2 to 6
+
+This is the specification's own study (rhogate-primitives: architecture, section 6). It
+reproduces the leakage model of *Fully-Digital Randomization Based Side-Channel Security*,
+section II-A, and the trend of its SNR figure (Fig. 4b: SNR against the noise sigma for
+k = 2 to 6), fed by the conductance table that the cond bench extracts from rhogate_k4. Only
+the trend is compared with the paper, never the values: the paper's leakage units, its
+resistances and its alpha are not ours.
+
+The model is `rhogate/model/leakage.py` (numpy, fixed seeds). `make snr-study` runs it at
+1e5 samples a sigma in CI, after `signoff run`, on the cond bench's tt table of that run;
+`make snr-full` runs it at 1e7 and draws the plot. The snr bench runs the same model at every
+corner for the stretch row snr_reduction (last section).
+
+## The model
+
+- x is uniform over 0..255 and h = HW(x), its Hamming weight: mean 4, variance 2.
+- r is the randomizer's code, uniform over the 2^k codes. As a second case, at k = 4 (the
+  width of rtl/rg_lfsr.v, the only LFSR that exists), r is the LFSR's code stream from seed
+  0001 (docs/lfsr.md): the 15 codes 1 to 15 in turn, never code 0.
+- n ~ N(0, sigma^2), sigma on a grid of 9 half decades from 1e-3 to 1e1.
+- R(r) = 1 / G(r). At k = 4, G is the extracted table: g_c00_ms .. g_c15_ms of the cond
+  bench at tt. At k = 2, 3, 5 and 6, G(r) = G_u (2^(k+2) + r): the header scaled from the
+  extracted unit, with the bias leg at 2^(k+2) units and G_u the table's mean LSB,
+  (G(15) - G(0)) / 15.
+
+Three leakages, each of the form l = a(r) h + b(r) + n:
+
+| form | leakage | a(r) | b(r) |
+|------|---------|------|------|
+| unprotected | HW(x) + n | 1 | 0 |
+| literal (the specification's wording) | HW(x) R(r) / R_ref + n, R_ref the mean of R over the 2^k codes | R(r) / R_ref | 0 |
+| paper (section II-A's mixture N(mu_r + alpha HW(x), sigma), a uniform quantization of the span) | HW(x) + s r + n, alpha = 1 | 1 | s r |
+
+The paper form's step s is one number for every k, fixed from the k = 4 table before any
+code (design review O3): s = mean(HW) mean|R(c+1) - R(c)| / R_ref.
+
+The table of every figure below is the cond bench's tt run log of `signoff run
+signoff/rhogate.toml` in `bash .ci/run` of 2026-12-20 on commit 798f604; the same file is
+committed as tests/cases/leakage/cond_tt_run.log. From it the model prints G_u = 0.516887 mS
+and s = 0.0572229. The plan's probe expected about 0.05.
+
+## Mangard's SNR, two ways
+
+SNR = Var_x(E[l | x]) / E_x(Var[l | x]), over the 256 classes of x.
+
+**Closed form** (the second computation for the sampled one). With A = E_r[a] and the code
+distribution's variances and covariance of a and b:
+
+    signal = A^2 Var(h)
+    noise  = E[h^2] Var(a) + 2 E[h] Cov(a, b) + Var(b) + sigma^2
+
+with Var(h) = 2, E[h] = 4 and E[h^2] = 18 for a uniform byte. The unprotected form gives
+2 / sigma^2: 2e6 at sigma = 1e-3, the hand calculation that tests/test_leakage.py holds the
+model to.
+
+**Sampled** (design review N2). For each sigma, the bytes x and the unit normals are drawn
+once and shared by every k and both forms; each k draws its codes from its own generator.
+The seeds are fixed (SEED = 20261220, chosen before any run). The class means and the
+unbiased class variances give the noise term E_x(Var[l | x]). The variance of the class
+means holds the estimator's bias, sum over x of p_x Var[l | x] (1 / n_x - 1 / N). That is the
+plan's p_x Var[l | x] / n_x less the share of the grand mean, and it is subtracted from the
+signal term. The samples are split in order into 50 groups. The standard error is the
+delete-one-group jackknife's. Samples are drawn 1e6 at a time, so memory does not grow with
+the count.
+
+Every sampled point is held to the closed form within 3 standard errors; a point outside
+fails the run (`make snr-study` in CI, `make snr-full`). In the runs below no point failed.
+
+## The trend rules
+
+Written in the plan before any code (design review O3, L3):
+
+- **falls**: SNR(k+1) < SNR(k) for k = 2..5 at sigma = 1e-3;
+- **meet**: max / min of SNR over k = 2..6 at sigma = 1e1 at most 1.10.
+
+In CI the rules are decided on the closed form; the sampled rules are judged at 1e7 samples
+in `make snr-full`, where a curve's standard error at sigma = 1e1 is about 0.56% (at 1e5 it is
+about 5%, and over 200 seeds the sampled "meet" rule would fail for 41% of them: design
+review N2).
+
+### Results
+
+SNR at both ends of the grid, k = 2..6 (closed form; in brackets the estimate at 1e7 samples
+of `make snr-full`):
+
+| form | sigma | k = 2 | k = 3 | k = 4 | k = 5 | k = 6 |
+|------|-------|-------|-------|-------|-------|-------|
+| literal | 1e-3 | 27.0087 (27.0054) | 26.4175 (26.4175) | 25.6593 (25.6636) | 26.5726 (26.5748) | 26.6458 (26.6540) |
+| literal | 1e1 | 0.0199852 (0.0201096) | 0.0199849 (0.0201058) | 0.0199844 (0.0201124) | 0.0199850 (0.0201054) | 0.0199850 (0.0201104) |
+| paper | 1e-3 | 488.510 (488.286) | 116.334 (116.274) | 28.7425 (28.7454) | 7.16463 (7.16364) | 1.78985 (1.78952) |
+| paper | 1e1 | 0.0199992 (0.0201236) | 0.0199966 (0.0201218) | 0.0199861 (0.0201105) | 0.0199443 (0.0200748) | 0.0197790 (0.0198983) |
+
+The unprotected SNR is 2e6 at sigma = 1e-3 and 0.02 at sigma = 1e1 (2.00023e6 and 0.0201243
+sampled). At sigma = 1e1 every sampled curve lies about 1.1 standard errors above its closed
+form, together. The bytes and the noise are shared by every curve, so their sampling errors
+move together. The ratios between the curves, which the "meet" rule judges, are far tighter.
+
+| rule | form | closed form (CI) | sampled, 1e7 (`make snr-full`) |
+|------|------|------------------|-------------------------------|
+| falls | paper | met | met |
+| meet | paper | met: max/min 1.011133 (k = 2 over k = 6) | met: 1.011320 (k = 2 over k = 6) |
+| falls | literal | **not met**: SNR(5) > SNR(4) | **not met**: SNR(5) > SNR(4) |
+| meet | literal | met: max/min 1.000039 (k = 2 over k = 4) | met: 1.000350 (k = 4 over k = 5) |
+
+The paper form reproduces the paper's trend. At low noise its SNR falls by about 4 for each
+added bit, 488 to 1.79 from k = 2 to 6, as the code's spread Var(r) = (4^k - 1) / 12 grows;
+at sigma = 1e1 the curves meet within 1.2%. With a unit step (s = 1) they would be 4.4 times
+apart there (design review O3); the step was fixed from the table before any code, never
+tuned.
+
+### Listed miss: the literal form does not fall
+
+The rule "falls" on the literal form is not met, in closed form and sampled, as the plan
+predicted before any code. tests/test_leakage.py keeps the test as a listed miss (a strict
+xfail), and the model prints it as one; it does not fail CI. The reason is the bias leg. With
+it at 2^(k+2) units, R(r) / R_ref = (2^(k+2) + mean r) / (2^(k+2) + r) has almost the same
+relative spread for every k, about (2^k / sqrt(12)) / (4.5 2^k) = 0.064. The literal SNR at
+low noise is Var(h) / (E[h^2] Var(a)) = 2 / (18 x 0.064^2), about 27, for every k.
+The values by k come from that small residue, not from k.
+
+- The scaled header gives 27.01, 26.42, 26.47, 26.57 and 26.65 for k = 2..6 (k = 4 scaled from
+  G_u, for comparison): already not monotone, as the plan predicted (about 27.0, 26.4, 26.5,
+  26.6, 26.7).
+- The extracted table gives 25.66 at k = 4, lower than the scaled 26.47. Its bias leg conducts
+  62.9 LSB, not 64, since G(0) / G_u = 32.5146 / 0.516887. So the relative spread of R is
+  0.0658 rather than 0.0648.
+
+In the literal form, then, the bias leg sets how much the header hides, and k does not.
+Randomizing the resistance multiplies the leakage's signal by a factor whose spread is fixed
+by the bias-to-range ratio 2^(k+2) / 2^k = 4. The paper's trend needs the randomizer's span
+to grow with k against a fixed signal, which is what its additive mixture models.
+
+## The LFSR's code stream
+
+At k = 4 the LFSR's stream never gives code 0, which has the highest resistance. The spread of
+R shrinks, and the SNR rises. At sigma = 1e-3 the literal form gives 29.6783 with the stream
+against 25.6593 with uniform codes (+15.7%), and the paper form 32.7202 against 28.7425
+(+13.8%), closed form. The estimates at 1e7 are 29.6758 and 32.7151. The header hides less
+under the LFSR than under a uniform code. At the specification's low-noise point the
+difference is 16% of the SNR. It is not a factor in the snr_reduction row, which exceeds its
+limit of 10 by more than three orders of magnitude.
+
+## The plot
+
+![SNR against sigma](img/snr_sigma.png)
+
+docs/img/snr_sigma.png is drawn by `python3 -m rhogate.studies.snr_plot` from the committed
+report docs/leakage/snr-1e7.txt, which `make snr-full` writes; `make snr-plot` draws it again
+from that report. Lines are the closed form; markers are the 1e7 estimates, with bars of 3
+standard errors where they show. The LFSR curves are dashed.
+
+## Runs, time and memory
+
+RUNS_PLACEHOLDER
+
+## The snr bench (stretch row snr_reduction)
+
+SNR_BENCH_PLACEHOLDER
+
+## What was not done
+
+- The values of the paper's Fig. 4 are not compared, only the trend, as the plan says. The
+  paper's leakage scale is not ours.
+- The LFSR stream exists only at k = 4; the other widths use uniform codes alone.
+- At k = 2, 3, 5 and 6 the header is scaled from the extracted unit. No array of those sizes
+  is drawn or extracted.
+- The sampled trend rules at 1e5 in CI are printed but are not the decision: a single seed
+  can decide them there (design review N2). CI decides them on the closed form.
