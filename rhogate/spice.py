@@ -70,14 +70,14 @@ def read_figures(text, where):
     return figures
 
 
-def print_figures(figures, who):
-    """Print each (name, value) as `name = number`. A value that is not a finite number is
-    never printed as a figure: it is named on standard error under who, and returned in the
-    list of problems, which is empty when every figure was printed."""
+def print_figures(figures, who, digits=6):
+    """Print each (name, value) as `name = number`, with digits significant digits. A value that
+    is not a finite number is never printed as a figure: it is named on standard error under who,
+    and returned in the list of problems, which is empty when every figure was printed."""
     problems = []
     for name, value in figures:
         if math.isfinite(value):
-            print(f"{name} = {value:.6g}")
+            print(f"{name} = {value:.{digits}g}")
         else:
             problems.append(f"{name} is {value}")
             print(f"{who}: FAIL {name} is {value}", file=sys.stderr)

@@ -8,8 +8,9 @@ import pytest
 from conftest import ROOT
 from rhogate.reports.benches import (TOLERANCES, ReportError, block_figures, dnl_sigma_check,
                                      extracted_off_units, g0_check, i_off_check, kit_mismatch, off_units,
-                                     read_netlist, settle_check, settle_figures, step_units,
-                                     typical_corner, unit_leg, unit_run, unit_sigma, vdrop_check)
+                                     read_netlist, settle_check, settle_figures, snr_check, snr_figures,
+                                     step_units, typical_corner, unit_leg, unit_run, unit_sigma,
+                                     vdrop_check)
 
 CASES = ROOT / "tests" / "cases"
 RUNS = CASES / "bench_runs"
@@ -78,6 +79,8 @@ def inputs(check, ratio):
         # ln(100) * 20 pF / 40 mS = 2.30259 ns
         return settle_check, ({"t_settle_ns": ratio * math.log(100) * 0.5, "g_final_ms": 40.0,
                                "c_decap_pf": 20.0},)
+    if check == "snr":
+        return snr_check, ({"ratio": ratio * 78000.0, "ratio_closed": 78000.0},)
     sigma = ratio * math.sqrt(15) * unit_sigma(UNIT, MISMATCH)[2]
     # two samples at +-x have a sample sigma of x * sqrt(2)
     spread = sigma / math.sqrt(2)
@@ -131,6 +134,36 @@ def test_missing_or_doubled_settle_figures_fail(names, says):
     print(f"\ncheck: folders {names} must fail with '{says}'")
     with pytest.raises(ReportError, match=says) as error:
         settle_figures(folders(*names))
+    print(f"  {error.value}")
+
+
+def test_snr_figures_from_the_log():
+    print("\ncheck: ratio_low_noise and ratio_low_noise_closed from the snr post script's log at tt")
+    snr = snr_figures(folders("snr"))
+    print(f"  {snr}")
+    assert snr == {"ratio": 78485.89671, "ratio_closed": 77944.59687}
+    found, failures = snr_check(snr)
+    print(f"  {found} {failures}")
+    assert dict(found)["snr_ratio"] == pytest.approx(78485.89671 / 77944.59687, rel=1e-12)
+    assert not failures
+
+
+def test_snr_ratio_swapped_fails():
+    print("\ncheck: the ratio taken the other way up, randomized over unprotected, fails")
+    failures = snr_check({"ratio": 1 / 78485.89671, "ratio_closed": 77944.59687})[1]
+    print(f"  {failures}")
+    assert failures
+
+
+@pytest.mark.parametrize("names, says", [
+    (("snr_no_closed",), "no figure ratio_low_noise_closed"),
+    (("cond",), "no run log of snr at tt"),
+    (("snr", "snr_no_closed"), "in more than one folder"),
+])
+def test_missing_snr_figures_fail(names, says):
+    print(f"\ncheck: folders {names} must fail with '{says}'")
+    with pytest.raises(ReportError, match=says) as error:
+        snr_figures(folders(*names))
     print(f"  {error.value}")
 
 

@@ -10,10 +10,13 @@ estimate or a simulation of one unit leg (rg_pmos_unit, from Magic's extracted n
 - the mismatch spread of the 7 -> 8 step, the sigma of cond.dnl_c07_lsb over signoff's
   samples, against Pelgrom's law with the kit's mismatch figures;
 - the settling of the 7 -> 8 step, the settle bench's t_settle of that step, against
-  ln(100) R C, with R = 1 / G(8) from the cond bench and C the decap bench's figure.
+  ln(100) R C, with R = 1 / G(8) from the cond bench and C the decap bench's figure;
+- the SNR ratio at the lowest noise, snr.ratio_low_noise (from the sampled leakage model),
+  against ratio_low_noise_closed, the same ratio from the model's closed forms, both printed by
+  the snr bench's post script.
 
-Reads the run logs of a signoff run, folder/spec/BENCH/CORNER/run.log (and the settle bench's
-post script's log, post.log, beside it), from one or more
+Reads the run logs of a signoff run, folder/spec/BENCH/CORNER/run.log (and the settle and snr
+benches' post scripts' logs, post.log, beside them), from one or more
 folders (default: the last `signoff run`, build/signoff/rhogate); prints every figure as
 `name = number` and exits non-zero when a ratio is outside its tolerance, a run log or a
 figure is missing or garbled, or a simulation fails.
@@ -69,6 +72,11 @@ TOLERANCES = {
     # slow it: from 10% under (the band read between samples) to 50% over. Half or twice the
     # closed form fails.
     "settle": (0.9, 1.5),
+    # the sampled SNRs at sigma = 1e-3 and 1e5 samples have jackknife standard errors of 0.57%
+    # (unprotected) and 0.59% (literal form, k = 4), and the model holds each within 3 of them
+    # of its closed form: 5% either side is more than that on both. Half, twice, or the ratio
+    # taken the other way up (about 1e-5) fails.
+    "snr": (0.95, 1.05),
 }
 
 # --- run logs -----------------------------------------------------------------------------
@@ -169,6 +177,17 @@ def settle_figures(folders):
     return {"t_settle_ns": printed[names[0]],
             "g_final_ms": figure(folders, "cond", TYPICAL, f"g_c{SETTLE_STEP[1]:02d}_ms"),
             "c_decap_pf": figure(folders, "decap", TYPICAL, "c_decap_pf")}
+
+
+def snr_figures(folders):
+    """At tt: ratio_low_noise (sampled) and ratio_low_noise_closed from the snr bench's post
+    script."""
+    path = run_log(folders, "snr", TYPICAL, log="post.log")
+    printed = read_figures(path)
+    missing = [name for name in ("ratio_low_noise", "ratio_low_noise_closed") if name not in printed]
+    if missing:
+        raise ReportError(f"{path}: no figure {', '.join(missing)}")
+    return {"ratio": printed["ratio_low_noise"], "ratio_closed": printed["ratio_low_noise_closed"]}
 
 
 # --- counts from the design ---------------------------------------------------------------
@@ -401,6 +420,13 @@ def settle_check(settle):
             (f"settle_{step}_hand_ns", hand), ("settle_ratio", ratio)], failures
 
 
+def snr_check(snr):
+    """The SNR ratio at the lowest noise from the sampled model against its closed forms."""
+    ratio, failures = judge("snr", snr["ratio"], snr["ratio_closed"])
+    return [("snr_ratio_low_noise_block", snr["ratio"]), ("snr_ratio_low_noise_closed", snr["ratio_closed"]),
+            ("snr_ratio", ratio)], failures
+
+
 def report(folders):
     """Every figure, in print order, as (name, value), and the failures."""
     specification = limits()
@@ -410,7 +436,8 @@ def report(folders):
     figures, failures = [], []
     extracted = extracted_off_units(folders, temp)
     for found, failed in (g0_check(block, unit), vdrop_check(block), i_off_check(block, unit, extracted),
-                          dnl_sigma_check(block, unit, kit_mismatch()), settle_check(settle_figures(folders))):
+                          dnl_sigma_check(block, unit, kit_mismatch()), settle_check(settle_figures(folders)),
+                          snr_check(snr_figures(folders))):
         figures += found
         failures += failed
     return figures, failures
