@@ -66,8 +66,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | leak | current from VDD in the off state (every gate at VDD, VVDD at 0 V), at 27 C | leak_off (stretch) |
 | decap | the three decap tiles by a 1 MHz AC point | decap (the project's own row: at least 20 pF at typical) |
 | settle | VVDD after each code step, the codes from the XSPICE LFSR and a bench register, 0.5 mA load; t_settle of the worst step from its post script rhogate/measure/settle.py (short form: 0->15, 15->0, 0->7, 7->8, 8->7, then the LFSR's 7->15 and 15->14) | settling |
-
-The snr bench is not built yet; its row stays on signoff/pending.
+| snr | the cond deck's table, then Mangard's SNR of the leakage model at sigma = 1e-3 (1e5 samples), unprotected over randomized, from its post script rhogate/measure/snr.py | snr_reduction (stretch) |
 
 ## Make targets
 

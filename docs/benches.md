@@ -20,6 +20,7 @@ work on the machine. The decks print `name = number`; the tables round the print
 | leak | benches/leak.sp | current drawn from VDD with G0..G3 and GB at VDD and VVDD held at 0 V | none | leak_off (stretch, at 27 C) |
 | decap | benches/decap.sp | capacitance of the three extracted decap tiles, 1 MHz AC point | none | decap (the project's own row, tt only) |
 | settle | benches/settle.sp | VVDD after each code step, the codes from the XSPICE LFSR and a bench register; post script rhogate/measure/settle.py | 0.5 mA DC sink from VVDD, on before the first code edge | settling |
+| snr | benches/cond.sp | the cond deck's table G(c), then Mangard's SNR of the leakage model at sigma = 1e-3, unprotected over randomized; post script rhogate/measure/snr.py | 1 mA DC sink from VVDD (the cond deck's) | snr_reduction (stretch) |
 
 Sources and loads are in the decks only. Code bit i = 1 drives Gi to 0 V (that leg on) and bit
 i = 0 holds it at VDD; GB sits at VSS, so the bias leg is always on, as in use.
@@ -38,10 +39,10 @@ Margin is the limit less the worst figure, in the row's unit.
 | decap (own row) | decap.c_decap_pf | 20.277 pF | | | 20.277 pF (tt) | at least 20 pF | 0.277 pF |
 
 | settling | settle.t_settle_ns | 3.093 ns | 4.925 ns | 1.945 ns | 4.925 ns (ss, 15 -> 0) | at most 50 ns | 45.1 ns |
+| snr_reduction (stretch) | snr.ratio_low_noise | 78486 | 81769 | 76853 | 76853 (ff) | at least 10 | 76843 |
 
-The settling figures come from another run, of the settle bench alone (section settle below).
-Not measured yet: the stretch row snr_reduction (the leakage study), which stays on
-signoff/pending. The area row is met (rhogate_k4.area_um2 = 16799 in the same run;
+The settling figures come from another run, of the settle bench alone (section settle below), and
+the snr_reduction figures from a run of the snr bench alone (section snr below). The area row is met (rhogate_k4.area_um2 = 16799 in the same run;
 docs/block.md).
 
 ## cond: conductance of each code
@@ -334,6 +335,78 @@ ln(100) x 20 pF / G(to) within 20 ps, the worst step is 15 -> 0 (and 15 -> 14 wh
 the lowest), and with 21 periods the LFSR's whole period comes back; a missing block, a missing
 LFSR include and a header whose leg G3 does not switch each fail.
 
+## snr: SNR reduction at the lowest noise (stretch row snr_reduction)
+
+The snr bench is the cond deck itself, benches/cond.sp, with a post script: in signoff/rhogate.toml
+it is `[[bench]] name = "snr", deck = "benches/cond.sp", post = "python3 -m rhogate.measure.snr"`.
+The deck runs as in the cond bench (16 DC operating points at a 1 mA load) and prints its table
+g_c00_ms .. g_c15_ms in run.log. The post script rhogate/measure/snr.py reads that table with the
+leakage model's reader and runs the model (rhogate/model/leakage.py; architecture, section 6) at
+the lowest noise only, sigma = 1e-3, with 1e5 samples, the codes uniform and no LFSR stream. It
+prints, with 10 significant digits:
+
+- snr_unprotected: the sampled SNR of l = HW(x) + n;
+- snr_randomized: the sampled SNR of the literal form at k = 4, l = HW(x) R(r) / R_ref + n, the
+  specification's wording, with R = 1 / G from the table;
+- snr_paper: the sampled SNR of the paper form at k = 4, l = HW(x) + s r + n;
+- each of these three with its jackknife standard error (_stderr) and its closed form (_closed);
+- ratio_low_noise = snr_unprotected / snr_randomized, the judged figure;
+- ratio_low_noise_closed, the same ratio from the closed forms;
+- ratio_low_noise_paper = snr_unprotected / snr_paper, both sampled.
+
+The post script fails (exit 1, "snr: FAIL ..." on standard error) on a missing run.log, a garbled
+table line or a missing code, and when the estimate of one of the three curves lies more than 3
+standard errors from its closed form; it then prints no figure that rests on that curve.
+
+Figures of `signoff sim signoff/rhogate.toml snr --corner tt` and `signoff sim
+signoff/rhogate.toml snr --corner tt,ss,ff -j 2 --out build/signoff/snr-corners`, both of
+2026-12-20 on commit 88e8d2a, read from post.log in each run's folder
+(build/signoff/rhogate.sim.snr/spec/snr/tt/post.log for the first run; the second run gave the
+same tt figures to every printed digit):
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| snr_unprotected (closed form 2 / sigma^2 = 2e6) | 2030096 +- 11480 | 2030096 +- 11480 | 2030096 +- 11480 |
+| snr_randomized | 25.866 +- 0.152 | 24.827 +- 0.146 | 26.415 +- 0.155 |
+| snr_randomized_closed | 25.659 | 24.630 | 26.204 |
+| snr_paper | 29.073 +- 0.154 | 27.906 +- 0.148 | 29.689 +- 0.157 |
+| snr_paper_closed | 28.743 | 27.589 | 29.352 |
+| ratio_low_noise | 78485.9 | 81769.1 | 76853.2 |
+| ratio_low_noise_closed | 77944.6 | 81202.8 | 76324.3 |
+| ratio_low_noise_paper | 69827.8 | 72747.2 | 68379.2 |
+
+The row asks for at least 10; the least ratio is 76853 at ff. The tt run took 24 s of wall time,
+most of it signoff's extraction; leakage.study at 1e5 samples and one sigma took 0.2
+CPU-seconds when timed alone.
+
+What the figure says. In closed form the unprotected SNR is Var(HW) / sigma^2 = 2 / sigma^2,
+and the literal form's, with a = R / R_ref (mean 1), is 2 / (E[HW^2] Var(a) + sigma^2) =
+2 / (18 Var(a) + sigma^2). At sigma = 1e-3 the header's term 18 Var(a) is 0.0779 at tt (the
+standard deviation of R / R_ref over the 16 codes is 6.58%), 78,000 times sigma^2, so the ratio
+is 18 Var(a) / sigma^2 + 1: it grows as 1 / sigma^2 and is set far more by the noise that the row
+names than by the header. The spread of R / R_ref moves little between the corners (6.72% at ss,
+6.51% at ff), hence the ratio's 6.4% spread over them. These spreads come from the model's own
+relative_resistance, called in python3 on each corner's run.log of the second run above.
+
+Each sampled SNR lies above its closed form: at tt by 2.62 standard errors (unprotected), 1.36
+(literal) and 2.15 (paper). The three share the bytes x and the noise draws, so their errors
+move together, and the unprotected estimate, which does not depend on the table, is the same at
+every corner. ratio_low_noise is 0.69% to 0.70% above ratio_low_noise_closed at each corner.
+`make bench-report` holds that ratio at tt within 0.95 to 1.05 (docs/second-computations.md).
+
+### Tests of the bench
+
+tests/test_snr_bench.py runs the post script on the cond bench's tt run log of a signoff run
+(tests/cases/leakage/cond_tt_run.log, copied into the test's run folder as run.log): every figure
+is printed, ratio_low_noise_closed equals the closed form worked in the test from the table
+without the model, and ratio_low_noise lies within 3 standard errors of it. The same is checked
+after running benches/cond.sp itself in ngspice on the bench tests' stand-in (the ideal table
+G(c) = 30 mS + c x 0.5 mS), through the bench tests' simulate(). Each of the three curves' estimates
+is set 2.95 and 3.05 standard errors above and below its closed form: 2.95 passes, 3.05 fails and
+leaves out the figures that rest on that curve. A garbled table line, a missing code (the logs in
+tests/cases/snr), a missing run.log, no run folder, a curve missing from the model's points, an
+estimate that is not a number and a randomized SNR of zero all fail.
+
 ## Planted faults that these rows catch
 
 Both run in `signoff run signoff/rhogate.toml` (faults item), each in its own copy of the project,
@@ -364,5 +437,6 @@ operating point failed kept a made-up conductance and the figures read as a pass
 starts at zero.
 
 Second computations of one point of each bench (G(0) against 64 unit legs, the drop against
-1 mA / G(0), the off current against 79 unit widths, and the Monte Carlo spread against Pelgrom's
-law) are in docs/second-computations.md.
+1 mA / G(0), the off current against 79 unit widths, the Monte Carlo spread against Pelgrom's
+law, the 7 -> 8 settling against ln(100) R C, and the sampled SNR ratio against its closed form)
+are in docs/second-computations.md.

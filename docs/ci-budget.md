@@ -42,9 +42,11 @@ check's 518 s; on 2 cores they share the cores with the 33 cond runs (about 6.6 
 about 17 minutes of wall time; the stand-in's 22 minutes are the upper figure. The settle bench's
 run limit in signoff/rhogate.toml is 60 minutes, for the wall time of a run on 2 shared cores.
 
-The whole 2-core run leaves 36 minutes of the 60. Still to come are the snr bench (the cond deck
-and a numpy model at 1e5 samples), the tran_table bench (one transient of 16 code periods at
-1 mA) and the views' checks.
+The whole 2-core run leaves 36 minutes of the 60. The snr bench (the cond deck and the leakage
+model at 1e5 samples and one sigma) came after that run: alone, `signoff sim
+signoff/rhogate.toml snr --corner tt,ss,ff -j 2 --out build/signoff/snr-corners` took 45 s of
+wall time and 58 CPU-seconds on 2026-12-20, extraction included. Still to come are the
+tran_table bench (one transient of 16 code periods at 1 mA) and the views' checks.
 
 Not in CI: `make sizing` (258 schematic runs, 16.3 CPU-minutes; docs/sizing.md), `make
 wiring-report`, `make settle-full` (about 21 CPU-minutes a corner, 63 CPU-minutes and 22 min 54 s

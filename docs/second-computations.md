@@ -3,8 +3,9 @@
 The project checks every kind of bench figure that signoff does not simulate again. It compares
 each one, at one point, with a closed-form estimate or with a second simulation. The comparison
 is tight enough to catch a factor of 2, a swapped edge or a swapped sense. This page covers the
-four kinds that the cond, drop and leak benches print, and the settle bench's t_settle (rhogate-primitives: architecture, sections
-3 and 4). Each comparison is at tt (1.2 V, 27 C) on the extracted netlists.
+four kinds that the cond, drop and leak benches print, the settle bench's t_settle and the snr
+bench's ratio_low_noise (rhogate-primitives: architecture, sections 3, 4 and 6). Each
+comparison is at tt (1.2 V, 27 C) on the extracted netlists.
 
 | figure, tt | block figure | second figure | ratio | tolerance | made by, 2026-12-19 |
 |------------|--------------|---------------|-------|-----------|---------------------|
@@ -14,6 +15,7 @@ four kinds that the cond, drop and leak benches print, and the settle bench's t_
 | sigma of the 7 -> 8 DNL over 30 samples, cond.dnl_c07_lsb | 0.0767162 LSB | sqrt(15) x 2.00831% = 0.0777814 LSB | 0.986304 | 0.6 to 1.5 | `signoff sim signoff/rhogate.toml cond`; `make bench-report` (unit deck rg_pmos_unit_step) |
 
 | t_settle of the 7 -> 8 step, settle.s04_c07_c08_t_settle_ns | 3.06224 ns | ln(100) x 20.2765 pF / 36.6525 mS = 2.54762 ns | 1.202 | 0.9 to 1.5 | `bash .ci/run` of 2026-12-20 (commit 633c628): `signoff run`, then `make bench-report` |
+| SNR ratio at sigma = 1e-3, snr.ratio_low_noise | 78485.89671 (1e5 samples) | closed forms: 2e6 / 25.65925132 = 77944.59687 | 1.00694 | 0.95 to 1.05 | `signoff sim signoff/rhogate.toml snr --corner tt` of 2026-12-20 (commit 88e8d2a); the ratio of the two figures of its post.log, as `make bench-report` takes it |
 
 Every figure in the table comes from one sequence of runs on 2026-12-19, in this order:
 
@@ -43,6 +45,18 @@ between the legs and the decap, and the legs' own capacitance on VVDD all slow i
 does a t_settle measured from the clock edge instead of the gate edge (1.18 ns more, a ratio of
 1.67). tests/test_bench_report.py runs the check just past each end of its tolerance, at half
 and twice, and on missing logs and a settle log with the step missing or printed twice.
+
+The SNR row came last. The snr bench's post script prints ratio_low_noise, the unprotected SNR
+over the randomized one (literal form, k = 4) from 1e5 samples of the leakage model at
+sigma = 1e-3, and ratio_low_noise_closed, the same ratio from the model's closed forms;
+`make bench-report` reads both from the snr bench's post.log at tt. The sampled SNRs' standard
+errors are 0.57% (unprotected) and 0.59% (literal) at tt; 3 standard errors of each, added,
+come to 3.5%, inside the tolerance of 0.95 to 1.05, which still catches half or twice the closed form and the ratio taken the
+other way up (about 1e-5). `make bench-report` was not run on a whole `signoff run` with this row
+yet: the figure in the table is the ratio of the two figures of the tt run's post.log, which the
+report's snr_check gave as 1.0069447 when called on that run's folder. tests/test_bench_report.py
+runs the check just past each end of its tolerance, at half and twice, on the ratio swapped, and
+on a missing log and a log without ratio_low_noise_closed.
 
 For comparison, architecture section 1 gives probe figures for the block as first drawn at tt:
 G(0) = 32.5 mS, LSB = 0.517 mS, drop 30.8 mV and off current 3.8 nA at 27 C. The cond run above
