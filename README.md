@@ -24,7 +24,7 @@ Run the main job (build every GDS and netlist from source, then sign off):
     bash .ci/install && make signoff
 
 Run the tests (what CI runs: build, pytest, the LFSR check, the layout check, the whole sign-off
-run, the bench report on it, the open items):
+run, the leakage study and the bench report on it, the open items):
 
     bash .ci/install && make check
 
@@ -83,9 +83,12 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
+| `snr-study` | the leakage study (docs/leakage-study.md) at 1e5 samples a sigma on the cond bench's tt table of the last `signoff run` (SNR_TABLE names another): Mangard's SNR against sigma for k = 2..6, literal and paper forms, closed form and sampled; fails on an estimate more than 3 standard errors from its closed form, or a trend rule that the plan predicts to hold and is not met on the closed form |
+| `snr-full` | the same study at 1e7 samples, where the sampled trend rules are judged too; writes docs/leakage/snr-1e7.txt and draws docs/img/snr_sigma.png |
+| `snr-plot` | docs/img/snr_sigma.png again from docs/leakage/snr-1e7.txt |
 | `sizing` | sizing study of the unit leg on the schematic: drop at ss, worst DNL over 30 mismatch samples, off current at ff and 27 C, and areas, at four unit sizes (docs/sizing.md); needs benches/cond.sp |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
-| `check` | clean build, pytest, `lfsr-check`, `layout-check`, `views`, the whole sign-off run, `bench-report` on that run, then prints signoff/pending |
+| `check` | clean build, pytest, `lfsr-check`, `layout-check`, `views`, the whole sign-off run, `snr-study` and `bench-report` on that run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
 
 ## Open items
@@ -97,10 +100,10 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle bench's post script), model/ (the LFSR), views/, reports/, studies/, kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle and snr benches' post scripts), model/ (the LFSR and the leakage model), views/, reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
 | views/ | committed hand-over views: lef/ |
 | benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle; the LFSR's generated XSPICE subcircuit |
 | rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, benches, LFSR, second computations for the benches, extraction, sizing, review table, CI budget, pictures in img/ |
+| docs/ | block, leg array, wiring, benches, LFSR, leakage study (its 1e7 report in leakage/), second computations for the benches, extraction, sizing, review table, CI budget, pictures and the SNR plot in img/ |
