@@ -455,7 +455,7 @@ def main(argv):
     parser.add_argument("--out", help="also write the report to this file")
     args = parser.parse_args(argv[1:])
     try:
-        if args.samples != int(args.samples):
+        if not math.isfinite(args.samples) or args.samples != int(args.samples):
             raise LeakageError(f"--samples {args.samples:g}: not a whole number")
         lines, problems = report(args.table, int(args.samples))
     except (LeakageError, lfsr_model.LfsrError) as error:
