@@ -315,11 +315,14 @@ def study(table, samples=SAMPLES, sigmas=SIGMAS, seed=SEED, with_lfsr=True):
 
 
 def disagreements(points, agreement=AGREEMENT):
-    """A FAIL line for each point whose estimate is not finite, or lies more than `agreement`
-    standard errors from the closed form."""
+    """A FAIL line for each point whose closed form or estimate is not finite, or whose
+    estimate lies more than `agreement` standard errors from the closed form."""
     problems = []
     for curve, sigma, closed, estimate, error in points:
-        if not (math.isfinite(estimate) and math.isfinite(error) and error > 0):
+        if not math.isfinite(closed):
+            problems.append(f"FAIL estimate {curve.name} sigma {sigma:g}: the closed form "
+                            f"{closed!r} is not a finite number to hold the estimate to")
+        elif not (math.isfinite(estimate) and math.isfinite(error) and error > 0):
             problems.append(f"FAIL estimate {curve.name} sigma {sigma:g}: {estimate!r} "
                             f"+- {error!r} is not a finite estimate with a standard error")
         elif abs(estimate - closed) > agreement * error:
