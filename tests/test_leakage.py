@@ -264,11 +264,27 @@ def test_rules_literal_falls_met_is_reported():
     ("meet", "literal", None, {"literal": [0.02 * MEET_MAX * (1 + 1e-9), 0.02, 0.02, 0.02, 0.02]}),
 ])
 def test_rules_predicted_to_hold_fail(rule, form, low, high):
-    """A rule the plan predicts to hold that is not met: a FAIL trend line for the closed form
-    and one for the estimate."""
+    """A rule the plan predicts to hold that is not met: a FAIL trend line for the closed form,
+    and one for the estimate only where the estimate's rules are judged (1e7 samples: at 1e5 a
+    single seed can decide them, review N2)."""
     problems = rules(fabricated(low, high))[1]
+    assert problems == [f"FAIL trend: rule {rule} of the {form} form (closed form) is not met; "
+                        f"the plan predicts it holds"]
+    problems = rules(fabricated(low, high), judge_sampled=True)[1]
     assert problems == [f"FAIL trend: rule {rule} of the {form} form ({source}) is not met; "
                         f"the plan predicts it holds" for source in ("closed form", "sampled")]
+
+
+def test_rules_sampled_alone_failing_is_judged_only_at_full_count():
+    """Only the estimate misses a rule (the closed form meets it): no FAIL line below 1e7
+    samples, a FAIL line for the estimate where it is judged."""
+    points = [(curve, sigma, closed, estimate * (MEET_MAX * 1.01 if curve.form == "paper"
+                                                 and curve.k == 6 and sigma == SIGMA_HIGH else 1.0),
+               error)
+              for curve, sigma, closed, estimate, error in fabricated()]
+    assert rules(points)[1] == []
+    assert rules(points, judge_sampled=True)[1] == [
+        "FAIL trend: rule meet of the paper form (sampled) is not met; the plan predicts it holds"]
 
 
 # -- the plan's rules on the committed tt table, closed form ------------------------------------
@@ -337,6 +353,8 @@ BAD_TABLES = [
     ("table_infinite.txt", ":9: conductance of code 5 is not a number"),
     ("table_garbled_number.txt", ":13: conductance of code 9 is not a number"),
     ("table_unparsed_line.txt", ":9: unparsed table line 'g_c05_ms: 34.898'"),
+    ("table_suffix.txt", ":13: conductance of code 9 is not a number"),
+    ("table_falling.txt", "G\\(15\\) = 32.1 mS is not above G\\(0\\) = 32.3692 mS"),
 ]
 
 

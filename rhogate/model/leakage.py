@@ -63,7 +63,6 @@ import time
 import numpy as np
 
 from rhogate.model import lfsr as lfsr_model
-from rhogate.spice import spice_number
 
 SEED = 20261220          # fixed before any run; every generator is seeded from it
 K_VALUES = (2, 3, 4, 5, 6)
@@ -97,8 +96,9 @@ class LeakageError(Exception):
 
 def read_table(path, codes=1 << K_TABLE):
     """G(c) in mS for c = 0 .. codes - 1 from the g_cNN_ms lines of a cond run log. Every line
-    that starts with g_c must read `g_cNN_ms = number`; each code must come once, and each
-    conductance be a finite number above zero. Other lines (ngspice's own) are passed over."""
+    that starts with g_c must read `g_cNN_ms = number`; each code must come once, each
+    conductance be a finite number above zero, and the last code's above the first's. Other
+    lines (ngspice's own) are passed over."""
     if not os.path.isfile(path):
         raise LeakageError(f"{path}: no such file")
     with open(path) as handle:
@@ -112,7 +112,7 @@ def read_table(path, codes=1 << K_TABLE):
         if not match:
             raise LeakageError(f"{path}:{number}: unparsed table line {text!r}; "
                                f"expected g_cNN_ms = number")
-        code, value = int(match.group(1)), spice_number(match.group(2))
+        code, value = int(match.group(1)), plain_number(match.group(2))
         if value is None or not math.isfinite(value):
             raise LeakageError(f"{path}:{number}: conductance of code {code} is not a number: {text!r}")
         if value <= 0:
@@ -126,7 +126,19 @@ def read_table(path, codes=1 << K_TABLE):
     missing = [code for code in range(codes) if code not in found]
     if missing:
         raise LeakageError(f"{path}: no conductance for code {', '.join(map(str, missing))}")
+    if found[codes - 1] <= found[0]:
+        raise LeakageError(f"{path}: G({codes - 1}) = {found[codes - 1]:g} mS is not above "
+                           f"G(0) = {found[0]:g} mS: the table has no positive LSB to scale from")
     return np.array([found[code] for code in range(codes)])
+
+
+def plain_number(text):
+    """A number as ngspice prints it, such as 32.5146 or 3.25146e+01; None for anything else,
+    a SPICE scale suffix among them (the deck prints none)."""
+    try:
+        return float(text)
+    except ValueError:
+        return None
 
 
 def unit_lsb(table):
