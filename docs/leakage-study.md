@@ -67,6 +67,25 @@ the count.
 Every sampled point is held to the closed form within 3 standard errors; a point outside
 fails the run (`make snr-study` in CI, `make snr-full`). In the runs below no point failed.
 
+### How often chance alone fails that check
+
+The check covers 117 points at 1e5 samples: 9 sigmas by 13 curves (the unprotected one,
+k = 2..6 in both forms, and the two LFSR curves). For a normal estimate, 0.27% of points lie
+past 3 standard errors by chance, so about 1 - 0.9973^117 = 27% of seeds would show one such
+point with the model correct. `python3 -m rhogate.studies.snr_seeds
+tests/cases/leakage/cond_tt_run.log --seeds 100` of 2026-12-20 ran the whole 1e5 study under
+seeds 0 to 99. 23 of the 100 seeds had a point outside, 39 of the 11,700 points in all (0.33%),
+in 2 min 23 s of wall time. The jackknife's error is thus close to a normal's, and the seeds
+that fail are the count of points, not a fault of the model.
+
+The gate runs one fixed seed, chosen before any run, and passes on the tt table. Its closest
+point is the unprotected curve at sigma = 1e-3, 2.62 standard errors above its closed form;
+that curve does not depend on the table. A change to the layout changes the table and so moves
+every other point a little. Such a change could bring a point past 3 standard errors by chance,
+about one time in four for a new set of draws. The gate stays as the plan sets it, and the
+seed stays fixed. A point that fails is to be read against this rate and the point's own
+closed form, never answered by a new seed.
+
 ## The trend rules
 
 Written in the plan before any code (design review O3, L3):
