@@ -80,10 +80,11 @@ that fail are the count of points, not a fault of the model.
 
 The gate runs one fixed seed, chosen before any run, and passes on the tt table. Its closest
 point is the unprotected curve at sigma = 1e-3, 2.62 standard errors above its closed form;
-that curve does not depend on the table. A change to the layout changes the table and so moves
-every other point a little. Such a change could bring a point past 3 standard errors by chance,
-about one time in four for a new set of draws. The gate stays as the plan sets it, and the
-seed stays fixed. A point that fails is to be read against this rate and the point's own
+that curve does not depend on the table. A change to the layout changes the table, and so
+a(r) and b(r) of every other curve, while the draws stay the same: those points move with the
+table, by little for a small change. A new seed, a new sample count or a new chunk size is a
+new set of draws, which fails about one time in four. The gate stays as the plan sets it, and
+the seed stays fixed. A point that fails is to be read against this rate and the point's own
 closed form, never answered by a new seed.
 
 ## The trend rules
