@@ -31,13 +31,17 @@ run, the leakage study and the bench report on it, the open items):
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is signed off.
 `SIGNOFF OPEN` means that everything failing is on the pending list, which is not a sign-off.
 
-With the settle bench in, `bash .ci/run` of 2026-12-20 on commit 633c628 ended the sign-off run
+With the snr bench in, `bash .ci/run` of 2026-12-20 on commit d98c7d1 ended the sign-off run
 with `SIGNOFF PASS rhogate: 8 passed; not applicable: goals`: every binding row of the
-specification is met on the extracted block at tt, ss and ff, and over 30 mismatch samples. That
-is not a release. The stretch row snr_reduction reads "not measured" (a stretch row gates
-nothing), and signoff/pending still lists the parts of the specification not built: the leakage
-and SNR study with its snr bench, the behavioural Verilog and Verilog-A views, the
-table-against-transient check and the datasheet.
+specification is met on the extracted block at tt, ss and ff, and over 30 mismatch samples, and
+both stretch rows are met (snr_reduction at least 76853 against 10, at ff). That is not a
+release: signoff/pending still lists the parts of the specification not built, the behavioural
+Verilog and Verilog-A views, the table-against-transient check and the datasheet.
+
+The leakage study (docs/leakage-study.md) runs in the same CI job after the sign-off run. It
+reproduces the trend of the randomization paper's SNR figure in the paper's additive form; the
+specification's literal form does not fall with k at low noise, as the plan predicted, and that
+rule is the study's listed miss.
 
 ## Cells
 

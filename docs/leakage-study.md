@@ -36,8 +36,9 @@ The paper form's step s is one number for every k, fixed from the k = 4 table be
 code (design review O3): s = mean(HW) mean|R(c+1) - R(c)| / R_ref.
 
 The table of every figure below is the cond bench's tt run log of `signoff run
-signoff/rhogate.toml` in `bash .ci/run` of 2026-12-20 on commit 798f604; the same file is
-committed as tests/cases/leakage/cond_tt_run.log. From it the model prints G_u = 0.516887 mS
+signoff/rhogate.toml` in `bash .ci/run` of 2026-12-20 on commit d98c7d1. Its 16 conductances
+are the same, to every printed digit, as those of the CI run on commit 798f604, whose log is
+committed as tests/cases/leakage/cond_tt_run.log for the tests. From it the model prints G_u = 0.516887 mS
 and s = 0.0572229. The plan's probe expected about 0.05.
 
 ## Mangard's SNR, two ways
@@ -172,11 +173,35 @@ standard errors where they show. The LFSR curves are dashed.
 
 ## Runs, time and memory
 
-RUNS_PLACEHOLDER
+- CI: `make snr-study` in `bash .ci/run` of 2026-12-20 on commit d98c7d1 (a fresh clone, 8
+  cores), after its `signoff run` ended in SIGNOFF PASS. It read that run's cond table at tt and
+  ran 1e5 samples a sigma in 1.2 s of wall time and 52 MB; no point lay outside 3 standard errors. Its trend rules
+  on the closed form are those above.
+- `make snr-full`, in the same clone right after that CI run, on the same table, under
+  `/usr/bin/time -v`: exit 0, 46.2 s of wall time and 47.5 CPU-seconds for the model and the
+  plot together, peak resident memory 175 MB (the model alone printed 42.2 CPU-seconds and
+  171 MB). It wrote docs/leakage/snr-1e7.txt, whose numbers are the tables above, and drew
+  docs/img/snr_sigma.png. The limit is 1 GB: the samples are drawn 1e6 at a time.
+- The sweep of seeds in the section on chance above.
 
 ## The snr bench (stretch row snr_reduction)
 
-SNR_BENCH_PLACEHOLDER
+The snr bench is the cond deck with the post script rhogate/measure/snr.py, which runs this
+model at sigma = 1e-3 with 1e5 samples and prints ratio_low_noise, the unprotected SNR over the
+literal form's at k = 4, with the corner's own table (docs/benches.md, section snr). In the
+`signoff run` of the CI run above:
+
+| corner | snr_randomized (sampled) | closed form | ratio_low_noise | closed form |
+|--------|--------------------------|-------------|-----------------|-------------|
+| tt | 25.8657 +- 0.152 | 25.6593 | 78485.9 | 77944.6 |
+| ss | 24.8272 +- 0.146 | 24.6297 | 81769.1 | 81202.8 |
+| ff | 26.4152 +- 0.155 | 26.2040 | 76853.2 | 76324.3 |
+
+The stretch row snr_reduction asks for at least 10. signoff judged it met, with the least value
+76853 at ff. In closed form the ratio is 18 Var(R / R_ref) / sigma^2 + 1, so at this sigma it
+is set mostly by the noise that the row names. The header's part is the spread of R / R_ref:
+6.58% at tt, 6.72% at ss and 6.51% at ff. `make bench-report` in the same CI run held the tt
+ratio to its closed form: 1.00694, within 0.95 to 1.05 (docs/second-computations.md).
 
 ## What was not done
 
