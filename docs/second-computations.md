@@ -52,9 +52,11 @@ sigma = 1e-3, and ratio_low_noise_closed, the same ratio from the model's closed
 `make bench-report` reads both from the snr bench's post.log at tt. The sampled SNRs' standard
 errors are 0.57% (unprotected) and 0.59% (literal) at tt; 3 standard errors of each, added,
 come to 3.5%, inside the tolerance of 0.95 to 1.05, which still catches half or twice the closed form and the ratio taken the
-other way up (about 1e-5). `make bench-report` was not run on a whole `signoff run` with this row
-yet: the figure in the table is the ratio of the two figures of the tt run's post.log, which the
-report's snr_check gave as 1.0069447 when called on that run's folder. tests/test_bench_report.py
+other way up (about 1e-5). The figure in the table is the ratio of the two figures of the tt run's
+post.log, which the report's snr_check gave as 1.0069447 when called on that run's folder.
+`bash .ci/run` of 2026-12-20 on commit d98c7d1 then ran `make bench-report` after its whole
+`signoff run` and printed snr_ratio_low_noise_block = 78485.9,
+snr_ratio_low_noise_closed = 77944.6 and snr_ratio = 1.00694. tests/test_bench_report.py
 runs the check just past each end of its tolerance, at half and twice, on the ratio swapped, and
 on a missing log and a log without ratio_low_noise_closed.
 
