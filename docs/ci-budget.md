@@ -42,13 +42,44 @@ check's 518 s; on 2 cores they share the cores with the 33 cond runs (about 6.6 
 about 17 minutes of wall time; the stand-in's 22 minutes are the upper figure. The settle bench's
 run limit in signoff/rhogate.toml is 60 minutes, for the wall time of a run on 2 shared cores.
 
-The whole 2-core run leaves 36 minutes of the 60. The snr bench (the cond deck and the leakage
-model at 1e5 samples and one sigma) came after that run: alone, `signoff sim
-signoff/rhogate.toml snr --corner tt,ss,ff -j 2 --out build/signoff/snr-corners` took 45 s of
-wall time and 58 CPU-seconds on 2026-12-20, extraction included. Still to come are the
-tran_table bench (one transient of 16 code periods at 1 mA) and the views' checks.
+The whole 2-core run leaves 36 minutes of the 60.
 
-Not in CI: `make sizing` (258 schematic runs, 16.3 CPU-minutes; docs/sizing.md), `make
+## With the snr bench and the leakage study (commit d98c7d1)
+
+`bash .ci/run` with CI=true on a fresh clone of commit d98c7d1, with an empty HOME and the
+packages already installed, on 8 cores with nothing else running, on 2026-12-20. This machine
+is slower than the one of the runs above: the same settle short form took 12.8 minutes a
+corner here (its three runs went side by side from 11:00:58 to 11:13:46), against 8.5
+CPU-minutes there.
+
+| part | command | 8 cores |
+|------|---------|---------|
+| set-up | `bash .ci/install` (packages already present) | 9 s |
+| build | `make gds spice` | 35 s |
+| tests | `python3 -m pytest -v tests` (511 passed, 3 listed misses) | 2 min 13 s |
+| LFSR check, own layout check, views | `make lfsr-check`, `make layout-check`, `make views` | 3 s |
+| sign-off | `signoff run signoff/rhogate.toml`: spec 854 s, faults 136 s, drc 32 s, pex 14 s, lvs 6 s, lef 2 s | 16 min 32 s |
+| leakage study | `make snr-study` (1e5 samples a sigma, 9 sigmas, 13 curves) | 1.2 s |
+| bench report | `make bench-report` | 4 s |
+| whole | `bash .ci/run` | 19 min 37 s |
+
+The run used 59 min 45 s of user and 49 s of system CPU time. The new parts cost little: the snr
+bench's three runs (the cond deck and the model at 1e5 samples and one sigma) ended within
+10 to 20 s of their start in the spec check, and `make snr-study` takes 1.2 s and 52 MB.
+
+**2-core estimate.** The whole run's 60.6 CPU-minutes on 2 cores take at least 30.3 minutes.
+The tests run on one core (2 min 13 s), so about 1 more minute comes from them. That gives about
+32 minutes, or 36 minutes with the stand-in's share of contention seen above (23 min 39 s on
+2 cores against 11 min 11 s on 8 for the run of commit 633c628). Both are within the 60
+minutes. The settle bench's run limit of 60 minutes, a run's wall time, holds as well: its
+three runs of 12.8 CPU-minutes each share 2 cores with the other benches, about 20 to 25 minutes
+of wall time each.
+
+Still to come are the tran_table bench (one transient of 16 code periods at 1 mA) and the
+views' checks.
+
+Not in CI: `make snr-full` (the study at 1e7 samples: 46.2 s of wall time and 175 MB at peak,
+docs/leakage-study.md), `make sizing` (258 schematic runs, 16.3 CPU-minutes; docs/sizing.md), `make
 wiring-report`, `make settle-full` (about 21 CPU-minutes a corner, 63 CPU-minutes and 22 min 54 s
 of wall time at three corners at once; docs/benches.md) and `make settle-convergence` (143
 CPU-minutes, 32 min 28 s of wall time at five runs at once).
