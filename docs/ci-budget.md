@@ -72,7 +72,7 @@ The tests run on one core (2 min 13 s), so about 1 more minute comes from them. 
 32 minutes, or 36 minutes with the stand-in's share of contention seen above (23 min 39 s on
 2 cores against 11 min 11 s on 8 for the run of commit 633c628). Both are within the 60
 minutes. The settle bench's run limit of 60 minutes, a run's wall time, holds as well: its
-three runs of 12.8 CPU-minutes each share 2 cores with the other benches, about 20 to 25 minutes
+three runs, 12.8 minutes each with a core to itself, share 2 cores with the other benches: about 20 to 25 minutes
 of wall time each.
 
 Still to come are the tran_table bench (one transient of 16 code periods at 1 mA) and the
