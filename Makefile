@@ -128,7 +128,7 @@ snr-study:
 
 # The same study at 1e7 samples a sigma, where the sampled trend rules are judged (review N2),
 # then its plot. docs/leakage/snr-1e7.txt is a committed, generated short report: written here,
-# never by hand; docs/img/snr_sigma.png is drawn from it.
+# never edited; docs/img/snr_sigma.png is drawn from it.
 snr-full:
 	@mkdir -p docs/leakage
 	$(PYTHON) -m rhogate.model.leakage $(SNR_TABLE) --samples 1e7 --out docs/leakage/snr-1e7.txt

@@ -1,6 +1,6 @@
 """The leakage model rhogate/model/leakage.py (architecture, section 6; review O3, L3, N2):
-the closed forms worked by hand, the 1e5 estimate held to the closed form within 3 standard
-errors on the committed tt table (the CI gate of N2), the bias the estimate takes off, the
+the closed forms worked out in the test apart from the model, the 1e5 estimate held to the
+closed form within 3 standard errors on the committed tt table (the CI gate of N2), the bias the estimate takes off, the
 trend rules just past their limits and on the committed table, and tables and counts that
 must fail.
 
@@ -35,7 +35,7 @@ def unprotected():
     return Curve("unprotected", 0, [1.0], [0.0])
 
 
-# -- closed forms by hand -----------------------------------------------------------------------
+# -- closed forms worked out in the test ----------------------------------------------------------
 
 def test_hamming_weight_moments():
     """A uniform byte: HW is binomial(8, 1/2), so E[h] = 4, Var(h) = 8 / 4 = 2, E[h^2] = 18."""

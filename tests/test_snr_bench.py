@@ -2,7 +2,7 @@
 
 The run logs are the cond bench's tt run of a signoff run (tests/cases/leakage/cond_tt_run.log),
 copied into each test's run folder as run.log, and short logs in tests/cases/snr with one table
-line garbled or left out. The closed forms are worked here by hand from the table, apart from the
+line garbled or left out. The closed forms are worked out here from the table, apart from the
 model: for the literal form at k = 4 the mean of a = R / R_ref is 1, so its SNR is
 Var(HW) / (E[HW^2] Var(a) + sigma^2) = 2 / (18 Var(a) + sigma^2), and the unprotected SNR is
 2 / sigma^2; for the paper form, l = HW + s r + n, it is 2 / (s^2 Var(r) + sigma^2) with
@@ -90,7 +90,7 @@ def check_figures(found, table):
 
 
 def test_post_on_the_tt_cond_log(tmp_path, capsys):
-    print("\ncheck: the tt cond run log gives every figure, the closed ratio as worked by hand and "
+    print("\ncheck: the tt cond run log gives every figure, the closed ratio as worked out in the test and "
           "the sampled one within 3 standard errors of it")
     shutil.copy(COND_TT, tmp_path / "run.log")
     status, found, err = run_post(tmp_path, capsys)
