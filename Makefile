@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot sizing check pictures pending clean
+.PHONY: all gds spice views lef xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot sizing check pictures pending clean
 
 all: gds spice
 
@@ -44,6 +44,25 @@ lef: build/lef/rhogate_k4.lef
 
 build/lef/%.lef: build/gds/%.gds rhogate/views/lef.py rhogate/kit.py
 	$(PYTHON) -m rhogate.views.lef $< $@
+
+# The LEF abstract as OpenROAD reads it: the kit's technology LEF, then the committed abstract;
+# prints the macro's size and pins from OpenROAD's database and checks them against the SIZE
+# line and the block's ports
+lef-openroad: views/lef/rhogate_k4.lef rhogate/checks/lef_openroad.py
+	$(PYTHON) -m rhogate.checks.lef_openroad views/lef/rhogate_k4.lef
+
+# xschem symbol of the block, generated from its ports in netlist order (a committed view)
+xschem-symbol: views/xschem/rhogate_k4.sym
+
+views/xschem/rhogate_k4.sym: rhogate/views/xschem_symbol.py rhogate/views/lef.py rhogate/primitives/rg_leg_array_k4.py
+	$(PYTHON) -m rhogate.views.xschem_symbol $@
+
+# The xschem testbench of the cond bench's circuit, netlisted into build/xschem with the kit's
+# xschemrc, then checked: the block's instance against its subcircuit's ports, the sources
+# against benches/cond.sp
+xschem-netlist: views/xschem/rhogate_k4_cond_tb.sch views/xschem/rhogate_k4.sym \
+	build/spice/rhogate_k4.spice benches/cond.sp rhogate/views/xschem_netlist.py
+	$(PYTHON) -m rhogate.views.xschem_netlist views/xschem/rhogate_k4_cond_tb.sch build/xschem
 
 test: gds spice
 	$(PYTHON) -m pytest -q tests

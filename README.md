@@ -85,6 +85,9 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `settle-convergence` | the settle bench's short form at every corner, then again under five other solver settings from reltol 1e-3 with 100 ps steps to reltol 1e-7 with 10 ps steps, each step's t_settle against the tightest (docs/benches.md) |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
+| `lef-openroad` | reads the kit's technology LEF and views/lef/rhogate_k4.lef in OpenROAD and prints the macro's size and pins from its database; fails when OpenROAD refuses the LEF, the size differs from the SIZE line or a port is missing or of another direction or use (docs/xschem.md) |
+| `xschem-symbol` | writes the xschem symbol views/xschem/rhogate_k4.sym from the block's ports, in netlist order |
+| `xschem-netlist` | netlists the xschem testbench views/xschem/rhogate_k4_cond_tb.sch into build/xschem with the kit's xschemrc and checks the deck: the block's instance against build/spice/rhogate_k4.spice's ports, the sources and load against benches/cond.sp (docs/xschem.md) |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
 | `snr-study` | the leakage study (docs/leakage-study.md) at 1e5 samples a sigma on the cond bench's tt table of the last `signoff run` (SNR_TABLE names another): Mangard's SNR against sigma for k = 2..6, literal and paper forms, closed form and sampled; fails on an estimate more than 3 standard errors from its closed form, or a trend rule that the plan predicts to hold and is not met on the closed form |
@@ -105,9 +108,9 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 | folder | contents |
 |--------|----------|
 | rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle and snr benches' post scripts), model/ (the LFSR and the leakage model), views/, reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
-| views/ | committed hand-over views: lef/ |
+| views/ | committed hand-over views: lef/, xschem/ (the block's symbol and the cond circuit's testbench) |
 | benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle; the LFSR's generated XSPICE subcircuit |
 | rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, benches, LFSR, leakage study (its 1e7 report in leakage/), second computations for the benches, extraction, sizing, review table, CI budget, pictures and the SNR plot in img/ |
+| docs/ | block, leg array, wiring, benches, LFSR, leakage study (its 1e7 report in leakage/), second computations for the benches, extraction, sizing, the xschem views and the LEF in OpenROAD, review table, CI budget, pictures and the SNR plot in img/ |
