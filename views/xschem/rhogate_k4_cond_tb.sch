@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
 * rhogate_k4_cond_tb: the circuit part of the cond bench (benches/cond.sp) around the block's
 * symbol rhogate_k4.sym: VDD from the vdd parameter, G0..G3 and GB at 0 V, a 1 mA sink from
-* VVDD to ground. Drawn and kept by hand as an xschem schematic; make xschem-netlist netlists it
+* VVDD to ground. A source schematic, kept as written, not generated; make xschem-netlist netlists it
 * into build/xschem and checks it against the cond bench. The deck brings the block's subcircuit
 * and the vdd parameter, as signoff does for the benches; the code sweep of the cond bench's
 * control part is not here.
