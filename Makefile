@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot sizing check pictures pending clean
+.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot sizing check pictures pending clean
 
 all: gds spice
 
@@ -63,6 +63,25 @@ views/xschem/rhogate_k4.sym: rhogate/views/xschem_symbol.py rhogate/views/lef.py
 xschem-netlist: views/xschem/rhogate_k4_cond_tb.sch views/xschem/rhogate_k4.sym \
 	build/spice/rhogate_k4.spice benches/cond.sp rhogate/views/xschem_netlist.py
 	$(PYTHON) -m rhogate.views.xschem_netlist views/xschem/rhogate_k4_cond_tb.sch build/xschem
+
+# The behavioural Verilog and Verilog-A views (docs/views.md): the cond table at tt and the off
+# current at tt and 27 C of a sign-off run, written into both committed views with the run's
+# name. Not part of views or check: CI never rewrites these tables (review N1), so the
+# table-against-transient compare reads a table made before the run. TABLE_COND and TABLE_LEAK
+# name other run logs, TABLE_RUN the run they are from.
+TABLE_COND ?= build/signoff/rhogate/spec/cond/tt/run.log
+TABLE_LEAK ?= build/signoff/rhogate/spec/leak/tt_temp_27/run.log
+TABLE_RUN ?= the last signoff run signoff/rhogate.toml of this working copy
+table-views:
+	$(PYTHON) -m rhogate.views.behavioural $(TABLE_COND) $(TABLE_LEAK) --run "$(TABLE_RUN)" \
+		--verilog views/verilog/rhogate_k4.v --veriloga views/veriloga/rhogate_k4.va
+
+# The Verilog-A view compiled by OpenVAF for ngspice (its osdi command or pre_osdi)
+veriloga: build/veriloga/rhogate_k4.osdi
+
+build/veriloga/%.osdi: views/veriloga/%.va
+	@mkdir -p build/veriloga
+	openvaf $< -o $@
 
 test: gds spice
 	$(PYTHON) -m pytest -q tests

@@ -14,7 +14,7 @@ writes its SPICE netlist from the same parameters.
 
 ## Set-up
 
-You need a chip machine (Debian 13 with KLayout, Magic, Netgen, ngspice, Icarus Verilog and the
+You need a chip machine (Debian 13 with KLayout, Magic, Netgen, ngspice, OpenVAF, Icarus Verilog and the
 kit ihp-sg13g2 under `PDK_ROOT`) and the sign-off tool `signoff`, which this project uses as installed on that
 machine. `.ci/install` installs the Debian and Python packages and stops with an error naming
 any machine tool that is missing.
@@ -88,6 +88,8 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `lef-openroad` | reads the kit's technology LEF and views/lef/rhogate_k4.lef in OpenROAD and prints the macro's size and pins from its database; fails when OpenROAD refuses the LEF, the size differs from the SIZE line or a port is missing or of another direction or use (docs/xschem.md) |
 | `xschem-symbol` | writes the xschem symbol views/xschem/rhogate_k4.sym from the block's ports, in netlist order |
 | `xschem-netlist` | netlists the xschem testbench views/xschem/rhogate_k4_cond_tb.sch into build/xschem with the kit's xschemrc and checks the deck: the block's instance against build/spice/rhogate_k4.spice's ports, the sources and load against benches/cond.sp (docs/xschem.md) |
+| `table-views` | writes the behavioural Verilog and Verilog-A views (docs/views.md) from the cond table at tt and the off current at tt and 27 C of the last `signoff run`; TABLE_COND, TABLE_LEAK and TABLE_RUN name other logs and their run. Not part of `views` or `check`: CI never rewrites the committed table |
+| `veriloga` | compiles the Verilog-A view with openvaf into build/veriloga/rhogate_k4.osdi |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
 | `snr-study` | the leakage study (docs/leakage-study.md) at 1e5 samples a sigma on the cond bench's tt table of the last `signoff run` (SNR_TABLE names another): Mangard's SNR against sigma for k = 2..6, literal and paper forms, closed form and sampled; fails on an estimate more than 3 standard errors from its closed form, or a trend rule that the plan predicts to hold and is not met on the closed form |
@@ -108,9 +110,9 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 | folder | contents |
 |--------|----------|
 | rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle and snr benches' post scripts), model/ (the LFSR and the leakage model), views/, reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
-| views/ | committed hand-over views: lef/, xschem/ (the block's symbol and the cond circuit's testbench) |
+| views/ | committed hand-over views: lef/, verilog/ (behavioural Verilog), veriloga/ (Verilog-A and its ngspice subcircuit), xschem/ (the block's symbol and the cond circuit's testbench); docs/views.md |
 | benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle; the LFSR's generated XSPICE subcircuit |
-| rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench |
+| rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench; the Icarus bench of the behavioural Verilog view |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
-| docs/ | block, leg array, wiring, benches, LFSR, leakage study (its 1e7 report in leakage/), second computations for the benches, extraction, sizing, the xschem views and the LEF in OpenROAD, review table, CI budget, pictures and the SNR plot in img/ |
+| docs/ | block, leg array, wiring, benches, LFSR, views (and the xschem views and the LEF in OpenROAD), leakage study (its 1e7 report in leakage/), second computations for the benches, extraction, sizing, review table, CI budget, pictures and the SNR plot in img/ |
