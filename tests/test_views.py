@@ -132,7 +132,7 @@ def test_views_say_what_they_are(view):
     assert "signoff run signoff/rhogate.toml" in head
     assert "Valid at tt, 1.2 V, 27 C only" in head
     assert "1 mA DC load" in head and "Not for ss or ff" in head
-    assert not [word for word in text.split() if word.startswith(("/work", "/tmp", "/root", "/opt", "/home"))]
+    assert not re.findall(r"(?<![\w/.])/[A-Za-z]\S*", text), "an absolute path"
 
 
 def test_load_is_the_cond_decks():
@@ -171,7 +171,7 @@ def test_two_bad_logs_both_named():
 
 
 @pytest.mark.parametrize("run, says", [("", "empty"), ("  ", "empty"),
-                                       ("the run in /work/runs/ci1", "path of a machine"),
+                                       ("the run in /ci/runs/first", "path of a machine"),
                                        ("run ~/ci", "path of a machine"),
                                        ("one\ntwo", "one line")])
 def test_bad_run_names_fail(run, says):
