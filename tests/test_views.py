@@ -303,9 +303,10 @@ def test_verilog_states(tmp_path):
 PLANTED = {
     "off state reads as code 0 (review N3)": ("conductance_ms = G_OFF_MS;", "conductance_ms = table_ms(code);",
                                              "GB = 1, code 0"),
-    "gates taken as active high": ("conductance_ms(GB, ~{G3, G2, G1, G0})", "conductance_ms(GB, {G3, G2, G1, G0})",
+    "gates taken as active high": ("conductance_ms(valid, GB, ~{G3, G2, G1, G0})",
+                                   "conductance_ms(valid, GB, {G3, G2, G1, G0})",
                                    "GB = 0, code 0"),
-    "bias leg gate ignored": ("conductance_ms(GB, ~", "conductance_ms(1'b0, ~", "GB = 1, code 1"),
+    "bias leg gate ignored": ("conductance_ms(valid, GB, ~", "conductance_ms(valid, 1'b0, ~", "GB = 1, code 1"),
     "X or Z not flagged": ("assign valid = (^{G3, G2, G1, G0, GB}) !== 1'bx;", "assign valid = 1'b1;",
                            "G0 at x: valid 1"),
 }

@@ -35,6 +35,9 @@ module rhogate_k4 (
     output wire valid
 );
 
+    // the IEEE bit pattern of a quiet NaN, the conductance of a gate at X or Z
+    localparam [63:0] NOT_A_NUMBER = 64'h7ff8_0000_0000_0000;
+
     // G(c) in mS with the bias leg on
     function automatic real table_ms(input [3:0] code);
         case (code)
@@ -54,20 +57,19 @@ module rhogate_k4 (
             4'd13: table_ms = 39.2353;
             4'd14: table_ms = 39.7518;
             4'd15: table_ms = 40.2679;
-            default: table_ms = not_a_number();
+            default: table_ms = $bitstoreal(NOT_A_NUMBER);
         endcase
     endfunction
 
     // the off state in mS: every gate at VDD
     localparam real G_OFF_MS = 3.15637e-06;
 
-    function automatic real not_a_number();
-        not_a_number = $bitstoreal(64'h7ff8_0000_0000_0000);
-    endfunction
-
-    // the conductance of a known state: the bias leg's gate and the code
-    function automatic real conductance_ms(input bias_off, input [3:0] code);
-        if (!bias_off)
+    // the conductance of a state: NaN unless every gate is known, else from the bias leg's
+    // gate and the code
+    function automatic real conductance_ms(input known, input bias_off, input [3:0] code);
+        if (!known)
+            conductance_ms = $bitstoreal(NOT_A_NUMBER);
+        else if (!bias_off)
             conductance_ms = table_ms(code);
         else if (code == 4'd0)
             conductance_ms = G_OFF_MS;
@@ -77,7 +79,7 @@ module rhogate_k4 (
 
     // any X or Z on a gate makes the reduction X
     assign valid = (^{G3, G2, G1, G0, GB}) !== 1'bx;
-    assign g_ms = valid ? conductance_ms(GB, ~{G3, G2, G1, G0}) : not_a_number();
+    assign g_ms = conductance_ms(valid, GB, ~{G3, G2, G1, G0});
 
     reg warned = 1'b0;
     always @(valid)

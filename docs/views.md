@@ -78,7 +78,8 @@ From `python3 -m pytest -q tests/test_views.py` of 2026-12-20 in this repository
 - The committed views equal the generator's output on the two committed logs with the run name
   of their third line, byte for byte; the table read from the view with the tran_table post
   script's pattern equals the cond log's, and G_OFF_MS is i_off / 1.2 V to 6 digits.
-- Icarus (`iverilog -g2012 -Wall` of tb/rhogate_k4_tb.v with the view, no warning): every code with
+- Icarus (`iverilog -g2012 -Wall` of tb/rhogate_k4_tb.v with the view, no warning; run with Icarus
+  Verilog 12.0, the Debian package, and 13.0, the same output): every code with
   GB low and with GB high, the off state, and X then Z on each of G0..G3 and GB, against the table
   and G_OFF_MS read from the view's text by the test. All 32 states, the off state and the 10
   unknown states agree; one warning; the known state comes back valid after each X or Z. Planted
