@@ -2,7 +2,8 @@
 
 Two views hand the block's DC behaviour to a simulation without the kit (the plan,
 *rhogate-primitives: architecture*, sections 1 and 7; the design review, findings N1 and N3).
-The LEF abstract is described in docs/block.md.
+The LEF abstract is described in docs/block.md; the xschem symbol, its cond testbench and the LEF
+read in OpenROAD in docs/xschem.md.
 
 | view | file | what it is | checked by |
 |------|------|------------|------------|
