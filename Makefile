@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot sizing check pictures pending clean
+.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet sizing check pictures pending clean
 
 all: gds spice
 
@@ -176,6 +176,17 @@ snr-full:
 # and paper forms, drawn from the committed report docs/leakage/snr-1e7.txt
 snr-plot:
 	$(PYTHON) -m rhogate.studies.snr_plot docs/leakage/snr-1e7.txt docs/img/snr_sigma.png
+
+# The datasheet (architecture, section 7): docs/datasheet.md and its plots
+# docs/img/datasheet_g_code.png and docs/img/datasheet_settle_tt.png, generated from the folder
+# of one `signoff run` (DATASHEET_RUN, by default the last one) with the leakage study's committed
+# 1e7 report and plot. DATASHEET_RUN_NAME is the run's name as the datasheet gives it, such as
+# "signoff run in bash .ci/run of DATE on commit C"; the folder's path is never written.
+DATASHEET_RUN ?= build/signoff/rhogate
+DATASHEET_RUN_NAME ?=
+datasheet:
+	$(PYTHON) -m rhogate.views.datasheet $(DATASHEET_RUN) "$(DATASHEET_RUN_NAME)" \
+		--out docs/datasheet.md --img docs/img
 
 # Tests, the LFSR check, the layout check, the whole sign-off run, the leakage study on that
 # run's cond table, the bench figures of that run against their second computations, then

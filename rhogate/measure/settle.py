@@ -154,34 +154,39 @@ def settle_time(time, vvdd, edge, stop, v_final, band):
 def steps(columns, period, periods, vdd):
     """Each code step of the run as a dict: period k, codes, V_initial, V_final, step, band
     and t_settle (seconds and volts)."""
-    time, vvdd = columns["time"], columns["v(vvdd)"]
-    gates = [columns[f"v(g{bit})"] for bit in range(4)]
+    time = columns["time"]
     if periods < 2:
         raise SettleError(f"{periods} code periods: at least two are needed for a step")
     if time[-1] < periods * period * (1 - 1e-9):
         raise SettleError(f"the waveform ends at {time[-1] * 1e9:g} ns, before the end of "
                           f"{periods} code periods of {period * 1e9:g} ns")
-    found = []
-    for k in range(1, periods):
-        # the last period ends at the last sample, which ngspice may put a rounding short of it
-        clock_edge, stop = k * period, min((k + 1) * period, time[-1])
-        v_initial = mean_over(time, vvdd, clock_edge - WINDOW, clock_edge)
-        v_final = mean_over(time, vvdd, stop - WINDOW, stop)
-        step = v_final - v_initial
-        if abs(step) < MIN_STEP:
-            raise SettleError(f"step {k}: |V_final - V_initial| = {abs(step) * 1e6:.4g} uV, under the "
-                              f"{MIN_STEP * 1e6:g} uV whose 1% band the solver resolves: no settling "
-                              "time can be read in it")
-        band = BAND * abs(step)
-        edge = gate_edge(time, gates, clock_edge, vdd)
-        found.append({
-            "period": k,
-            "from": code_at(time, gates, clock_edge - CODE_READ, vdd),
-            "to": code_at(time, gates, stop - CODE_READ, vdd),
-            "v_initial": v_initial, "v_final": v_final, "step": step, "band": band,
-            "edge": edge, "t_settle": settle_time(time, vvdd, edge, stop, v_final, band),
-        })
-    return found
+    return [step_at(columns, k, period, vdd) for k in range(1, periods)]
+
+
+def step_at(columns, k, period, vdd):
+    """The code step at the k-th clock edge, k * period, as a dict: period k, codes,
+    V_initial, V_final, step, band, gate edge and t_settle (seconds and volts). The waveform
+    must hold the last WINDOW of the periods before and after the edge."""
+    time, vvdd = columns["time"], columns["v(vvdd)"]
+    gates = [columns[f"v(g{bit})"] for bit in range(4)]
+    # the last period ends at the last sample, which ngspice may put a rounding short of it
+    clock_edge, stop = k * period, min((k + 1) * period, time[-1])
+    v_initial = mean_over(time, vvdd, clock_edge - WINDOW, clock_edge)
+    v_final = mean_over(time, vvdd, stop - WINDOW, stop)
+    step = v_final - v_initial
+    if abs(step) < MIN_STEP:
+        raise SettleError(f"step {k}: |V_final - V_initial| = {abs(step) * 1e6:.4g} uV, under the "
+                          f"{MIN_STEP * 1e6:g} uV whose 1% band the solver resolves: no settling "
+                          "time can be read in it")
+    band = BAND * abs(step)
+    edge = gate_edge(time, gates, clock_edge, vdd)
+    return {
+        "period": k,
+        "from": code_at(time, gates, clock_edge - CODE_READ, vdd),
+        "to": code_at(time, gates, stop - CODE_READ, vdd),
+        "v_initial": v_initial, "v_final": v_final, "step": step, "band": band,
+        "edge": edge, "t_settle": settle_time(time, vvdd, edge, stop, v_final, band),
+    }
 
 
 def worst(found):

@@ -1,0 +1,1246 @@
+"""The datasheet of rhogate_k4, docs/datasheet.md and its plots, from the folder of one
+`signoff run` (architecture, section 7)
+
+    python3 -m rhogate.views.datasheet RUN_FOLDER RUN_NAME [--out docs/datasheet.md]
+        [--img docs/img] [--config signoff/rhogate.toml] [--snr-report docs/leakage/snr-1e7.txt]
+        [--snr-plot docs/img/snr_sigma.png] [--rtl rtl/rg_lfsr.v]
+
+RUN_NAME is the words by which the datasheet names the run, such as "signoff run in bash
+.ci/run of 2026-12-20 on commit d98c7d1"; the folder's own path is never written.
+
+From the run folder it reads report.json (signoff's verdict, its worst figure of each row and
+its judgement of each binding row), spec/values.csv (every row's value at each corner, mismatch
+sample and condition) and the run logs spec/BENCH/CASE/run.log and post.log: the cond table at
+each corner and in each mismatch sample, the off current, the settle bench's steps and its
+settle.dat at tt, the snr bench's figures, the decap, and each bench's load from its deck
+(run.sp). From the project it reads the configuration and its included locked limits (corners,
+rows, benches, the block's ports), the leakage study's 1e7 report, the LFSR's RTL through the
+behavioural model, and the leg weights and unit size from the generators.
+
+Every value of values.csv must be the figure that its bench printed in the run folder, and
+signoff's worst figure and judgement in report.json must agree with the datasheet's own; a row
+of the specification with no value in the run is written "not measured". A missing file, row,
+column or figure, a garbled line or a disagreement fails with exit 1 and writes nothing.
+"""
+
+import argparse
+import csv
+import itertools
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from rhogate.blocks.rhogate_k4 import CELL as BLOCK
+from rhogate.blocks.rhogate_k4 import PORTS, TILES
+from rhogate.measure import settle
+from rhogate.model import lfsr as lfsr_model
+from rhogate.placement import BIAS, weight_names
+from rhogate.primitives.rg_leg_array_k4 import BITS
+from rhogate.primitives.rg_pmos_unit import MODEL, UNIT_LENGTH, UNIT_WIDTH
+from rhogate.spice import FigureError, read_figures, spice_number
+from rhogate.studies import snr_plot
+from rhogate.views import datasheet_plots as plots
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = "signoff/rhogate.toml"
+OUT = "docs/datasheet.md"
+IMG = "docs/img"
+SNR_REPORT = "docs/leakage/snr-1e7.txt"
+SNR_PLOT = "docs/img/snr_sigma.png"
+RTL = "rtl/rg_lfsr.v"
+COMMAND = "make datasheet"
+MODULE = "python3 -m rhogate.views.datasheet"
+
+# The plots this generator draws, in the image folder
+G_PLOT = "datasheet_g_code.png"
+SETTLE_PLOT = "datasheet_settle_tt.png"
+
+TYPICAL = "tt"
+VALUES = "spec/values.csv"
+REPORT = "report.json"
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
+LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
+# A figure read twice, from values.csv and from the bench's log, or signoff's worst and the
+# datasheet's, is the same number: both are printed with 13 digits, or both with the post
+# script's 6
+SAME = 1e-9
+# The settling plot's own measurement of the worst step against the post script's, which prints
+# t_settle with 6 significant digits (3.09308 ns: 0.01 ps) and the band likewise
+SETTLE_SAME_NS = 1e-3
+BAND_SAME = 1e-4
+LSEED = 1                       # the LFSR's sequence is given from seed 0...01
+LOAD_LINE = re.compile(r"\.param\s+iload\s*=\s*(\S+)\s*$", re.IGNORECASE)
+STEP_FIGURE = re.compile(r"s(\d+)_c(\d+)_c(\d+)_(dv_uv|band_uv|t_settle_ns)")
+RULE_LINE = re.compile(r"rule (falls|meet) (literal|paper) (closed form|sampled): (met|not met)\b(.*)")
+# A path of this machine, which no committed file holds
+MACHINE_PATH = re.compile(r"(?<![\w.~-])/(?:work|tmp|root|home|opt|usr|var|mnt|srv|media)\b")
+
+
+class DatasheetError(Exception):
+    """A run folder, configuration or report from which the datasheet cannot be written."""
+
+
+# -- numbers --------------------------------------------------------------------------------
+
+def fmt(value, digits=4):
+    """A figure with `digits` significant digits, no exponent; a whole number as it is."""
+    if value == int(value) and abs(value) < 1e7:
+        return str(int(value))
+    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{places}f}"
+
+
+def with_unit(value, unit, digits=4):
+    return f"{fmt(value, digits)} {unit}".strip()
+
+
+def same(a, b, relative=SAME):
+    return abs(a - b) <= relative * max(abs(a), abs(b))
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row["unit"] else "")
+
+
+# -- the configuration ----------------------------------------------------------------------
+
+def load_toml(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{display(path)}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{display(path)}: not readable as TOML ({error})") from None
+
+
+def read_config(path):
+    """Corners, rows, benches and the block's ports of the configuration and its includes. The
+    rows of an included (locked) file come first, then the project's own rows."""
+    config = load_toml(path)
+    includes = config.get("include", [])
+    includes = [includes] if isinstance(includes, str) else list(includes)
+    files = [(ROOT / name, False) for name in includes] + [(Path(path), True)]
+    corners, rows = [], []
+    for file, own in files:
+        data = config if own else load_toml(file)
+        corners += data.get("corner", [])
+        for spec in data.get("spec", []):
+            rows.append(read_row(spec, own, file))
+    if not corners:
+        raise DatasheetError(f"{display(path)}: no [[corner]] in it or its includes")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise DatasheetError(f"{display(path)}: a [[corner]] has no {key}")
+    names = [corner["name"] for corner in corners]
+    if TYPICAL not in names:
+        raise DatasheetError(f"{display(path)}: no corner {TYPICAL}")
+    seen = set()
+    for row in rows:
+        if row["name"] in seen:
+            raise DatasheetError(f"{display(path)}: the row {row['name']} is given twice")
+        seen.add(row["name"])
+        unknown = [name for name in row.get("corners", []) if name not in names]
+        if unknown:
+            raise DatasheetError(f"{display(path)}: the row {row['name']} names the corners "
+                                 f"{', '.join(unknown)}, which are not the specification's")
+    cells = {cell.get("name"): cell for cell in config.get("cell", [])}
+    if BLOCK not in cells or "ports" not in cells[BLOCK]:
+        raise DatasheetError(f"{display(path)}: no [[cell]] {BLOCK} with its ports")
+    benches = [bench.get("name") for bench in config.get("bench", [])]
+    posts = {bench.get("name") for bench in config.get("bench", []) if "post" in bench}
+    return {"corners": corners, "rows": rows, "cells": set(cells), "benches": benches, "posts": posts,
+            "parasitics": cells[BLOCK].get("parasitics", "none"),
+            "ports": cells[BLOCK]["ports"].split(), "path": path}
+
+
+def read_row(spec, own, file):
+    """One [[spec]] row as a dict with its name, figure, limits, unit and conditions."""
+    name = spec.get("name")
+    if not name or "figure" not in spec:
+        raise DatasheetError(f"{display(file)}: a [[spec]] row has no name or no figure")
+    if "min" not in spec and "max" not in spec:
+        raise DatasheetError(f"{display(file)}: the row {name} has no limit")
+    if "statistic" in spec:
+        raise DatasheetError(f"{display(file)}: the row {name} judges a statistic over its "
+                             "samples, which this datasheet does not read")
+    if "." not in spec["figure"]:
+        raise DatasheetError(f"{display(file)}: the row {name}'s figure {spec['figure']} is not BENCH.NAME")
+    row = dict(spec)
+    row.update(unit=spec.get("unit", ""), own=own, stretch=bool(spec.get("stretch", False)),
+               source=display(file))
+    return row
+
+
+def display(path):
+    """A path as the datasheet and its errors name it: inside the project, from its root;
+    elsewhere, its name alone."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
+# -- values.csv and the cases of each row ---------------------------------------------------
+
+def read_values(run):
+    """values.csv as {row: [(where, value, unit, netlist)]} in the file's order."""
+    path = os.path.join(run, VALUES)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"run folder: {VALUES}: no such file")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None:
+            raise DatasheetError(f"run folder: {VALUES}: empty")
+        missing = [name for name in VALUES_COLUMNS if name not in header]
+        if missing:
+            raise DatasheetError(f"run folder: {VALUES}: no column {', '.join(missing)} in the header "
+                                 f"{','.join(header)}")
+        index = {name: header.index(name) for name in VALUES_COLUMNS}
+        found = {}
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != len(header):
+                raise DatasheetError(f"run folder: {VALUES}:{number}: {len(fields)} fields where the "
+                                     f"header has {len(header)}")
+            text = fields[index["value"]]
+            value = spice_number(text)
+            if value is None or not math.isfinite(value):
+                raise DatasheetError(f"run folder: {VALUES}:{number}: value {text!r} is not a number")
+            found.setdefault(fields[index["row"]], []).append(
+                (fields[index["where"]], value, fields[index["unit"]], fields[index["netlist"]], number))
+    return found
+
+
+def parse_where(where, corners):
+    """A bench row's `where` as a case (corner, sample, conditions): "tt", "tt sample 3" or
+    "tt temp=27"; None when it reads as none of these."""
+    words = where.split()
+    if not words or words[0] not in corners:
+        return None
+    corner, rest = words[0], words[1:]
+    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
+        return (corner, int(rest[1]), ())
+    conditions = []
+    for word in rest:
+        key, equals, text = word.partition("=")
+        value = spice_number(text) if equals else None
+        if value is None:
+            return None
+        conditions.append((key, value))
+    return (corner, None, tuple(sorted(conditions)))
+
+
+def case_text(case):
+    corner, sample, conditions = case
+    if sample is not None:
+        return f"{corner} sample {sample}"
+    return " ".join([corner] + [f"{key}={value:g}" for key, value in conditions])
+
+
+def case_folder(case):
+    """The run's folder of a case, under spec/BENCH/: tt, tt_sample_3, tt_temp_27."""
+    corner, sample, conditions = case
+    if sample is not None:
+        return f"{corner}_sample_{sample}"
+    return corner + "".join(f"_{key}_{value:g}" for key, value in conditions)
+
+
+def is_layout(row, config):
+    cell, name = row["figure"].split(".", 1)
+    return cell in config["cells"] and name in LAYOUT_FIGURES
+
+
+def expected_cases(row, config):
+    """Every case at which signoff runs a bench row: each corner of the row (all by default);
+    with samples, each sample at the typical corner; with `at`, each combination."""
+    names = row.get("corners") or [corner["name"] for corner in config["corners"]]
+    if "samples" in row:
+        return [(TYPICAL, sample, ()) for sample in range(1, row["samples"] + 1)]
+    at = row.get("at", {})
+    keys = sorted(at)
+    choices = [at[key] if isinstance(at[key], list) else [at[key]] for key in keys]
+    combos = [tuple(zip(keys, (float(spice_number(str(v)) if isinstance(v, str) else v)
+                               for v in combo)))
+              for combo in itertools.product(*choices)]
+    return [(name, None, combo) for name in names for combo in combos]
+
+
+def row_values(row, config, values):
+    """The row's values as [(case or None, where, value, netlist)] and its cases with no value.
+    A value at a case the row does not run, given twice, or in another unit fails."""
+    lines = values.get(row["name"], [])
+    corners = [corner["name"] for corner in config["corners"]]
+    for where, _, unit, _, number in lines:
+        if unit != row["unit"]:
+            raise DatasheetError(f"run folder: {VALUES}:{number}: the row {row['name']} in {unit!r}; "
+                                 f"the specification gives it in {row['unit']!r}")
+    if is_layout(row, config):
+        if len(lines) > 1:
+            raise DatasheetError(f"run folder: {VALUES}: the layout row {row['name']} has "
+                                 f"{len(lines)} values, not one")
+        return [(None, where, value, netlist) for where, value, _, netlist, _ in lines], []
+    cases = expected_cases(row, config)
+    found, seen = [], set()
+    for where, value, _, netlist, number in lines:
+        case = parse_where(where, corners)
+        if case is None or case not in cases:
+            raise DatasheetError(f"run folder: {VALUES}:{number}: the row {row['name']} has a value at "
+                                 f"{where!r}, where the specification runs it at "
+                                 f"{', '.join(case_text(case) for case in cases)}")
+        if case in seen:
+            raise DatasheetError(f"run folder: {VALUES}:{number}: the row {row['name']} at {where!r} "
+                                 "given twice")
+        seen.add(case)
+        found.append((case, where, value, netlist))
+    return found, [case for case in cases if case not in seen]
+
+
+def judge(row, found):
+    """Least, greatest and worst value with their wheres, the margin (the least distance to a
+    limit, in the row's unit, negative when past it) and whether every value holds. Of equal
+    values the first in the file stands."""
+    least = greatest = found[0]
+    for entry in found[1:]:
+        if entry[2] < least[2]:
+            least = entry
+        if entry[2] > greatest[2]:
+            greatest = entry
+    margins = []
+    if "max" in row:
+        margins.append((row["max"] - greatest[2], greatest))
+    if "min" in row:
+        margins.append((least[2] - row["min"], least))
+    margin, worst = min(margins, key=lambda pair: pair[0])
+    return {"least": least, "greatest": greatest, "worst": worst, "margin": margin,
+            "met": margin >= 0}
+
+
+def typical_value(row, found):
+    """The typical figure: the value at tt (for a layout row, its one value); for a sampled row
+    the mean of its samples at tt. Returns (value, words) or None."""
+    if not found:
+        return None
+    if found[0][0] is None:
+        return found[0][2], ""
+    at_tt = [entry for entry in found if entry[0][0] == TYPICAL]
+    if "samples" in row:
+        if not at_tt:
+            return None
+        return sum(entry[2] for entry in at_tt) / len(at_tt), f"mean of {len(at_tt)}"
+    if len(at_tt) != 1:
+        return None
+    return at_tt[0][2], ""
+
+
+# -- the run's logs -------------------------------------------------------------------------
+
+def log_figures(run, bench, folder, config):
+    """Every figure printed in spec/BENCH/FOLDER: run.log and, when the bench has a post script,
+    post.log. A name printed in both fails."""
+    base = f"spec/{bench}/{folder}"
+    figures = read_log(run, f"{base}/run.log")
+    if bench in config["posts"]:
+        printed = read_log(run, f"{base}/post.log")
+        both = sorted(set(printed) & set(figures))
+        if both:
+            raise DatasheetError(f"run folder: {base}: {', '.join(both)} printed in both run.log and post.log")
+        figures.update(printed)
+    return figures
+
+
+def read_log(run, name):
+    path = os.path.join(run, name)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"run folder: {name}: no such file")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    try:
+        return read_figures(text, f"run folder: {name}")
+    except FigureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def need(figures, names, where):
+    """The named figures, or an error naming those missing."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"run folder: {where}: no figure {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def check_logged(row, found, run, config):
+    """Every value of a bench row is the figure its bench printed at that case."""
+    bench, name = row["figure"].split(".", 1)
+    for case, where, value, _ in found:
+        folder = case_folder(case)
+        printed = log_figures(run, bench, folder, config)
+        (logged,) = need(printed, [name], f"spec/{bench}/{folder}")
+        if not same(value, logged):
+            raise DatasheetError(f"run folder: {VALUES} gives {row['name']} at {where!r} as {value!r}, "
+                                 f"spec/{bench}/{folder} printed {name} = {logged!r}")
+
+
+def read_report(run):
+    """report.json: signoff's version and verdict, its figures, and the status of each item of
+    its spec check."""
+    path = os.path.join(run, REPORT)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"run folder: {REPORT}: no such file")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+        items = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+        return {"version": report["version"], "verdict": report["verdict"],
+                "figures": report["figures"], "items": items}
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"run folder: {REPORT}: not readable as JSON ({error})") from None
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"run folder: {REPORT}: no {error} where signoff writes its "
+                             "version, verdict, figures and spec items") from None
+
+
+def check_report(row, summary, report):
+    """signoff's worst figure of the row and, for a binding row, its judgement agree with the
+    datasheet's. A row measured nowhere has no figure in the report either."""
+    key = f"spec.{row['name']}"
+    if summary["state"] == "not measured":
+        if key in report["figures"]:
+            raise DatasheetError(f"run folder: {REPORT} has {key} = {report['figures'][key]!r}, "
+                                 f"but {VALUES} has no value of {row['name']}")
+        return
+    if summary["state"] != "measured":
+        return
+    if key not in report["figures"]:
+        raise DatasheetError(f"run folder: {REPORT}: no figure {key}, though {VALUES} has the row")
+    worst = summary["judged"]["worst"][2]
+    if ("min" in row) != ("max" in row) and not same(report["figures"][key], worst):
+        raise DatasheetError(f"run folder: {REPORT} gives {key} = {report['figures'][key]!r}; the worst "
+                             f"value of {row['name']} in {VALUES} is {worst!r}")
+    if not row["stretch"]:
+        status = report["items"].get(row["name"])
+        if status not in ("pass", "fail"):
+            raise DatasheetError(f"run folder: {REPORT}: the spec check has no passed or failed item "
+                                 f"{row['name']}")
+        if (status == "pass") != summary["judged"]["met"]:
+            raise DatasheetError(f"run folder: {REPORT}: signoff judged {row['name']} {status}; the "
+                                 f"datasheet reads it as {'met' if summary['judged']['met'] else 'not met'}")
+
+
+def summarize(row, config, values, run, report):
+    found, missing = row_values(row, config, values)
+    if found and not is_layout(row, config):
+        check_logged(row, found, run, config)
+    if found and is_layout(row, config):
+        key = row["figure"]
+        if key not in report["figures"] or not same(report["figures"][key], found[0][2]):
+            raise DatasheetError(f"run folder: {VALUES} gives {row['name']} as {found[0][2]!r}; "
+                                 f"{REPORT} gives {key} = {report['figures'].get(key)!r}")
+    state = "not measured" if not found else ("measured" if not missing else "partly measured")
+    summary = {"found": found, "missing": missing, "state": state,
+               "judged": judge(row, found) if found else None,
+               "typical": typical_value(row, found)}
+    check_report(row, summary, report)
+    return summary
+
+
+# -- the benches' figures -------------------------------------------------------------------
+
+def rows_of(config, figure, want=lambda row: True):
+    rows = [row for row in config["rows"] if row["figure"] == figure and want(row)]
+    if len(rows) != 1:
+        raise DatasheetError(f"{display(config['path'])}: {len(rows)} rows of {figure}, expected one")
+    return rows[0]
+
+
+def row_corners(row, config):
+    return row.get("corners") or [corner["name"] for corner in config["corners"]]
+
+
+def cond_tables(run, corners, config):
+    """The cond table at each corner: G(c) in mS, the signed DNL of each step in LSB, lsb_ms,
+    inl_max_lsb and min_step_lsb. Every corner must print the same number of codes, a power
+    of two, which is 2^BITS."""
+    tables = {}
+    for corner in corners:
+        where = f"spec/cond/{corner}"
+        printed = log_figures(run, "cond", corner, config)
+        tables[corner] = table_of(printed, where)
+    counts = {len(table["g"]) for table in tables.values()}
+    if counts != {1 << BITS}:
+        raise DatasheetError(f"run folder: the cond tables hold {', '.join(map(str, sorted(counts)))} codes; "
+                             f"the block has {BITS} bits, {1 << BITS} codes")
+    return tables
+
+
+def table_of(printed, where):
+    codes = sum(1 for name in printed if re.fullmatch(r"g_c\d+_ms", name))
+    if codes < 2:
+        raise DatasheetError(f"run folder: {where}/run.log: no table g_c00_ms ..")
+    g = need(printed, [f"g_c{code:02d}_ms" for code in range(codes)], f"{where}/run.log")
+    dnl = need(printed, [f"dnl_c{code:02d}_lsb" for code in range(codes - 1)], f"{where}/run.log")
+    lsb, inl, min_step, monotonic, dnl_max, worst_step = need(
+        printed, ["lsb_ms", "inl_max_lsb", "min_step_lsb", "monotonic", "dnl_max_lsb", "dnl_worst_step"],
+        f"{where}/run.log")
+    return {"g": g, "dnl": dnl, "lsb": lsb, "inl": inl, "min_step": min_step, "monotonic": monotonic,
+            "dnl_max": dnl_max, "worst_step": int(worst_step)}
+
+
+def mismatch(run, samples, config):
+    """The cond table of each mismatch sample at tt, by sample number."""
+    return {sample: table_of(log_figures(run, "cond", f"{TYPICAL}_sample_{sample}", config),
+                             f"spec/cond/{TYPICAL}_sample_{sample}")
+            for sample in range(1, samples + 1)}
+
+
+def spread(values):
+    """Mean and sample standard deviation (n - 1)."""
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) if len(values) > 1 else 0.0
+    return mean, sigma
+
+
+def leak_figures(run, corners, temp, config):
+    return {corner: dict(zip(("i_off", "i_vvdd"),
+                             need(log_figures(run, "leak", f"{corner}_temp_{temp:g}", config),
+                                  ["i_off_na", "i_vvdd_na"], f"spec/leak/{corner}_temp_{temp:g}")))
+            for corner in corners}
+
+
+def settle_steps(run, corner):
+    """The settle post script's steps at a corner, {(period, from, to): {dv_uv, band_uv,
+    t_settle_ns}}, and its worst step. The worst must be the slowest of the steps."""
+    where = f"spec/settle/{corner}/post.log"
+    printed = read_log(run, where)
+    steps = {}
+    for name, value in printed.items():
+        match = STEP_FIGURE.fullmatch(name)
+        if match:
+            key = tuple(int(group) for group in match.groups()[:3])
+            steps.setdefault(key, {})[match.group(4)] = value
+    if not steps:
+        raise DatasheetError(f"run folder: {where}: no step figures sNN_cFF_cTT_...")
+    for key, figures in steps.items():
+        missing = [name for name in ("dv_uv", "band_uv", "t_settle_ns") if name not in figures]
+        if missing:
+            raise DatasheetError(f"run folder: {where}: step s{key[0]:02d}_c{key[1]:02d}_c{key[2]:02d} has "
+                                 f"no {', '.join(missing)}")
+    t_settle, start, end, period, band = need(
+        printed, ["t_settle_ns", "worst_step_from", "worst_step_to", "worst_step_period", "worst_step_band_uv"],
+        where)
+    worst = (int(period), int(start), int(end))
+    slowest = max(sorted(steps), key=lambda key: steps[key]["t_settle_ns"])
+    if worst not in steps or steps[worst]["t_settle_ns"] != t_settle or \
+            steps[slowest]["t_settle_ns"] != t_settle:
+        raise DatasheetError(f"run folder: {where}: the worst step, period {worst[0]} {worst[1]} -> {worst[2]} "
+                             f"at {t_settle:g} ns, is not the slowest of its steps")
+    if steps[worst]["band_uv"] != band:
+        raise DatasheetError(f"run folder: {where}: worst_step_band_uv {band:g} is not the band of its step")
+    return steps, worst
+
+
+def settle_waveform(run, worst, post, vdd):
+    """The worst step at tt measured again from settle.dat, with the post script's own
+    functions, for its plot; it must give the post script's codes, band and t_settle."""
+    folder = os.path.join(run, "spec", "settle", TYPICAL)
+    where = f"spec/settle/{TYPICAL}"
+    try:
+        period, _ = settle.clock(folder)
+        columns = settle.read_waveforms(os.path.join(folder, settle.DATA))
+        end = (worst[0] + 1) * period
+        if columns["time"][-1] < end * (1 - SAME):
+            raise DatasheetError(f"run folder: {where}/{settle.DATA} ends at {columns['time'][-1] * 1e9:.5g} ns, "
+                                 f"before the end of period {worst[0]} at {end * 1e9:g} ns")
+        step = settle.step_at(columns, worst[0], period, vdd)
+    except settle.SettleError as error:
+        said = str(error).replace(str(folder), where)
+        raise DatasheetError(f"run folder: {said if said.startswith(where) else where + ': ' + said}") from None
+    except FigureError as error:
+        raise DatasheetError(f"run folder: {str(error).replace(str(folder), where)}") from None
+    if (step["from"], step["to"]) != worst[1:]:
+        raise DatasheetError(f"run folder: {where}/settle.dat: period {worst[0]} steps {step['from']} -> "
+                             f"{step['to']}; post.log names {worst[1]} -> {worst[2]}")
+    if abs(step["t_settle"] * 1e9 - post["t_settle_ns"]) > SETTLE_SAME_NS or \
+            not same(step["band"] * 1e6, post["band_uv"], BAND_SAME):
+        raise DatasheetError(f"run folder: {where}/settle.dat gives the worst step t_settle "
+                             f"{step['t_settle'] * 1e9:.5f} ns and band {step['band'] * 1e6:.5g} uV; "
+                             f"post.log {post['t_settle_ns']:g} ns and {post['band_uv']:g} uV")
+    return columns, step, period
+
+
+def loads(run, config):
+    """Each bench's DC load from VVDD, from `.param iload` in its deck at tt as the run wrote it
+    (run.sp): {bench: amps, None (no such line) or "not run"}."""
+    found = {}
+    for bench in config["benches"]:
+        folder = os.path.join(run, "spec", bench)
+        cases = sorted(name for name in os.listdir(folder)
+                       if name == TYPICAL or name.startswith(TYPICAL + "_")) if os.path.isdir(folder) else []
+        cases = [name for name in cases if "_sample_" not in name]
+        if not cases:
+            found[bench] = "not run"
+            continue
+        deck = f"spec/{bench}/{cases[0]}/run.sp"
+        if not os.path.isfile(os.path.join(run, deck)):
+            raise DatasheetError(f"run folder: {deck}: no such file")
+        with open(os.path.join(run, deck)) as handle:
+            lines = [LOAD_LINE.fullmatch(line.strip()) for line in handle]
+        values = [match.group(1) for match in lines if match]
+        if len(values) > 1:
+            raise DatasheetError(f"run folder: {deck}: .param iload given {len(values)} times")
+        amps = spice_number(values[0]) if values else None
+        if values and amps is None:
+            raise DatasheetError(f"run folder: {deck}: .param iload = {values[0]} is not a number")
+        found[bench] = amps
+    return found
+
+
+# -- the leakage study's report -------------------------------------------------------------
+
+def study(path, cond_tt):
+    """The 1e7 report: header, points and rules; and whether its table is the run's cond table
+    at tt."""
+    try:
+        header, points = snr_plot.read_report(path)
+    except snr_plot.ReportError as error:
+        raise DatasheetError(f"{display(path)}: {str(error).replace(str(path), '').lstrip(': ')}") from None
+    with open(path) as handle:
+        rules = {}
+        for line in handle:
+            match = RULE_LINE.match(line.strip())
+            if match:
+                rules[match.groups()[:3]] = (match.group(4), match.group(5))
+    wanted = [(rule, form, source) for rule in ("falls", "meet") for form in ("literal", "paper")
+              for source in ("closed form", "sampled")]
+    missing = [" ".join(key) for key in wanted if key not in rules]
+    if missing:
+        raise DatasheetError(f"{display(path)}: no rule line of {', '.join(missing)}")
+    if "g_ms" not in header:
+        raise DatasheetError(f"{display(path)}: no g_ms line in the header")
+    try:
+        g = [float(text) for text in header["g_ms"].split()]
+    except ValueError:
+        raise DatasheetError(f"{display(path)}: g_ms {header['g_ms']!r} is not a list of numbers") from None
+    low = min(sigma for sigma, *_ in points["unprotected"])
+    needed = ["unprotected", "literal k=4 uniform", "paper k=4 uniform"]
+    lowest = {name: next(row for row in rows if row[0] == low) for name, rows in points.items()}
+    for name in needed:
+        if name not in lowest:
+            raise DatasheetError(f"{display(path)}: no curve {name}")
+    same_table = len(g) == len(cond_tt) and all(same(a, b) for a, b in zip(g, cond_tt))
+    return {"header": header, "points": points, "rules": rules, "sigma": low, "lowest": lowest,
+            "same_table": same_table}
+
+
+# -- the datasheet --------------------------------------------------------------------------
+
+def gather(run, config, report_path, rtl):
+    """Everything the datasheet says, read from the run folder and the project."""
+    report = read_report(run)
+    values = read_values(run)
+    known = {row["name"] for row in config["rows"]}
+    stray = [name for name in values if name not in known]
+    if stray:
+        raise DatasheetError(f"run folder: {VALUES}: the rows {', '.join(stray)} are no rows of "
+                             f"{display(config['path'])} or its includes")
+    ports = config["ports"]
+    if sorted(ports) != sorted(PORTS):
+        raise DatasheetError(f"{display(config['path'])}: {BLOCK}'s ports {' '.join(ports)}; its "
+                             f"generator draws {' '.join(PORTS)}")
+    summaries = {row["name"]: summarize(row, config, values, run, report) for row in config["rows"]}
+    corners = [corner["name"] for corner in config["corners"]]
+    monotonic = rows_of(config, "cond.monotonic")
+    mc_row = rows_of(config, "cond.dnl_max_lsb", lambda row: "samples" in row)
+    leak_row = rows_of(config, "leak.i_off_na")
+    settle_row = rows_of(config, "settle.t_settle_ns")
+    snr_row = rows_of(config, "snr.ratio_low_noise")
+    temps = {value for key, value in leak_row.get("at", {}).items() if key == "temp"}
+    if len(temps) != 1 or not isinstance(next(iter(temps)), (int, float)):
+        raise DatasheetError(f"{display(config['path'])}: the row {leak_row['name']} names no one temperature")
+    temp = next(iter(temps))
+    tables = cond_tables(run, row_corners(monotonic, config), config)
+    samples = mismatch(run, mc_row["samples"], config)
+    steps, worsts = {}, {}
+    for corner in row_corners(settle_row, config):
+        steps[corner], worsts[corner] = settle_steps(run, corner)
+    keys = {tuple(sorted(found)) for found in steps.values()}
+    if len(keys) != 1:
+        raise DatasheetError("run folder: the settle bench's steps differ between corners")
+    vdd = {corner["name"]: corner["vdd"] for corner in config["corners"]}
+    columns, step, period = settle_waveform(run, worsts[TYPICAL], steps[TYPICAL][worsts[TYPICAL]],
+                                            vdd[TYPICAL])
+    snr_bench = {corner: dict(zip(("ratio", "ratio_closed", "randomized", "randomized_stderr",
+                                   "randomized_closed", "unprotected_closed"),
+                                  need(log_figures(run, "snr", corner, config),
+                                       ["ratio_low_noise", "ratio_low_noise_closed", "snr_randomized",
+                                        "snr_randomized_stderr", "snr_randomized_closed",
+                                        "snr_unprotected_closed"], f"spec/snr/{corner}")))
+                 for corner in row_corners(snr_row, config)}
+    (decap,) = need(log_figures(run, "decap", TYPICAL, config), ["c_decap_pf"], f"spec/decap/{TYPICAL}")
+    areas = {}
+    for cell in (BLOCK, "rg_leg_array_k4", "rg_decap_tile"):
+        key = f"{cell}.area_um2"
+        if key not in report["figures"]:
+            raise DatasheetError(f"run folder: {REPORT}: no figure {key}")
+        areas[cell] = report["figures"][key]
+    try:
+        lfsr = lfsr_model.read_lfsr(str(rtl))
+        clocks = lfsr_model.period(LSEED, lfsr)
+        if clocks is None:
+            raise DatasheetError(f"{display(rtl)}: the seed does not come back within 2^WIDTH + 1 clocks")
+        codes = lfsr_model.sequence(LSEED, clocks, lfsr)
+    except lfsr_model.LfsrError as error:
+        raise DatasheetError(str(error).replace(str(rtl), display(rtl))) from None
+    found_loads = loads(run, config)
+    for bench in ("cond", "drop", "settle"):
+        if not isinstance(found_loads.get(bench), float):
+            raise DatasheetError(f"run folder: spec/{bench}: the {bench} deck at {TYPICAL} gives no .param iload")
+    return {"config": config, "report": report, "summaries": summaries, "corners": corners,
+            "vdd": vdd, "tables": tables, "samples": samples, "mc_row": mc_row,
+            "leak": leak_figures(run, row_corners(leak_row, config), temp, config), "leak_row": leak_row,
+            "temp": temp, "steps": steps, "worsts": worsts, "settle_row": settle_row,
+            "waveform": (columns, step, period), "snr_bench": snr_bench, "snr_row": snr_row,
+            "study": study(report_path, tables[TYPICAL]["g"]), "decap": decap, "areas": areas,
+            "loads": found_loads, "lfsr": (lfsr, clocks, codes)}
+
+
+def row_conditions(row, config, summary):
+    """Where a row is judged, in words."""
+    if is_layout(row, config):
+        where = summary["found"][0][1] if summary["found"] else row["figure"]
+        return f"layout: {where}"
+    names = row_corners(row, config)
+    if "samples" in row:
+        words = f"{row['samples']} mismatch samples at {TYPICAL}"
+    elif "at" in row:
+        conditions = ", ".join(f"{key} {value:g}" + (" C" if key == "temp" else "")
+                               for key, value in sorted(row["at"].items()))
+        words = f"{', '.join(names)}, each at {conditions}"
+    elif len(names) == 1:
+        words = f"{names[0]} only"
+    else:
+        words = ", ".join(names)
+    schematic = {entry[3] for entry in summary["found"]} - {"layout"}
+    if schematic:
+        words += f" (netlist: {', '.join(sorted(schematic))})"
+    return words
+
+
+def spec_table(data):
+    config = data["config"]
+    lines = ["| row | figure | conditions | min | typ (tt) | max | limit | margin | status | kind |",
+             "|-----|--------|------------|-----|----------|-----|-------|--------|--------|------|"]
+    for row in config["rows"]:
+        summary = data["summaries"][row["name"]]
+        unit = row["unit"]
+        kind = ("stretch" if row["stretch"] else "binding") + (", the project's own row" if row["own"] else "")
+        cells = [row["name"], f"`{row['figure']}`", row_conditions(row, config, summary)]
+        if summary["state"] == "not measured":
+            cells += ["not measured"] * 3 + [limit_text(row), "not measured", "not measured", kind]
+        else:
+            judged = summary["judged"]
+            typical = summary["typical"]
+            typ = "not measured" if typical is None else (
+                with_unit(typical[0], unit) + (f" ({typical[1]})" if typical[1] else ""))
+            least, greatest = judged["least"], judged["greatest"]
+            status = "met" if judged["met"] else "**not met**"
+            if summary["missing"]:
+                status = f"not measured at {', '.join(case_text(case) for case in summary['missing'])}" + \
+                         ("" if judged["met"] else "; **not met** where measured")
+            cells += [with_unit(least[2], unit) + where_of(least, row, config),
+                      typ,
+                      with_unit(greatest[2], unit) + where_of(greatest, row, config),
+                      limit_text(row), with_unit(judged["margin"], unit), status, kind]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def where_of(entry, row, config):
+    """Where a least or greatest value was found, when the row has more than one case."""
+    if entry[0] is None or len(expected_cases(row, config)) == 1:
+        return ""
+    case = entry[0]
+    return f" ({case_text((case[0], case[1], ())) if case[1] is not None else case[0]})"
+
+
+def write(data, run_name, out, img, snr_plot_path):
+    """The datasheet's text."""
+    config, corners = data["config"], data["corners"]
+    summaries, report = data["summaries"], data["report"]
+    tables, samples = data["tables"], data["samples"]
+    link = lambda path: link_to(path, out)   # noqa: E731
+    weights = weight_names(BITS)
+    legs = [units for name, units in weights.items() if name != BIAS]
+    corner_of = {corner["name"]: corner for corner in config["corners"]}
+    drop = rows_of(config, "drop.vdrop_mv")
+    drop_summary = summaries[drop["name"]]
+    lines = [
+        f"# {BLOCK} datasheet",
+        "",
+        f"Generated by `{COMMAND}` (`{MODULE}`) from the folder of one `signoff run`. The run: "
+        f"{run_name}. Do not edit: run `{COMMAND} DATASHEET_RUN=FOLDER DATASHEET_RUN_NAME=\"...\"` "
+        f"again. signoff {report['version']} ended that run with the verdict {report['verdict']} (its "
+        f"{REPORT}). Every figure below is of that run, on the extracted layout ({BLOCK} with "
+        f"parasitics {config['parasitics']}), read from the files of the run folder that each section "
+        "names, unless the section names another source.",
+        "",
+        "## Function",
+        "",
+        f"{BLOCK} is a leakage-randomizing supply header for a crypto coprocessor tile on IHP SG13G2, "
+        f"built with the 1.2 V core devices only. Between VDD and the protected block's virtual rail "
+        f"VVDD it holds {BITS} binary-weighted {MODEL} header legs of "
+        f"{', '.join(map(str, legs[:-1]))} and {legs[-1]} unit legs (one unit: W = {UNIT_WIDTH:g} um, "
+        f"L = {UNIT_LENGTH:g} um) in parallel with an always-on bias leg of {weights[BIAS]} units, and "
+        f"{TILES} cap_cmim decap tiles from VVDD to VSS. Code bit i = 1 drives Gi low and turns the "
+        f"2^i-unit leg on, so the header's conductance is G(c) = G_B + sum over i of c_i G_i; an LFSR "
+        f"outside the block loads a new {BITS}-bit code every cycle, so the supply resistance that the "
+        "protected block sees changes from cycle to cycle. The circuit is the binary-weighted "
+        "randomized power gate of *Fully-Digital Randomization Based Side-Channel Security*, "
+        "section II-A (Fig. 1b); the plan is *rhogate-primitives: architecture*, sections 1 to 7.",
+        "",
+        "## Pins",
+        "",
+    ]
+    lines += pin_table(data, corner_of, drop, drop_summary)
+    lines += ["", "## Operating conditions", ""]
+    lines += corner_table(config)
+    lines += [""] + load_table(data)
+    lines += ["", "## Specification", ""]
+    lines += spec_section(data)
+    lines += ["", "## Conductance of each code", ""]
+    lines += conductance_section(data, link(os.path.join(img, G_PLOT)), run_name)
+    lines += ["", f"## Mismatch: {len(samples)} samples at {TYPICAL}", ""]
+    lines += mismatch_section(data)
+    lines += ["", f"## Off-state leakage at {data['temp']:g} C", ""]
+    lines += leak_section(data)
+    lines += ["", "## Settling", ""]
+    lines += settle_section(data, link(os.path.join(img, SETTLE_PLOT)))
+    lines += ["", "## SNR reduction", ""]
+    lines += snr_section(data, link(snr_plot_path))
+    lines += ["", "## Area and decap", ""]
+    lines += area_section(data)
+    lines += ["", "## LFSR code sequence", ""]
+    lines += lfsr_section(data)
+    lines += ["", "## Files read", ""]
+    lines += sources_section(data)
+    return "\n".join(lines) + "\n"
+
+
+def link_to(path, out):
+    """A path as the datasheet at out links it: relative to out's folder when both lie in the
+    project or the path lies under that folder, else as display() names it."""
+    folder = Path(out).resolve().parent
+    target = Path(path).resolve()
+    inside = lambda place: place == ROOT or ROOT in place.parents   # noqa: E731
+    if folder in target.parents or (inside(folder) and inside(target)):
+        return os.path.relpath(target, folder)
+    return display(target)
+
+
+def pin_table(data, corner_of, drop, drop_summary):
+    corners = data["corners"]
+    supply = ", ".join(f"{corner_of[name]['vdd']:g} V at {name}" for name in corners)
+    if drop_summary["judged"]:
+        least, greatest = drop_summary["judged"]["least"], drop_summary["judged"]["greatest"]
+        under = (f"VDD less the header's drop: {with_unit(least[2], drop['unit'])} ({least[1]}) to "
+                 f"{with_unit(greatest[2], drop['unit'])} ({greatest[1]}) at {data['loads']['drop'] * 1e3:g} mA "
+                 f"and code 0 (row {drop['name']})")
+    else:
+        under = f"VDD less the header's drop (row {drop['name']}: not measured)"
+    gate = "0 V: leg on; VDD: leg off (full-swing CMOS levels of the VDD domain)"
+    described = {
+        "VDD": ("inout", "supply; sources and n-wells of every leg", supply),
+        "VVDD": ("inout", "virtual rail of the protected block; drains of every leg, decap top plates",
+                 under),
+        "VSS": ("inout", "ground; decap bottom plates, p-tap guard ring", "0 V"),
+        BIAS: ("input", f"gate of the {weight_names(BITS)[BIAS]}-unit bias leg",
+               "VSS in use (bias leg always on); VDD for the off state"),
+    }
+    for name, units in weight_names(BITS).items():
+        if name != BIAS:
+            described[name] = ("input", f"active-low gate of the {units}-unit leg (code bit {name[1:]})", gate)
+    lines = ["| pin | direction | function | level |", "|-----|-----------|----------|-------|"]
+    for port in data["config"]["ports"]:
+        if port not in described:
+            raise DatasheetError(f"{BLOCK}'s port {port} has no line in the datasheet's pin table")
+        lines.append(f"| {port} | " + " | ".join(described[port]) + " |")
+    lines += ["", f"Pins in the order of {BLOCK}'s ports in {display(data['config']['path'])}; "
+              f"supply levels from the corners of the specification, the VVDD level from the run."]
+    return lines
+
+
+def corner_table(config):
+    lines = ["Corners of the specification (*rhogate-primitives: architecture*, section 3; "
+             f"{', '.join(sorted({row['source'] for row in config['rows'] if not row['own']}))}), "
+             "the kit's standard-cell corners:", "",
+             "| corner | process | VDD | temperature | resistors | capacitors |",
+             "|--------|---------|-----|-------------|-----------|------------|"]
+    for corner in config["corners"]:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
+                     f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
+    return lines
+
+
+def load_table(data):
+    config = data["config"]
+    rows_by_bench = {}
+    for row in config["rows"]:
+        rows_by_bench.setdefault(row["figure"].split(".", 1)[0], []).append(row["name"])
+    lines = ["Load on VVDD in each bench, from `.param iload` of its deck as the run wrote it "
+             f"(spec/BENCH/{TYPICAL}.../run.sp):", "",
+             "| bench | DC load from VVDD | rows |", "|-------|-------------------|------|"]
+    currents = []
+    for bench in config["benches"]:
+        amps = data["loads"][bench]
+        if amps == "not run":
+            text = "not in this run"
+        elif amps is None:
+            text = "none (no .param iload in its deck)"
+        else:
+            text = f"{amps * 1e3:g} mA"
+            currents.append(amps)
+        lines.append(f"| {bench} | {text} | {', '.join(rows_by_bench.get(bench, [])) or 'none'} |")
+    if currents:
+        lines += ["", f"The benches load VVDD with {min(currents) * 1e3:g} to {max(currents) * 1e3:g} mA DC."]
+    return lines
+
+
+def spec_section(data):
+    config = data["config"]
+    lines = [f"Every row of {display(config['path'])} and its included locked limits, judged here on "
+             f"the values of the run's {VALUES} at each corner: min and max over the row's cases, "
+             "typ at tt, the margin to the nearer limit in the row's unit (negative past it). "
+             "A row with no value in the run is written not measured.", ""]
+    lines += spec_table(data)
+    notes = [row for row in config["rows"] if row.get("reason")]
+    lines += [""]
+    for row in notes:
+        lines.append(f"- {row['name']} runs at {', '.join(row_corners(row, config))} only: {row['reason']}.")
+    lines += ["- A stretch row is judged and printed but gates nothing; a binding row gates the sign-off.",
+              f"- signoff's own worst figure of each measured row and its pass or fail of each binding "
+              f"row, in {REPORT}, agree with this table."]
+    return lines
+
+
+def conductance_section(data, plot_link, run_name):
+    tables = data["tables"]
+    corners = list(tables)
+    lines = [f"The cond bench: G(c) = I / (VDD - VVDD) at a DC load I = {data['loads']['cond'] * 1e3:g} mA, "
+             "by one DC operating point a code, read from "
+             f"spec/cond/CORNER/run.log of the run.", "",
+             "| code | " + " | ".join(f"G at {c} (mS)" for c in corners) + " | " +
+             " | ".join(f"DNL c -> c+1 at {c} (LSB)" for c in corners) + " |",
+             "|------|" + "------|" * (2 * len(corners))]
+    codes = len(tables[corners[0]]["g"])
+    for code in range(codes):
+        g = [f"{tables[c]['g'][code]:.3f}" for c in corners]
+        dnl = [f"{tables[c]['dnl'][code]:+.4f}" if code < codes - 1 else "" for c in corners]
+        lines.append(f"| {code} | " + " | ".join(g + dnl) + " |")
+    lines += ["", "| figure | " + " | ".join(corners) + " |", "|--------|" + "----|" * len(corners)]
+    for label, key, digits in (("LSB = (G(15) - G(0)) / 15 (mS)", "lsb", 4),
+                               ("largest abs DNL (LSB)", "dnl_max", 4),
+                               ("its step c -> c+1, c =", "worst_step", 0),
+                               ("largest abs INL (LSB)", "inl", 4),
+                               ("least step (LSB)", "min_step", 4),
+                               ("monotonic (1: every step rises)", "monotonic", 0)):
+        lines.append(f"| {label} | " + " | ".join(fmt(tables[c][key], digits) if digits else
+                                                  str(int(tables[c][key])) for c in corners) + " |")
+    lines += ["", f"![G against code at each corner]({plot_link})", "",
+              f"{plot_link}: G against code at {', '.join(corners)}, and the signed DNL of each step "
+              f"at each corner with the {len(data['samples'])} mismatch samples at {TYPICAL}, drawn by "
+              f"{MODULE} from the cond run logs of {run_name}."]
+    return lines
+
+
+def mismatch_section(data):
+    samples = data["samples"]
+    row = data["mc_row"]
+    count = len(samples)
+    lines = [f"The cond bench at {TYPICAL} with the kit's mismatch and a fixed seed a sample, samples 1 "
+             f"to {count} (row {row['name']}), read from spec/cond/{TYPICAL}_sample_N/run.log of the run.", "",
+             "| figure | least | greatest | mean | standard deviation |",
+             "|--------|-------|----------|------|--------------------|"]
+    for label, key in (("largest abs DNL, dnl_max_lsb (LSB)", "dnl_max"),
+                       ("largest abs INL, inl_max_lsb (LSB)", "inl"),
+                       ("least step, min_step_lsb (LSB)", "min_step"),
+                       ("LSB, lsb_ms (mS)", "lsb")):
+        values = {sample: table[key] for sample, table in samples.items()}
+        low = min(values, key=lambda s: (values[s], s))
+        high = max(values, key=lambda s: (values[s], -s))
+        mean, sigma = spread(list(values.values()))
+        lines.append(f"| {label} | {fmt(values[low])} (sample {low}) | {fmt(values[high])} (sample {high}) | "
+                     f"{fmt(mean)} | {fmt(sigma)} |")
+    worst_steps = {}
+    for sample, table in samples.items():
+        worst_steps.setdefault(table["worst_step"], []).append(sample)
+    monotonic = sum(1 for table in samples.values() if table["monotonic"] == 1)
+    limit = limit_text(row)
+    greatest = max(table["dnl_max"] for table in samples.values())
+    ranked = sorted(worst_steps.items(), key=lambda item: (-len(item[1]), item[0]))
+    lines += ["", f"{monotonic} of {count} samples are monotonic. A sample's step c -> c+1 with the largest "
+              "abs DNL is " + ", ".join(f"c = {step} in {len(found)} samples" for step, found in ranked) + ".",
+              f"The greatest, {fmt(greatest)} LSB, against the row's limit of {limit} in each sample, "
+              f"leaves {fmt(row['max'] - greatest)} LSB." if "max" in row else ""]
+    return [line for line in lines if line is not None]
+
+
+def leak_section(data):
+    row = data["leak_row"]
+    lines = [f"Off state: G0..G3 and GB at VDD, VVDD held at 0 V, at {data['temp']:g} C with each corner's "
+             f"process and supply (row {row['name']}, {'stretch' if row['stretch'] else 'binding'}), read "
+             f"from spec/leak/CORNER_temp_{data['temp']:g}/run.log of the run.", "",
+             "| corner | VDD | i_off_na, from VDD (nA) | i_vvdd_na, into VVDD's 0 V source (nA) | limit | margin |",
+             "|--------|-----|------------------------|-----------------------------------|-------|--------|"]
+    for corner, figures in data["leak"].items():
+        margin = row["max"] - figures["i_off"] if "max" in row else None
+        lines.append(f"| {corner} | {data['vdd'][corner]:g} V | {fmt(figures['i_off'])} | {fmt(figures['i_vvdd'])} | "
+                     f"{limit_text(row)} | {with_unit(margin, row['unit']) if margin is not None else ''} |")
+    return lines
+
+
+def settle_section(data, plot_link):
+    row = data["settle_row"]
+    steps, worsts = data["steps"], data["worsts"]
+    corners = list(steps)
+    lines = [f"The settle bench: VVDD after each code step at a {data['loads']['settle'] * 1e3:g} mA "
+             f"DC load with the block's decap; t_settle is the last time after the gate edge at which VVDD "
+             "is outside 1% of the step from its final value (row "
+             f"{row['name']}). Read from spec/settle/CORNER/post.log of the run, the settle post script's "
+             "figures.", "",
+             "| corner | worst step | period | step dv (uV) | 1% band (uV) | t_settle (ns) | limit | margin |",
+             "|--------|------------|--------|--------------|--------------|---------------|-------|--------|"]
+    for corner in corners:
+        worst = worsts[corner]
+        figures = steps[corner][worst]
+        margin = with_unit(row["max"] - figures["t_settle_ns"], row["unit"]) if "max" in row else ""
+        lines.append(f"| {corner} | {worst[1]} -> {worst[2]} | {worst[0]} | {figures['dv_uv']:+.1f} | "
+                     f"{fmt(figures['band_uv'])} | {fmt(figures['t_settle_ns'])} | {limit_text(row)} | "
+                     f"{margin} |")
+    lines += ["", "Every step of the run:", "",
+              "| period | step | " + " | ".join(f"dv {c} (uV) | t_settle {c} (ns)" for c in corners) + " |",
+              "|--------|------|" + "------|------|" * len(corners)]
+    for key in sorted(steps[corners[0]]):
+        cells = []
+        for corner in corners:
+            figures = steps[corner][key]
+            cells += [f"{figures['dv_uv']:+.1f}", fmt(figures["t_settle_ns"])]
+        lines.append(f"| {key[0]} | {key[1]} -> {key[2]} | " + " | ".join(cells) + " |")
+    columns, step, period = data["waveform"]
+    worst = worsts[TYPICAL]
+    lines += ["", f"![Settling of the worst step at {TYPICAL}]({plot_link})", "",
+              f"{plot_link}: VVDD through the worst step at {TYPICAL}, {worst[1]} -> {worst[2]} in period "
+              f"{worst[0]} (clock edge at {worst[0] * period * 1e9:g} ns), from "
+              f"spec/settle/{TYPICAL}/settle.dat of the run, drawn by {MODULE}. The plot measures the step "
+              f"again with the post script's functions: t_settle {step['t_settle'] * 1e9:.3f} ns from the "
+              f"gate edge, band {fmt(step['band'] * 1e6)} uV, as post.log gives them."]
+    return lines
+
+
+def snr_section(data, snr_link):
+    row, bench, found = data["snr_row"], data["snr_bench"], data["study"]
+    lines = [f"The snr bench (row {row['name']}, {'stretch' if row['stretch'] else 'binding'}): the cond deck "
+             "with the leakage model as its post script, Mangard's SNR at sigma = 1e-3 with 1e5 samples, "
+             "unprotected over the literal form at k = 4, l = HW(x) R(r) / R_ref + n, fed by the corner's "
+             "own table. Read from spec/snr/CORNER/post.log of the run.", "",
+             "| corner | ratio_low_noise | closed form | snr_randomized +- standard error | its closed form | limit "
+             "| margin |",
+             "|--------|-----------------|-------------|----------------|-----------------|-------|--------|"]
+    for corner, figures in bench.items():
+        margin = figures["ratio"] - row["min"] if "min" in row else None
+        lines.append(f"| {corner} | {fmt(figures['ratio'], 6)} | {fmt(figures['ratio_closed'], 6)} | "
+                     f"{fmt(figures['randomized'])} +- {fmt(figures['randomized_stderr'], 2)} | "
+                     f"{fmt(figures['randomized_closed'])} | {limit_text(row)} | "
+                     f"{fmt(margin, 6) if margin is not None else ''} |")
+    header, lowest, sigma = found["header"], found["lowest"], found["sigma"]
+    report_name = display(data["snr_report"])
+    table_words = ("its table is this run's cond table at tt, to every printed digit" if found["same_table"]
+                   else "its table is NOT this run's cond table at tt")
+    samples = snr_plot.samples_text(int(header["samples"]))
+    lines += ["", f"The leakage study (docs/leakage-study.md), from its committed report {report_name} "
+              f"(`make snr-full`, {samples} samples a sigma, seed {header['seed']}; {table_words}). At "
+              f"sigma = {sigma:g}, closed form and, in brackets, sampled:", "",
+              "| curve | SNR |", "|-------|-----|"]
+    for name in ("unprotected", "literal k=4 uniform", "literal k=4 lfsr", "paper k=4 uniform", "paper k=4 lfsr"):
+        if name in lowest:
+            point = lowest[name]
+            lines.append(f"| {name} | {fmt(point[1], 6)} ({fmt(point[2], 6)}) |")
+    paper = [lowest[f"paper k={k} uniform"][1] for k in snr_plot.K_VALUES]
+    falls = [low / high for low, high in zip(paper, paper[1:])]
+    lines += ["", f"The paper form at sigma = {sigma:g}, closed form, for k = {snr_plot.K_VALUES[0]}.."
+              f"{snr_plot.K_VALUES[-1]}: {', '.join(fmt(value) for value in paper)}; each added bit divides "
+              f"it by {fmt(min(falls), 2)} to {fmt(max(falls), 2)}.", "",
+              "| trend rule | form | closed form | sampled |", "|------------|------|-------------|---------|"]
+    for rule in ("falls", "meet"):
+        for form in ("literal", "paper"):
+            verdicts = [found["rules"][(rule, form, source)][0] for source in ("closed form", "sampled")]
+            lines.append(f"| {rule} | {form} | " + " | ".join(verdicts) + " |")
+    lines += ["", "\"falls\" is SNR(k+1) < SNR(k) for k = 2..5 at sigma = 1e-3, \"meet\" is max / min of SNR "
+              "over k at sigma = 1e1 at most 1.10 (*rhogate-primitives: architecture*, section 6). The literal "
+              "form's \"falls\" is the study's listed miss, which the plan predicted: with the bias leg at "
+              "2^(k+2) units the relative spread of R is nearly the same for every k.", "",
+              f"![SNR against sigma]({snr_link})", "",
+              f"{snr_link}: drawn by `make snr-full` (python3 -m rhogate.studies.snr_plot) from {report_name}; "
+              "its caption names the report and the table it was made from."]
+    return lines
+
+
+def area_section(data):
+    config, areas = data["config"], data["areas"]
+    area_row = rows_of(config, f"{BLOCK}.area_um2")
+    decap_rows = [row for row in config["rows"] if row["figure"] == "decap.c_decap_pf"]
+    lines = ["| figure | value | limit | margin | source |", "|--------|-------|-------|--------|--------|"]
+    summary = data["summaries"][area_row["name"]]
+    if summary["judged"]:
+        lines.append(f"| {BLOCK} area (row {area_row['name']}) | {with_unit(summary['judged']['worst'][2], 'um2')} | "
+                     f"{limit_text(area_row)} | {with_unit(summary['judged']['margin'], 'um2')} | {VALUES} |")
+    else:
+        lines.append(f"| {BLOCK} area (row {area_row['name']}) | not measured | {limit_text(area_row)} | "
+                     f"not measured | {VALUES} |")
+    lines.append(f"| rg_leg_array_k4 area | {with_unit(areas['rg_leg_array_k4'], 'um2')} | | | {REPORT} |")
+    lines.append(f"| rg_decap_tile area, one tile of {TILES} | {with_unit(areas['rg_decap_tile'], 'um2')} | | | "
+                 f"{REPORT} |")
+    decap_row = decap_rows[0] if len(decap_rows) == 1 else None
+    decap_limit = limit_text(decap_row) if decap_row else ""
+    decap_margin = ""
+    if decap_row and "min" in decap_row:
+        decap_margin = with_unit(data["decap"] - decap_row["min"], "pF")
+    lines.append(f"| decap, c_decap_pf at {TYPICAL} ({TILES} tiles, 1 MHz AC point)"
+                 f"{' (row ' + decap_row['name'] + ')' if decap_row else ''} | {with_unit(data['decap'], 'pF')} | "
+                 f"{decap_limit} | {decap_margin} | spec/decap/{TYPICAL}/run.log |")
+    lines += ["", "Areas are bounding boxes of the layouts, as signoff reports them."]
+    return lines
+
+
+def lfsr_section(data):
+    lfsr, clocks, codes = data["lfsr"]
+    taps = lfsr_model.tap_numbers(lfsr)
+    polynomial = " + ".join(("x" if tap == 1 else f"x^{tap}") for tap in taps) + " + 1"
+    histogram = lfsr_model.histogram(codes, lfsr.width)
+    lowest = min(codes)
+    g_low = data["tables"][TYPICAL]["g"][lowest]
+    lines = [f"From the behavioural model rhogate.model.lfsr on {display(lfsr.source)} (WIDTH {lfsr.width}, "
+             f"TAPS {lfsr_model.mask_text(lfsr)}: taps {', '.join(map(str, taps))}, {polynomial}), "
+             "the LFSR that drives the gates in use; it is not part of the block.", "",
+             f"The code sequence from seed {LSEED:0{lfsr.width}b}, one code a clock (the code register takes "
+             f"the state at each clock):", "",
+             "    " + ", ".join(map(str, codes)) + f"   (then {codes[0]} again: period {clocks})", ""]
+    if histogram[0] == 0:
+        lines.append(f"Code 0 never occurs: it is 0 of the {clocks} codes of a period, since the LFSR's state "
+                     f"is never all-zero. The lowest code in use is {lowest}, so the weakest conductance in use "
+                     f"is G({lowest}) = {g_low:.3f} mS at {TYPICAL}, not G(0); the rail_drop row at code 0 bounds "
+                     "the drop in use.")
+    else:
+        lines.append(f"Code 0 occurs {histogram[0]} times in a period of {clocks}.")
+    return lines
+
+
+def sources_section(data):
+    config = data["config"]
+    mc = data["mc_row"]["samples"]
+    return [f"In the run folder: {REPORT}; {VALUES}; spec/cond/{{{', '.join(data['tables'])}}}/run.log and "
+            f"spec/cond/{TYPICAL}_sample_1..{mc}/run.log; spec/drop/CORNER/run.log; "
+            f"spec/leak/CORNER_temp_{data['temp']:g}/run.log; spec/decap/{TYPICAL}/run.log; "
+            f"spec/settle/CORNER/post.log, spec/settle/{TYPICAL}/run.log and settle.dat; "
+            f"spec/snr/CORNER/run.log and post.log; spec/BENCH/{TYPICAL}.../run.sp for the loads. "
+            f"Every value of {VALUES} is the figure that its bench printed in these logs.",
+            "",
+            f"In the project: {display(config['path'])} and "
+            f"{', '.join(sorted({row['source'] for row in config['rows'] if not row['own']}))}; "
+            f"{display(data['snr_report'])}; {display(data['lfsr'][0].source)}; the leg weights and unit "
+            "size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py."]
+
+
+# -- main -----------------------------------------------------------------------------------
+
+def check_run_name(name):
+    if not name.strip():
+        raise DatasheetError("no run name: give the words that name the run, e.g. make datasheet "
+                             "DATASHEET_RUN_NAME=\"signoff run in bash .ci/run of DATE on commit C\"")
+    if MACHINE_PATH.search(name):
+        raise DatasheetError(f"the run name {name!r} holds a path of this machine; name the run in words")
+
+
+def check_no_machine_path(text, run):
+    """The datasheet holds no path of this machine: not the run folder's, not the project's."""
+    for path in {os.path.abspath(run), os.path.realpath(run), str(ROOT)}:
+        if path in text:
+            raise DatasheetError("the datasheet would hold a path of this machine (the run folder's "
+                                 "or the project's)")
+    match = MACHINE_PATH.search(text)
+    if match:
+        raise DatasheetError(f"the datasheet would hold a path of this machine near {text[match.start():][:40]!r}")
+
+
+def generate(run, run_name, out, img, config_path, report_path, snr_png, rtl):
+    check_run_name(run_name)
+    if not os.path.isdir(run):
+        raise DatasheetError(f"{os.path.basename(os.path.normpath(run))}: no such run folder")
+    for path, what in ((snr_png, "the SNR plot"), ):
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{display(path)}: no such file ({what})")
+    if not os.path.isdir(img):
+        raise DatasheetError(f"{display(img)}: no such folder for the plots")
+    config = read_config(config_path)
+    data = gather(run, config, report_path, rtl)
+    data["snr_report"] = report_path
+    text = write(data, run_name, out, img, snr_png)
+    check_no_machine_path(text, run)
+    # draw the plots and write the text into new files, then put them all in place
+    targets = [(os.path.join(img, G_PLOT), lambda path: plots.draw_conductance(
+                   data["tables"], data["samples"], data["loads"]["cond"], data["config"]["parasitics"], run_name,
+                   path)),
+               (os.path.join(img, SETTLE_PLOT), lambda path: plots.draw_settle(
+                   *data["waveform"], data["worsts"][TYPICAL], data["vdd"][TYPICAL], data["loads"]["settle"],
+                   data["config"]["parasitics"], run_name, path))]
+    written = []
+    try:
+        for path, draw in targets:
+            draw(path + ".new")
+            written.append(path)
+        with open(out + ".new", "w") as handle:
+            handle.write(text)
+        written.append(out)
+    except (OSError, plots.PlotError) as error:
+        for path in written:
+            os.remove(path + ".new")
+        raise DatasheetError(f"writing the datasheet: {error}") from None
+    for path in written:
+        os.replace(path + ".new", path)
+    return [out] + [path for path, _ in targets]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog=MODULE, description="rhogate_k4's datasheet from a signoff run folder")
+    parser.add_argument("run", help="folder of one `signoff run` (build/signoff/rhogate)")
+    parser.add_argument("run_name", help="the words that name the run in the datasheet")
+    parser.add_argument("--out", default=str(ROOT / OUT))
+    parser.add_argument("--img", default=str(ROOT / IMG))
+    parser.add_argument("--config", default=str(ROOT / CONFIG))
+    parser.add_argument("--snr-report", default=str(ROOT / SNR_REPORT))
+    parser.add_argument("--snr-plot", default=str(ROOT / SNR_PLOT))
+    parser.add_argument("--rtl", default=str(ROOT / RTL))
+    args = parser.parse_args(argv[1:])
+    try:
+        written = generate(args.run, args.run_name, args.out, args.img, args.config, args.snr_report,
+                           args.snr_plot, args.rtl)
+    except DatasheetError as error:
+        print(f"datasheet: FAIL {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"datasheet = {display(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
