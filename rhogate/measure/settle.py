@@ -42,10 +42,11 @@ class SettleError(Exception):
     """Waveforms or figures from which settling cannot be measured."""
 
 
-def read_waveforms(path):
+def read_waveforms(path, wanted=COLUMNS):
     """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
-    Every column of COLUMNS must be there, every value a finite number, and time must never
-    fall; of rows printed with the same time, the last stands."""
+    Every column of wanted (by default the settle bench's COLUMNS; time first) must be there,
+    every value a finite number, and time must never fall; of rows printed with the same time,
+    the last stands."""
     if not os.path.isfile(path):
         raise SettleError(f"{path}: no such file")
     with open(path) as handle:
@@ -53,7 +54,7 @@ def read_waveforms(path):
     if not lines:
         raise SettleError(f"{path}: empty")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in wanted if name not in names]
     if missing:
         raise SettleError(f"{path}: no column {', '.join(missing)} in the header {lines[0].strip()!r}")
     columns = {name: [] for name in names}
