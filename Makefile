@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet sizing check pictures pending clean
+.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet sizing check pictures pending clean
 
 all: gds spice
 
@@ -131,6 +131,13 @@ SETTLE_JOBS ?= 6
 settle-convergence: gds spice
 	signoff sim signoff/rhogate.toml settle --corner tt,ss,ff -j 3 --out build/signoff/settle-short
 	$(PYTHON) -m rhogate.studies.settle_convergence build/signoff/settle-short -j $(SETTLE_JOBS)
+
+# The tran_table bench's convergence run (docs/benches.md, section tran_table): the bench at tt,
+# then its deck again under four solver settings, the tightest with twice the code period, each
+# code's G_tran against the tightest; two ngspice runs at once, one thread each
+tran-table-convergence: gds spice
+	signoff sim signoff/rhogate.toml tran_table --corner tt
+	$(PYTHON) -m rhogate.studies.tran_table_convergence build/signoff/rhogate.sim.tran_table -j 2
 
 # The leg array's extracted netlist against closed-form estimates: gate widths, code-0
 # resistance at tt on the schematic and the extracted netlist, and the straps' estimate

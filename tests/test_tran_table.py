@@ -162,6 +162,17 @@ def test_bad_view_fails(view, message):
     assert "tran_table: FAIL " in error and message in error
 
 
+def test_committed_view_reads():
+    """The post's default view, the committed views/verilog/rhogate_k4.v: 16 codes, G rising with
+    the code, and the row met on the waveforms of its own table."""
+    table = tran_table.read_table(str(ROOT / tran_table.VIEW))
+    assert len(table) == 16 and all(high > low for low, high in zip(table, table[1:]))
+    result = subprocess.run([sys.executable, "-m", "rhogate.measure.tran_table", str(CASES / "nominal")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "dg_max_lsb = " in result.stdout
+
+
 def test_view_without_the_function_fails(tmp_path):
     """Table lines outside a function table_ms are not read: the view has no table."""
     view = tmp_path / "view.v"
@@ -233,3 +244,47 @@ def test_deck_without_the_block_fails(tmp_path):
     status, printed, error = run_post(tmp_path, CASES / "view_standin.v")
     assert status == 1 and printed == {}
     assert "tran_table: FAIL " in error
+
+
+# The convergence study's deck rewriting and its moves
+
+from rhogate.studies import settle_convergence
+from rhogate.studies import tran_table_convergence as convergence
+
+DECK = """* tran_table
+.options reltol=1e-3 vntol=1e-6 abstol=1e-12 method=gear
+.param tstep_max = 200p
+.param iload = 1m
+.param tper = 10n
+"""
+
+
+def test_convergence_rewrites_options_time_step_and_period():
+    deck = convergence.rewrite_period(DECK, "reltol=1e-7 vntol=1e-8", "10p", "20n")
+    assert ".options reltol=1e-7 vntol=1e-8\n" in deck
+    assert ".param tstep_max = 10p\n" in deck and ".param tper = 20n\n" in deck
+    assert "reltol=1e-3" not in deck and "200p" not in deck and "10n" not in deck
+    assert ".param iload = 1m" in deck
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".param tper = 10n\n", ""), DECK + ".param tper = 5n\n",
+                                  DECK.replace(".param tstep_max = 200p\n", "")])
+def test_convergence_rewrite_without_one_of_each_line_fails(deck):
+    with pytest.raises(settle_convergence.ConvergenceError, match="not exactly one"):
+        convergence.rewrite_period(deck, "reltol=1e-3", "100p", "10n")
+
+
+def test_convergence_tightest_setting_is_last():
+    reltols = [float(options.split()[0].split("=")[1]) for _, options, _, _ in convergence.SETTINGS]
+    assert reltols[-1] == min(reltols)
+    assert convergence.SETTINGS[-1][2:] == ("10p", "20n")
+
+
+def test_convergence_moves_in_lsb_of_the_reference():
+    """A move of 0.02 mS at code 3 on a reference whose LSB is 0.5 mS is 0.04 LSB, signed."""
+    reference = [30e-3 + 0.5e-3 * code for code in range(16)]
+    found = list(reference)
+    found[3] -= 0.02e-3
+    moves = convergence.moves(found, reference)
+    assert moves[3] == pytest.approx(-0.04)
+    assert all(move == 0 for code, move in enumerate(moves) if code != 3)

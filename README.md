@@ -76,6 +76,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | decap | the three decap tiles by a 1 MHz AC point | decap (the project's own row: at least 20 pF at typical) |
 | settle | VVDD after each code step, the codes from the XSPICE LFSR and a bench register, 0.5 mA load; t_settle of the worst step from its post script rhogate/measure/settle.py (short form: 0->15, 15->0, 0->7, 7->8, 8->7, then the LFSR's 7->15 and 15->14) | settling |
 | snr | the cond deck's table, then Mangard's SNR of the leakage model at sigma = 1e-3 (1e5 samples), unprotected over randomized, from its post script rhogate/measure/snr.py | snr_reduction (stretch) |
+| tran_table | an XSPICE counter steps the code through 0..15 at a 1 mA load; at the end of each 10 ns code period, rail current over rail drop gives G_tran(c), which its post script rhogate/measure/tran_table.py compares with the committed table of views/verilog/rhogate_k4.v: dg_max_lsb, the largest absolute G_tran(c) - T(c) over the codes in LSB of the table (tt only) | table_agreement (the project's own row: at most 0.25 LSB) |
 
 ## Make targets
 
@@ -88,6 +89,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `lfsr-xspice` | writes the LFSR's XSPICE subcircuit benches/rg_lfsr_xspice.sp from rtl/rg_lfsr.v's WIDTH and TAPS |
 | `settle-full` | the settle bench over 21 code periods at tt, ss and ff: the forced steps, then a whole LFSR period (about 21 CPU-minutes a corner; docs/benches.md) |
 | `settle-convergence` | the settle bench's short form at every corner, then again under five other solver settings from reltol 1e-3 with 100 ps steps to reltol 1e-7 with 10 ps steps, each step's t_settle against the tightest (docs/benches.md) |
+| `tran-table-convergence` | the tran_table bench at tt, then its deck again under four solver settings from reltol 1e-3 with 200 ps steps to reltol 1e-7 with 10 ps steps and a 20 ns code period, each code's G_tran against the tightest in LSB (docs/benches.md) |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
 | `views`, `lef` | the LEF abstract of rhogate_k4 in build/lef, from its built GDS |
 | `lef-openroad` | reads the kit's technology LEF and views/lef/rhogate_k4.lef in OpenROAD and prints the macro's size and pins from its database; fails when OpenROAD refuses the LEF, the size differs from the SIZE line or a port is missing or of another direction or use (docs/xschem.md) |
@@ -115,9 +117,9 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle and snr benches' post scripts), model/ (the LFSR and the leakage model), views/ (the LEF, the LFSR's XSPICE subcircuit, the behavioural views, the xschem symbol, the datasheet and its plots), reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle, snr and tran_table benches' post scripts), model/ (the LFSR and the leakage model), views/ (the LEF, the LFSR's XSPICE subcircuit, the behavioural views, the xschem symbol, the datasheet and its plots), reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
 | views/ | committed hand-over views: lef/, verilog/ (behavioural Verilog), veriloga/ (Verilog-A and its ngspice subcircuit), xschem/ (the block's symbol and the cond circuit's testbench); docs/views.md |
-| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle; the LFSR's generated XSPICE subcircuit |
+| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle, tran_table; the LFSR's generated XSPICE subcircuit |
 | rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench; the Icarus bench of the behavioural Verilog view |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |

@@ -21,6 +21,7 @@ work on the machine. The decks print `name = number`; the tables round the print
 | decap | benches/decap.sp | capacitance of the three extracted decap tiles, 1 MHz AC point | none | decap (the project's own row, tt only) |
 | settle | benches/settle.sp | VVDD after each code step, the codes from the XSPICE LFSR and a bench register; post script rhogate/measure/settle.py | 0.5 mA DC sink from VVDD, on before the first code edge | settling |
 | snr | benches/cond.sp | the cond deck's table G(c), then Mangard's SNR of the leakage model at sigma = 1e-3, unprotected over randomized; post script rhogate/measure/snr.py | 1 mA DC sink from VVDD (the cond deck's) | snr_reduction (stretch) |
+| tran_table | benches/tran_table.sp | G_tran(c) = rail current / rail drop at the end of each code period of one transient, the codes 0..15 from an XSPICE counter, against the committed behavioural table; post script rhogate/measure/tran_table.py | 1 mA DC sink from VVDD | table_agreement (the project's own row, tt only) |
 
 Sources and loads are in the decks only. Code bit i = 1 drives Gi to 0 V (that leg on) and bit
 i = 0 holds it at VDD; GB sits at VSS, so the bias leg is always on, as in use.
@@ -37,12 +38,13 @@ Margin is the limit less the worst figure, in the row's unit.
 | rail_drop | drop.vdrop_mv | 30.76 mV | 45.60 mV | 20.34 mV | 45.60 mV (ss) | at most 100 mV | 54.4 mV |
 | leak_off (stretch) | leak.i_off_na at 27 C | 3.79 nA | 0.22 nA | 40.71 nA | 40.71 nA (ff) | under 100 nA | 59.3 nA |
 | decap (own row) | decap.c_decap_pf | 20.277 pF | | | 20.277 pF (tt) | at least 20 pF | 0.277 pF |
-
 | settling | settle.t_settle_ns | 3.093 ns | 4.925 ns | 1.945 ns | 4.925 ns (ss, 15 -> 0) | at most 50 ns | 45.1 ns |
 | snr_reduction (stretch) | snr.ratio_low_noise | 78486 | 81769 | 76853 | 76853 (ff) | at least 10 | 76843 |
+| table_agreement (own row) | tran_table.dg_max_lsb | 0.00016 LSB | | | 0.00016 LSB (tt, code 8) | at most 0.25 LSB | 0.2498 LSB |
 
-The settling figures come from another run, of the settle bench alone (section settle below), and
-the snr_reduction figures from a run of the snr bench alone (section snr below). The area row is met (rhogate_k4.area_um2 = 16799 in the same run;
+The settling figures come from another run, of the settle bench alone (section settle below),
+the snr_reduction figures from a run of the snr bench alone (section snr below), and the
+table_agreement figure from a run of the tran_table bench alone (section tran_table below). The area row is met (rhogate_k4.area_um2 = 16799 in the same run;
 docs/block.md).
 
 ## cond: conductance of each code
@@ -406,6 +408,130 @@ is set 2.95 and 3.05 standard errors above and below its closed form: 2.95 passe
 leaves out the figures that rest on that curve. A garbled table line, a missing code (the logs in
 tests/cases/snr), a missing run.log, no run folder, a curve missing from the model's points, an
 estimate that is not a number and a randomized SNR of zero all fail.
+
+## tran_table: the table compare (the project's row table_agreement)
+
+The behavioural Verilog view views/verilog/rhogate_k4.v carries the tt conductance table of the
+block, one line a code in its function table_ms. The tran_table bench holds the extracted block to
+that committed table in a transient, as the block is used: codes from a digital register, gates
+driven through a dac_bridge, the decap on VVDD (architecture, sections 4 and 7; design review O4
+and N1). It is a [[bench]] of signoff/rhogate.toml with a post script, and the project's own
+[[spec]] row table_agreement judges its figure dg_max_lsb: at most 0.25 LSB, at tt only, since the
+behavioural table is the typical one.
+
+**Deck** (benches/tran_table.sp). An XSPICE code register, a 4-bit counter of d_dff flip-flops
+(with d_xor and d_and for the carries), starts at 0 and counts at each rising edge of a code clock
+at k x 10 ns, so period k holds code k for k = 0..15 (16 periods, 160 ns). Each flip-flop's
+inverted output, the active-low gate, drives G0..G3 through a dac_bridge with 100 ps edges; GB is
+at VSS. A 1 mA DC sink from VVDD to VSS is on from the start, the decap is the block's own, and
+the block is fed from {vdd} by the source Vdd. The deck writes tran_table.dat with wrdata (12
+digits): time, v(vdd), v(vvdd), i_rail (-i(vdd), the current that Vdd delivers into the block's
+VDD pin) and the four gates, and prints code_period_ns and code_periods.
+
+**Code period and window.** The gate edge comes about 1.18 ns after the clock edge (the
+adc_bridge's 1 ns and the flip-flop's 101 ps, as in the settle bench). Each code is reached by a
+one-code step, whose 1% settling is about 3 ns at tt and 5 ns at ss (section settle), so a
+10 ns period leaves 6.8 ns from the gate edge to the window, the last 2 ns of the period. The
+convergence run below compares it with a 20 ns period.
+
+**Post script** (rhogate/measure/tran_table.py). For each period it reads the code from the gates
+at every sample of the window (bit i = 1 when Gi is below VDD / 2); a gate on both sides of
+VDD / 2 inside the window fails, and so does period k holding any code but k, so a register that
+skips, repeats or drops a code is caught. G_tran(c) is the time-weighted mean of i_rail over the
+window divided by that of VDD - VVDD. The table is read only from the committed view (never from a
+table rebuilt from the layout just built: design review N1), from the lines `4'dC: table_ms = G;`
+inside its function table_ms; a code missing or twice, a code past 15, a garbled line, no such
+function and a missing file each fail. With LSB_table = (T(15) - T(0)) / 15, it prints
+g_tran_cNN_ms and dg_cNN_lsb = (G_tran(c) - T(c)) / LSB_table for each code, lsb_table_ms,
+dg_max_lsb (the largest |dg|) and dg_max_code, with 10 significant digits.
+
+### Tolerances: the convergence run
+
+`make tran-table-convergence` runs the bench at tt through `signoff sim signoff/rhogate.toml
+tran_table --corner tt`, then that run's deck again under four settings, replacing its .options
+line, its largest time step and its code period (rhogate/studies/tran_table_convergence.py), one
+ngspice a run on one thread, each measured by the bench's own post script. A move is the change
+of G_tran(c) against the tightest setting (reltol 1e-7, 10 ps steps, a 20 ns period), in LSB of
+that run, (G_tran(15) - G_tran(0)) / 15. The run of 2026-12-20 (its two commands run by hand, as
+the make target runs them, on the deck of this commit with the setting it then had, reltol 1e-4
+and 100 ps, which every setting replaces) took 13 min 5 s of wall time, two runs at once:
+
+| setting | code period | largest move of any code (LSB) | CPU of the ngspice run (s) |
+|---------|-------------|--------------------------------|----------------------------|
+| **reltol 1e-3, vntol 1 uV, 200 ps (the deck's)** | 10 ns | 2.6e-7 (code 1) | 35.5 |
+| reltol 1e-4, vntol 0.1 uV, 100 ps | 10 ns | 3.3e-7 (code 1) | 65.3 |
+| reltol 1e-6, vntol 0.1 uV, 20 ps | 10 ns | 3.8e-7 (code 1) | 228.1 |
+| reltol 1e-7, vntol 0.01 uV, 10 ps (the tightest) | 20 ns | 0 | 780.5 |
+
+abstol is 1 pA (0.1 pA in the tightest) and the method gear in all four. Every setting lies
+within 4e-7 LSB of the tightest on every code, more than 50,000 times under the bound set for
+this run, 0.02 LSB (under a tenth of the row's 0.25 LSB): the figure is a settled level, not an edge. The 10 ns period against the
+tightest's 20 ns is inside the same moves, so the shorter period leaves no settling in the window
+that this run can see. The deck keeps the cheapest setting, reltol 1e-3 with 200 ps steps and
+vntol 1 uV, for 36 CPU-seconds at tt.
+
+### The figure at tt
+
+`signoff sim signoff/rhogate.toml tran_table --corner tt` of 2026-12-20 on this commit (the
+committed view as generated from the cond bench at tt of the sign-off run of d98c7d1), read from
+post.log in build/signoff/rhogate.sim.tran_table/spec/tran_table/tt/; 50 s of wall time with the
+extraction:
+
+| code | G_tran (mS) | T, the view's table (mS) | dg (LSB) |
+|------|-------------|--------------------------|----------|
+| 0 | 32.514668 | 32.5146 | +0.000132 |
+| 1 | 33.032880 | 33.0329 | -0.000038 |
+| 2 | 33.550625 | 33.5506 | +0.000049 |
+| 3 | 34.067878 | 34.0679 | -0.000043 |
+| 4 | 34.584809 | 34.5848 | +0.000017 |
+| 5 | 35.102844 | 35.1028 | +0.000085 |
+| 6 | 35.620414 | 35.6204 | +0.000027 |
+| 7 | 36.137494 | 36.1375 | -0.000011 |
+| 8 | 36.652581 | 36.6525 | +0.000158 |
+| 9 | 37.169769 | 37.1697 | +0.000134 |
+| 10 | 37.686435 | 37.6864 | +0.000068 |
+| 11 | 38.202674 | 38.2026 | +0.000143 |
+| 12 | 38.718318 | 38.7183 | +0.000035 |
+| 13 | 39.235349 | 39.2353 | +0.000094 |
+| 14 | 39.751858 | 39.7518 | +0.000112 |
+| 15 | 40.267943 | 40.2679 | +0.000083 |
+
+lsb_table_ms = 0.5168867 and dg_max_lsb = 0.000158 LSB at code 8, against the row's 0.25 LSB. The
+table holds 6 significant digits (0.0001 mS, 0.0002 LSB), so its rounding alone allows 0.0001 LSB;
+the largest dg, 0.00008 mS, is 2.2 parts in a million of G(8). The transient's settled rail current
+over rail drop is the cond bench's DC conductance at this resolution.
+
+### Faults of the row
+
+Two [[fault]] entries of signoff/rhogate.toml aim at the row (design review N1); each must fail
+spec:table_agreement:
+
+| fault | patch | what it plants | dg_max_lsb under the fault |
+|-------|-------|----------------|----------------------------|
+| lsb_half_table | tests/faults/lsb_half_table.patch (build: make -B gds spice) | the LSB leg (the centre site) drawn at half the unit width, 0.5 um, in the array generator, its VDD rail grown back to the unit leg's under the row's source strap; the netlist's G0 fingers alike | 0.4804 LSB at code 1: every odd code reads -0.4782 to -0.4804 LSB, every even code within 0.00016 LSB |
+| swapped_codes | tests/faults/swapped_codes.patch | the values of codes 7 and 8 exchanged in the committed view's table | 0.9965 LSB at code 8 (code 7: -0.9964 LSB); (T(8) - T(7)) / LSB = 0.9963 LSB |
+
+The half-width leg carries 0.52 of a unit leg's conductance, not 0.50, hence 0.48 LSB. Figures
+from `signoff run` with --only faults and -j 2 on a copy of signoff/rhogate.toml that holds only
+these two [[fault]] entries, 2026-12-20 on this commit, read from each fault's
+run/spec/tran_table/tt/post.log.
+
+### Tests of the bench
+
+tests/test_tran_table.py runs the post script on run folders and views in tests/cases/tran_table/,
+written by its write_cases.py from the cond bench's tt table (tests/cases/leakage/cond_tt_run.log,
+the table of the committed view): waveforms equal to the table (dg under 1e-6 LSB); every odd code
+0.5 LSB low (the LSB leg halved) and a view with codes 7 and 8 swapped, both past 0.25 LSB; errors
+of 0.2 and 0.1 LSB at codes 0 and 15 in both orders (the larger sets dg_max_lsb and its code); one
+code 0.2505 LSB high (fails) and one 0.2495 LSB low (meets); a register that skips code 5, one that
+repeats it, 15 periods, a gate switching inside a window, a garbled value, no rail current column
+and no clock figures; views with a code missing, a code twice, a garbled line, a code 16, no table
+line and no function table_ms; and a missing waveform file, log or view. It reads the committed
+view. It also runs the deck itself in ngspice on the settle bench tests' stand-in (a conductance
+table chosen by the gates, 20 pF on VVDD), through the bench tests' simulate(): the codes come back
+0..15 in order, G_tran(c) is the stand-in's G(c) to 1e-7, and against the stand-in's table the ideal
+block meets the row while an LSB leg worth half a unit reads 0.5 LSB; a stand-in without the block
+is void and the post fails. Each deck run takes under a second.
 
 ## Planted faults that these rows catch
 
