@@ -452,9 +452,9 @@ tran_table --corner tt`, then that run's deck again under four settings, replaci
 line, its largest time step and its code period (rhogate/studies/tran_table_convergence.py), one
 ngspice a run on one thread, each measured by the bench's own post script. A move is the change
 of G_tran(c) against the tightest setting (reltol 1e-7, 10 ps steps, a 20 ns period), in LSB of
-that run, (G_tran(15) - G_tran(0)) / 15. The run of 2026-12-20 (its two commands run by hand, as
-the make target runs them, on the deck of this commit with the setting it then had, reltol 1e-4
-and 100 ps, which every setting replaces) took 13 min 5 s of wall time, two runs at once:
+that run, (G_tran(15) - G_tran(0)) / 15. The run of 2026-12-20 (the target's two commands, run one after
+the other as the target runs them, on the deck of this commit with the setting it then had,
+reltol 1e-4 and 100 ps, which every setting replaces) took 13 min 5 s of wall time, two runs at once:
 
 | setting | code period | largest move of any code (LSB) | CPU of the ngspice run (s) |
 |---------|-------------|--------------------------------|----------------------------|
