@@ -59,7 +59,8 @@ def test_cases_are_the_scripts():
     files = write_cases.cases()
     for path, text in files.items():
         assert (CASES / path).read_text() == text, path
-    committed = {str(path.relative_to(CASES)) for path in CASES.rglob("*") if path.is_file()}
+    committed = {str(path.relative_to(CASES)) for path in CASES.rglob("*")
+                 if path.is_file() and "__pycache__" not in path.parts}
     assert committed == set(files) | {"write_cases.py", "README.md"}
 
 
