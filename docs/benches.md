@@ -514,7 +514,11 @@ spec:table_agreement:
 The half-width leg carries 0.52 of a unit leg's conductance, not 0.50, hence 0.48 LSB. Figures
 from `signoff run` with --only faults and -j 2 on a copy of signoff/rhogate.toml that holds only
 these two [[fault]] entries, 2026-12-20 on this commit, read from each fault's
-run/spec/tran_table/tt/post.log.
+run/spec/tran_table/tt/post.log. Its faults item passed, 2 of 2: each fault was caught by
+spec:table_agreement, and the clean copy's spec run, which signoff makes first, met the row. It
+took 52 min 23 s of wall time, most of it that clean spec run of every row at -j 1 on the shared
+machine (its spec check: 9 of 9 items passed); each fault's spec run took 45 s (swapped_codes)
+and 51 s (lsb_half_table, besides its rebuild of every GDS and netlist).
 
 ### Tests of the bench
 
