@@ -453,7 +453,7 @@ line, its largest time step and its code period (rhogate/studies/tran_table_conv
 ngspice a run on one thread, each measured by the bench's own post script. A move is the change
 of G_tran(c) against the tightest setting (reltol 1e-7, 10 ps steps, a 20 ns period), in LSB of
 that run, (G_tran(15) - G_tran(0)) / 15. The run of 2026-12-20 (the target's two commands, run one after
-the other as the target runs them, on the deck of this commit with the setting it then had,
+the other as the target runs them, on the deck as committed in 1375d15 but with the setting it then had,
 reltol 1e-4 and 100 ps, which every setting replaces) took 13 min 5 s of wall time, two runs at once:
 
 | setting | code period | largest move of any code (LSB) | CPU of the ngspice run (s) |
@@ -472,7 +472,7 @@ vntol 1 uV, for 36 CPU-seconds at tt.
 
 ### The figure at tt
 
-`signoff sim signoff/rhogate.toml tran_table --corner tt` of 2026-12-20 on this commit (the
+`signoff sim signoff/rhogate.toml tran_table --corner tt` of 2026-12-20 on commit a52264e (the
 committed view as generated from the cond bench at tt of the sign-off run of d98c7d1), read from
 post.log in build/signoff/rhogate.sim.tran_table/spec/tran_table/tt/; 50 s of wall time with the
 extraction:
@@ -513,7 +513,7 @@ spec:table_agreement:
 
 The half-width leg carries 0.52 of a unit leg's conductance, not 0.50, hence 0.48 LSB. Figures
 from `signoff run` with --only faults and -j 2 on a copy of signoff/rhogate.toml that holds only
-these two [[fault]] entries, 2026-12-20 on this commit, read from each fault's
+these two [[fault]] entries, 2026-12-20 on commit a52264e, read from each fault's
 run/spec/tran_table/tt/post.log. Its faults item passed, 2 of 2: each fault was caught by
 spec:table_agreement, and the clean copy's spec run, which signoff makes first, met the row. It
 took 52 min 23 s of wall time, most of it that clean spec run of every row at -j 1 on the shared
