@@ -67,16 +67,39 @@ The run used 59 min 45 s of user and 49 s of system CPU time. The new parts cost
 bench's three runs (the cond deck and the model at 1e5 samples and one sigma) ended within
 10 to 20 s of their start in the spec check, and `make snr-study` takes 1.2 s and 52 MB.
 
-**2-core estimate.** The whole run's 60.6 CPU-minutes on 2 cores take at least 30.3 minutes.
-The tests run on one core (2 min 13 s), so about 1 more minute comes from them. That gives about
-32 minutes, or 36 minutes with the stand-in's share of contention seen above (23 min 39 s on
-2 cores against 11 min 11 s on 8 for the run of commit 633c628). Both are within the 60
-minutes. The settle bench's run limit of 60 minutes, a run's wall time, holds as well: its
-three runs, 12.8 minutes each with a core to itself, share 2 cores with the other benches: about 20 to 25 minutes
-of wall time each.
+**2-core estimate, and what was then measured.** The whole run's 60.6 CPU-minutes on 2 cores
+take at least 30.3 minutes. The tests run on one core (2 min 13 s), which adds about 1 minute.
+That made an estimate of 32 to 36 minutes. The stand-in run that followed was longer:
+`bash .ci/run` on a fresh clone of commit c1d8789 (the same CI steps as d98c7d1), pinned to
+cores 6 and 7 with other work on cores 0 to 5, took 41 min 20 s (spec 2051 s, faults 254 s).
+The estimate from CPU time was thus low by 5 to 9 minutes. Read alone, it would have
+understated the 2-core time.
 
-Still to come are the tran_table bench (one transient of 16 code periods at 1 mA) and the
-views' checks.
+## With the views, the tran_table bench and its two faults (commit 6fb5c3d)
+
+`bash .ci/run` with CI=true on a fresh clone of commit 6fb5c3d, with an empty HOME and the
+packages already installed, pinned to cores 6 and 7 (`taskset -c 6,7`, the 2-core stand-in),
+with a helper's single ngspice run on cores 0 to 5 for part of the time, on 2026-12-20:
+
+| part | command | 2 cores |
+|------|---------|---------|
+| set-up | `bash .ci/install` (packages already present) | 8 s |
+| build | `make gds spice` | 32 s |
+| tests | `python3 -m pytest -v tests` (702 passed, 3 listed misses) | 2 min 51 s |
+| LFSR check, own layout check, views | `make lfsr-check`, `make layout-check`, `make views` | 2 s |
+| sign-off | `signoff run signoff/rhogate.toml`: spec 1744 s, faults 253 s (11 faults), drc 32 s, pex 29 s, lvs 20 s | 33 min 18 s |
+| leakage study | `make snr-study` | 2 s |
+| bench report | `make bench-report` | 3 s |
+| whole | `bash .ci/run` | 36 min 57 s |
+
+It used 57 min 21 s of user and 46 s of system CPU time. The tran_table bench at tt ended 34 s
+after its deck was written (12:39:17 to 12:39:51 in its run folder), and each of its two faults
+is one more such run; lsb_half_table also rebuilds the layout. Two 2-core runs of nearly the same
+work took 36 min 57 s here and 41 min 20 s above. The spread comes from what else the machine was
+doing, so the larger figure is the one to plan with: 41 minutes on 2 cores, 19 within the 60.
+The settle bench, whose three runs take about 13 CPU-minutes each on this machine, is most of
+the spec check. On 8 cores the run of d98c7d1 above took 19 min 37 s. The tran_table bench and
+its faults add about 2 to 3 CPU-minutes; on 8 cores they run beside the settle runs.
 
 Not in CI: `make snr-full` (the study at 1e7 samples: 46.2 s of wall time and 175 MB at peak,
 docs/leakage-study.md), `make sizing` (258 schematic runs, 16.3 CPU-minutes; docs/sizing.md), `make
