@@ -64,14 +64,21 @@ def run_one(source, folder, options, tstep):
     vdd = set(VDD.findall(deck))
     if len(vdd) != 1:
         raise ConvergenceError(f"{source}/run.sp: no '.param vdd=' line, or lines that differ")
+    cpu = run_deck(source, folder, rewrite(deck, options, tstep), settle.LOG)
+    return settle.measure(folder, float(vdd.pop())), cpu
+
+
+def run_deck(source, folder, deck, log_name):
+    """Run the deck text in a new folder beside a copy of the source run's cells.spice, one
+    ngspice on one thread with the kit's .spiceinit; the CPU seconds of that ngspice."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     shutil.copy(os.path.join(source, "cells.spice"), folder)
     kit.write_spiceinit(folder)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(rewrite(deck, options, tstep))
+        handle.write(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT_NAME)
-    with open(os.path.join(folder, settle.LOG), "w") as log:
+    with open(os.path.join(folder, log_name), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=env)
         # the CPU time of this ngspice alone, from the kernel's account of the child
@@ -79,8 +86,7 @@ def run_one(source, folder, options, tstep):
         process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0:
         raise ConvergenceError(f"{folder}: ngspice exited {process.returncode}")
-    cpu = usage.ru_utime + usage.ru_stime
-    return settle.measure(folder, float(vdd.pop())), cpu
+    return usage.ru_utime + usage.ru_stime
 
 
 def table(results, corners):

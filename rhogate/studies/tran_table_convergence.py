@@ -18,16 +18,13 @@ build/tran-table-convergence/table.md.
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from rhogate import kit
 from rhogate.measure import tran_table
 from rhogate.measure.settle import SettleError
 from rhogate.spice import FigureError
-from rhogate.studies.settle_convergence import ConvergenceError, rewrite
+from rhogate.studies.settle_convergence import ConvergenceError, rewrite, run_deck
 
 OUT = "build/tran-table-convergence"
 
@@ -54,22 +51,8 @@ def run_one(source, folder, options, tstep, period):
     """Run the rewritten deck in folder; G_tran(c) in S and the CPU seconds of ngspice."""
     with open(os.path.join(source, "run.sp")) as handle:
         deck = handle.read()
-    shutil.rmtree(folder, ignore_errors=True)
-    os.makedirs(folder)
-    shutil.copy(os.path.join(source, "cells.spice"), folder)
-    kit.write_spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(rewrite_period(deck, options, tstep, period))
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT_NAME)
-    with open(os.path.join(folder, tran_table.LOG), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=env)
-        # the CPU time of this ngspice alone, from the kernel's account of the child
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise ConvergenceError(f"{folder}: ngspice exited {process.returncode}")
-    return tran_table.measure(folder), usage.ru_utime + usage.ru_stime
+    cpu = run_deck(source, folder, rewrite_period(deck, options, tstep, period), tran_table.LOG)
+    return tran_table.measure(folder), cpu
 
 
 def moves(found, reference):

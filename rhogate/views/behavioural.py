@@ -22,9 +22,9 @@ import math
 import os
 import re
 import sys
-import tempfile
 
 from rhogate.model.leakage import LeakageError, plain_number, read_table
+from rhogate.views.lef import write_whole
 
 COMMAND = "make table-views (python3 -m rhogate.views.behavioural)"
 VERILOG = os.path.join("views", "verilog", "rhogate_k4.v")
@@ -317,22 +317,6 @@ def views(cond_log, leak_log, run):
                         f"not one sign-off run")
     vdd = vdds["cond"]
     return verilog(table, i_off_na, vdd, run), veriloga(table, i_off_na, vdd, run)
-
-
-def write_whole(path, text):
-    """Write under a temporary name in the same folder, then rename, so no reader sees half a file."""
-    folder = os.path.dirname(path) or "."
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".part")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
 
 
 def main(argv):
