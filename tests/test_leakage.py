@@ -1,8 +1,8 @@
 """The leakage model rhogate/model/leakage.py (architecture, section 6; review O3, L3, N2):
 the closed forms worked out in the test apart from the model, the 1e5 estimate held to the
-closed form within 3 standard errors on the committed tt table (the CI gate of N2), the bias the estimate takes off, the
-trend rules just past their limits and on the committed table, and tables and counts that
-must fail.
+closed form within 3 standard errors on the committed tt table (the CI gate of N2), the bias
+the estimate takes off, the trend rules just past their limits and on the committed table, and
+tables and counts that must fail.
 
 tests/cases/leakage/cond_tt_run.log is a cond run log at tt from a sign-off run; the
 table_*.txt cases beside it each plant one fault, named in their first line.

@@ -98,8 +98,16 @@ is one more such run; lsb_half_table also rebuilds the layout. Two 2-core runs o
 work took 36 min 57 s here and 41 min 20 s above. The spread comes from what else the machine was
 doing, so the larger figure is the one to plan with: 41 minutes on 2 cores, 19 within the 60.
 The settle bench, whose three runs take about 13 CPU-minutes each on this machine, is most of
-the spec check. On 8 cores the run of d98c7d1 above took 19 min 37 s. The tran_table bench and
-its faults add about 2 to 3 CPU-minutes; on 8 cores they run beside the settle runs.
+the spec check.
+
+**8 cores.** `bash .ci/run` with CI=true on a fresh clone of commit 4dce281 (the same CI steps
+as 6fb5c3d, after a refactor of two studies that CI does not run), with an empty HOME, on 8
+cores with nothing else running, on 2026-12-20: exit 0 in 23 min 1 s, with 71 min 39 s of user
+and 1 min 4 s of system CPU time. Its parts: set-up 10 s, build 32 s, tests 2 min 53 s
+(702 passed, 3 listed misses), LFSR check, layout check and views 3 s, sign-off 19 min 16 s
+(spec 1001 s, faults 153 s), leakage study 2 s, bench report 4 s. The run of d98c7d1 above took
+19 min 37 s on 8 cores; the tran_table bench and its two faults, and the longer tests, make up
+most of the difference.
 
 Not in CI: `make snr-full` (the study at 1e7 samples: 46.2 s of wall time and 175 MB at peak,
 docs/leakage-study.md), `make sizing` (258 schematic runs, 16.3 CPU-minutes; docs/sizing.md), `make
