@@ -406,7 +406,7 @@ GARBLED = {
     "settle.dat without the window of the worst step": (
         lambda run: (run / "spec" / "settle" / "tt" / "settle.dat").write_text(
             "\n".join((run / "spec" / "settle" / "tt" / "settle.dat").read_text().splitlines()[:-200]) + "\n"),
-        "spec/settle/tt/settle.dat ends at 207.09 ns, before the end of period 2 at 300 ns"),
+        "spec/settle/tt/settle.dat ends at 204.27 ns, before the end of period 2 at 300 ns"),
     "an snr log without its closed form": (
         lambda run: drop_line(run / "spec" / "snr" / "ff" / "post.log", r"^ratio_low_noise_closed = "),
         "spec/snr/ff: no figure ratio_low_noise_closed"),

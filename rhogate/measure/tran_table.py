@@ -27,8 +27,8 @@ import os
 import re
 import sys
 
-from rhogate.measure.settle import SettleError, mean_over, read_waveforms, value_at
-from rhogate.spice import FigureError, print_figures, read_figures
+from rhogate.measure.settle import SettleError, clock, mean_over, read_waveforms, value_at
+from rhogate.spice import FigureError, print_figures
 
 DATA = "tran_table.dat"
 LOG = "run.log"
@@ -163,23 +163,6 @@ def figures(g_tran, table_ms):
             worst = code
     lines += [("lsb_table_ms", lsb), ("dg_max_lsb", abs(dg[worst])), ("dg_max_code", worst)]
     return lines
-
-
-def clock(folder):
-    """code_period (s) and code_periods from the figures the deck printed in run.log."""
-    path = os.path.join(folder, LOG)
-    if not os.path.isfile(path):
-        raise TableError(f"{path}: no such file")
-    with open(path) as handle:
-        printed = read_figures(handle.read(), path)
-    missing = [name for name in ("code_period_ns", "code_periods") if name not in printed]
-    if missing:
-        raise TableError(f"{path}: the deck printed no {', '.join(missing)}")
-    periods = printed["code_periods"]
-    if periods != int(periods) or printed["code_period_ns"] <= 0:
-        raise TableError(f"{path}: code_periods {periods:g} and code_period_ns "
-                         f"{printed['code_period_ns']:g} do not make a clock")
-    return printed["code_period_ns"] * 1e-9, int(periods)
 
 
 def measure(folder):

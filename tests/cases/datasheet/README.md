@@ -9,12 +9,13 @@ Trimmed, with no value changed:
   other checks and the hashes of its inputs left out);
 - each run.log: the ngspice title line ("Circuit: ...") and the figure lines `name = number`;
 - each bench's run.sp at tt (tt_temp_27 for leak): the title line and the `.param iload` line;
-- spec/settle/tt/settle.dat (period 2, the worst step at tt, 15 -> 0, clock edge at 200 ns):
-  every sample from 200 ns to 210 ns; from 189.8 ns to 200 ns and from 289.8 ns to 300 ns, every
-  tenth sample and the samples on each side of 190, 200, 290 and 300 ns. Those two windows hold
-  the last 10 ns of the periods before and after the edge, whose means are V_initial and V_final.
-  On this copy the datasheet measures the step at the same t_settle as post.log to the printed
-  digit (3.093 ns) and writes the same datasheet as on the whole run folder.
+- spec/settle/tt/settle.dat is not from the run: it is a made-up waveform of the worst step at
+  tt (period 2, 15 -> 0, clock edge at 200 ns), written by write_settle.py in this folder
+  (`python3 tests/cases/datasheet/write_settle.py`). It holds that step's V_initial, V_final,
+  gate edge (201.178 ns) and t_settle (3.09308 ns, as post.log prints it) as one exponential,
+  over the two 10 ns windows whose means give V_initial and V_final and the first 10 ns after
+  the clock edge. The datasheet measures the step on it at post.log's t_settle to the printed
+  digit. The run's own waveform is not committed.
 
 The tests copy run/ into a temporary folder and break the copy (a file deleted, a line garbled
 or dropped, a value moved past a limit) where a case needs it.
