@@ -328,10 +328,11 @@ def unit_figures(block, corner, temp):
 
 # --- comparisons --------------------------------------------------------------------------
 
-def judge(check, block, hand):
+def judge(check, block, hand, tolerance=None):
     """Ratio of a block figure to its second figure, and a failure when it is outside the
-    check's tolerance (or not a finite positive number)."""
-    lowest, highest = TOLERANCES[check]
+    check's tolerance, (lowest, highest), by default TOLERANCES[check] (or not a finite
+    positive number)."""
+    lowest, highest = tolerance or TOLERANCES[check]
     ratio = block / hand if hand else math.nan
     if not (math.isfinite(ratio) and lowest <= ratio <= highest):
         return ratio, [f"{check}: ratio {ratio:.6g} outside {lowest:g} .. {highest:g}"]
