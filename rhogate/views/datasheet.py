@@ -4,6 +4,7 @@
     python3 -m rhogate.views.datasheet RUN_FOLDER RUN_NAME [--out docs/datasheet.md]
         [--img docs/img] [--config signoff/rhogate.toml] [--snr-report docs/leakage/snr-1e7.txt]
         [--snr-plot docs/img/snr_sigma.png] [--rtl rtl/rg_lfsr.v]
+        [--pulsed-report docs/settle/pulsed-full.txt] [--pending signoff/pending]
 
 RUN_NAME is the words by which the datasheet names the run, such as "signoff run in bash
 .ci/run of 2026-12-20 on commit d98c7d1"; the folder's own path is never written.
@@ -12,10 +13,13 @@ From the run folder it reads report.json (signoff's verdict, its worst figure of
 its judgement of each binding row), spec/values.csv (every row's value at each corner, mismatch
 sample and condition) and the run logs spec/BENCH/CASE/run.log and post.log: the cond table at
 each corner and in each mismatch sample, the off current, the settle bench's steps and its
-settle.dat at tt, the snr bench's figures, the decap, and each bench's load from its deck
-(run.sp). From the project it reads the configuration and its included locked limits (corners,
-rows, benches, the block's ports), the leakage study's 1e7 report, the LFSR's RTL through the
-behavioural model, and the leg weights and unit size from the generators.
+settle.dat at tt, the snr bench's figures, the decap, each bench's load from its deck (run.sp),
+and the benches of the figure contract of issue 16 (architecture, section 11): load_range, the
+leak deck at 125 C, gate_cap, settle_pulsed, wake and skew. From the project it reads the
+configuration and its included locked limits (corners, rows, benches, the block's ports), the
+leakage study's 1e7 report, the committed report of `make settle-pulsed`, the circuit-level SNR
+row's line of signoff/pending, the LFSR's RTL through the behavioural model, and the leg
+weights and unit size from the generators.
 
 Every value of values.csv must be the figure that its bench printed in the run folder, and
 signoff's worst figure and judgement in report.json must agree with the datasheet's own; a row
@@ -76,6 +80,30 @@ LSEED = 1                       # the LFSR's sequence is given from seed 0...01
 LOAD_LINE = re.compile(r"\.param\s+iload\s*=\s*(\S+)\s*$", re.IGNORECASE)
 STEP_FIGURE = re.compile(r"s(\d+)_c(\d+)_c(\d+)_(dv_uv|band_uv|t_settle_ns)")
 RULE_LINE = re.compile(r"rule (falls|meet) (literal|paper) (closed form|sampled): (met|not met)\b(.*)")
+# The committed report of `make settle-pulsed` (the figure contract of issue 16) and the
+# project's open items, where the circuit-level SNR row stands
+PULSED_REPORT = "docs/settle/pulsed-full.txt"
+PENDING = "signoff/pending"
+SNR_CIRCUIT_KEY = "stretch:snr_reduction_circuit"
+REPORT_HEADER = re.compile(r"#\s*(generator|command|run|date)\s*[:=]\s*(.+)", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+# The rows of the figure contract of issue 16 and their figures
+CONTRACT_ROWS = {"load_range": "load_range.i_limit_c00_ma", "leak_hot": "leak.i_off_na",
+                 "gate_cap": "gate_cap.c_gb_0v_ff", "settling_pulsed": "settle_pulsed.t_settle_ns",
+                 "wake": "wake.i_peak_fast_off_ma", "skew": "skew.exc_c07_c08_g3_late_1000ps_uv"}
+LOAD_RANGE_FIGURES = ("i_limit_c00_ma", "i_limit_c15_ma", "vdrop_2ma_c00_mv", "vdrop_2ma_c15_mv")
+GATE_STATES = ("0v", "vdd")
+WAKE_EDGES = ("fast", "slow")
+WAKE_CASES = ("off", "on")        # G0..G3 held at VDD; G0..G3 falling with GB (code 15)
+SKEW_STEPS = ("c07_c08", "c15_c00")
+SKEW_CASES = ("aligned", "g3_late_500ps", "g3_late_1000ps", "g3_early_500ps", "g3_early_1000ps")
+STATE_WORDS = {"0v": "gate at 0 V", "vdd": "gate at VDD"}
+WAKE_CASE_WORDS = {"off": "legs off", "on": "code 15"}
+SKEW_CASE_WORDS = {"aligned": "aligned", "g3_late_500ps": "G3 500 ps late", "g3_late_1000ps": "G3 1000 ps late",
+                   "g3_early_500ps": "G3 500 ps early", "g3_early_1000ps": "G3 1000 ps early"}
+# A t_settle of a whole number of load cycles, printed with 6 digits, is that many cycles and
+# not one more
+CYCLE_SLACK = 1e-6
 # A path of this machine, which no committed file holds
 MACHINE_PATH = re.compile(r"(?<![\w.~-])/(?:work|tmp|root|home|opt|usr|var|mnt|srv|media)\b")
 
@@ -103,6 +131,8 @@ def same(a, b, relative=SAME):
 
 
 def limit_text(row):
+    if row["figure_row"]:
+        return "none (figure row)"
     parts = []
     if "min" in row:
         parts.append(f"at least {row['min']:g}")
@@ -169,16 +199,18 @@ def read_row(spec, own, file):
     name = spec.get("name")
     if not name or "figure" not in spec:
         raise DatasheetError(f"{display(file)}: a [[spec]] row has no name or no figure")
-    if "min" not in spec and "max" not in spec:
-        raise DatasheetError(f"{display(file)}: the row {name} has no limit")
+    if "min" not in spec and "max" not in spec and not spec.get("stretch", False):
+        raise DatasheetError(f"{display(file)}: the binding row {name} has no limit")
     if "statistic" in spec:
         raise DatasheetError(f"{display(file)}: the row {name} judges a statistic over its "
                              "samples, which this datasheet does not read")
     if "." not in spec["figure"]:
         raise DatasheetError(f"{display(file)}: the row {name}'s figure {spec['figure']} is not BENCH.NAME")
     row = dict(spec)
+    # a figure row: stretch with neither min nor max, printed as measured and judged nowhere
+    figure_row = "min" not in spec and "max" not in spec
     row.update(unit=spec.get("unit", ""), own=own, stretch=bool(spec.get("stretch", False)),
-               source=display(file))
+               figure_row=figure_row, source=display(file))
     return row
 
 
@@ -310,13 +342,16 @@ def row_values(row, config, values):
 def judge(row, found):
     """Least, greatest and worst value with their wheres, the margin (the least distance to a
     limit, in the row's unit, negative when past it) and whether every value holds. Of equal
-    values the first in the file stands."""
+    values the first in the file stands. A row with no limit (a figure row) has no worst, no
+    margin and is neither met nor not met: worst, margin and met are None."""
     least = greatest = found[0]
     for entry in found[1:]:
         if entry[2] < least[2]:
             least = entry
         if entry[2] > greatest[2]:
             greatest = entry
+    if "min" not in row and "max" not in row:
+        return {"least": least, "greatest": greatest, "worst": None, "margin": None, "met": None}
     margins = []
     if "max" in row:
         margins.append((row["max"] - greatest[2], greatest))
@@ -422,6 +457,14 @@ def check_report(row, summary, report):
         return
     if summary["state"] != "measured":
         return
+    if row["figure_row"]:
+        # signoff prints a figure row as measured and judges no worst of it; where report.json
+        # holds a figure of the row, it must be one of the row's values
+        if key in report["figures"] and not any(same(report["figures"][key], entry[2])
+                                                for entry in summary["found"]):
+            raise DatasheetError(f"run folder: {REPORT} gives {key} = {report['figures'][key]!r}, which is "
+                                 f"no value of {row['name']} in {VALUES}")
+        return
     if key not in report["figures"]:
         raise DatasheetError(f"run folder: {REPORT}: no figure {key}, though {VALUES} has the row")
     worst = summary["judged"]["worst"][2]
@@ -523,19 +566,7 @@ def settle_steps(run, corner):
     t_settle_ns}}, and its worst step. The worst must be the slowest of the steps."""
     where = f"spec/settle/{corner}/post.log"
     printed = read_log(run, where)
-    steps = {}
-    for name, value in printed.items():
-        match = STEP_FIGURE.fullmatch(name)
-        if match:
-            key = tuple(int(group) for group in match.groups()[:3])
-            steps.setdefault(key, {})[match.group(4)] = value
-    if not steps:
-        raise DatasheetError(f"run folder: {where}: no step figures sNN_cFF_cTT_...")
-    for key, figures in steps.items():
-        missing = [name for name in ("dv_uv", "band_uv", "t_settle_ns") if name not in figures]
-        if missing:
-            raise DatasheetError(f"run folder: {where}: step s{key[0]:02d}_c{key[1]:02d}_c{key[2]:02d} has "
-                                 f"no {', '.join(missing)}")
+    steps = step_table(printed, f"run folder: {where}")
     t_settle, start, end, period, band = need(
         printed, ["t_settle_ns", "worst_step_from", "worst_step_to", "worst_step_period", "worst_step_band_uv"],
         where)
@@ -548,6 +579,28 @@ def settle_steps(run, corner):
     if steps[worst]["band_uv"] != band:
         raise DatasheetError(f"run folder: {where}: worst_step_band_uv {band:g} is not the band of its step")
     return steps, worst
+
+
+def step_table(printed, where):
+    """The steps of a settle post script's figures, {(step, from, to): {dv_uv, band_uv,
+    t_settle_ns}}; a step without one of the three fails."""
+    steps = {}
+    for name, value in printed.items():
+        match = STEP_FIGURE.fullmatch(name)
+        if match:
+            key = tuple(int(group) for group in match.groups()[:3])
+            steps.setdefault(key, {})[match.group(4)] = value
+    if not steps:
+        raise DatasheetError(f"{where}: no step figures sNN_cFF_cTT_...")
+    for key, figures in steps.items():
+        missing = [name for name in ("dv_uv", "band_uv", "t_settle_ns") if name not in figures]
+        if missing:
+            raise DatasheetError(f"{where}: step {step_name(key)} has no {', '.join(missing)}")
+    return steps
+
+
+def step_name(key):
+    return f"s{key[0]:02d}_c{key[1]:02d}_c{key[2]:02d}"
 
 
 def settle_waveform(run, worst, post, vdd):
@@ -606,6 +659,194 @@ def loads(run, config):
     return found
 
 
+# -- the integrator's figures (the figure contract of issue 16; architecture, section 11) ---
+
+def contract_row(config, name):
+    """The contract's row of that name, which must have the contract's figure."""
+    rows = [row for row in config["rows"] if row["name"] == name]
+    if len(rows) != 1 or rows[0]["figure"] != CONTRACT_ROWS[name]:
+        raise DatasheetError(f"{display(config['path'])}: no row {name} of figure {CONTRACT_ROWS[name]} "
+                             "(the figure contract of issue 16)")
+    return rows[0]
+
+
+def bench_figures(run, bench, corners, names, config):
+    """The named figures of a bench at each corner, {corner: {name: value}}, from its run.log
+    and, for a bench with a post script, its post.log."""
+    return {corner: dict(zip(names, need(log_figures(run, bench, corner, config), names, f"spec/{bench}/{corner}")))
+            for corner in corners}
+
+
+def same_everywhere(figures, name, where):
+    """A figure that a deck prints as a constant of its stimulus, the same at every corner."""
+    values = {corner: found[name] for corner, found in figures.items()}
+    if len(set(values.values())) != 1:
+        raise DatasheetError(f"run folder: {where}: {name} differs between corners ("
+                             f"{', '.join(f'{value:g} at {corner}' for corner, value in values.items())})")
+    return next(iter(values.values()))
+
+
+def whole(value, name, where):
+    """A figure that counts something (a code, a flag), printed as a whole number."""
+    if value != int(value):
+        raise DatasheetError(f"{where}: {name} = {value:g} is not a whole number")
+    return int(value)
+
+
+def gate_figure(pin, state):
+    return f"c_{pin.lower()}_{state}_ff"
+
+
+def wake_figures(run, corners, config):
+    """The wake bench at each corner; the fall times and the in-rush limit are the deck's own
+    and must be the same at every corner, the fast edge faster than the slow, and at no corner
+    may the slow edge draw more than the fast one (a swapped edge)."""
+    names = [f"{kind}_{edge}_{case}_{unit}" for edge in WAKE_EDGES for case in WAKE_CASES
+             for kind, unit in (("i_peak", "ma"), ("t99", "ns"))]
+    names += [f"t_fall_{edge}_ns" for edge in WAKE_EDGES] + ["c_load_pf", "i_rush_limit_ma"]
+    figures = bench_figures(run, "wake", corners, names, config)
+    fall = {edge: same_everywhere(figures, f"t_fall_{edge}_ns", "spec/wake") for edge in WAKE_EDGES}
+    limit = same_everywhere(figures, "i_rush_limit_ma", "spec/wake")
+    if not fall["fast"] < fall["slow"]:
+        raise DatasheetError(f"run folder: spec/wake: the fast GB edge, t_fall_fast_ns = {fall['fast']:g}, is "
+                             f"not faster than the slow one, t_fall_slow_ns = {fall['slow']:g}")
+    for corner, found in figures.items():
+        for case in WAKE_CASES:
+            fast, slow = found[f"i_peak_fast_{case}_ma"], found[f"i_peak_slow_{case}_ma"]
+            if slow > fast:
+                raise DatasheetError(f"run folder: spec/wake/{corner}: i_peak_slow_{case}_ma = {slow:g} exceeds "
+                                     f"i_peak_fast_{case}_ma = {fast:g}; a slower GB edge draws less")
+    return {"figures": figures, "fall": fall, "limit": limit}
+
+
+def skew_figures(run, corner, config):
+    names = [f"step_{step}_uv" for step in SKEW_STEPS]
+    names += [f"exc_{step}_{case}_uv" for step in SKEW_STEPS for case in SKEW_CASES]
+    names += ["skew_max_ps", "aligned_within_step"]
+    where = f"run folder: spec/skew/{corner}/post.log"
+    figures = bench_figures(run, "skew", [corner], names, config)[corner]
+    if figures["aligned_within_step"] not in (0, 1):
+        raise DatasheetError(f"{where}: aligned_within_step = {figures['aligned_within_step']:g}, not 1 or 0")
+    if figures["skew_max_ps"] < 0:
+        raise DatasheetError(f"{where}: skew_max_ps = {figures['skew_max_ps']:g} is below zero")
+    return figures
+
+
+def pulsed_worst(steps, printed, where):
+    """The worst step of a pulsed settling run, as its figures name it: t_settle_ns must be
+    the slowest of the steps and worst_step_from -> worst_step_to a step that takes that long
+    (in whole load cycles steps may tie; any of the tied ones may be named)."""
+    names = ["t_settle_ns", "worst_step_from", "worst_step_to", "droop_peak_mv", "resolution_ns"]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{where}: no figure {', '.join(missing)}")
+    t_settle, start, end, droop, resolution = (printed[name] for name in names)
+    codes = (whole(start, "worst_step_from", where), whole(end, "worst_step_to", where))
+    slowest = max(figures["t_settle_ns"] for figures in steps.values())
+    named = [key for key in sorted(steps) if key[1:] == codes and steps[key]["t_settle_ns"] == t_settle]
+    if t_settle != slowest or not named:
+        raise DatasheetError(f"{where}: the worst step, {codes[0]} -> {codes[1]} at {t_settle:g} ns, is not the "
+                             f"slowest of its steps ({slowest:g} ns)")
+    if resolution <= 0:
+        raise DatasheetError(f"{where}: resolution_ns = {resolution:g} is not above zero")
+    return {"t_settle": t_settle, "step": named[0], "droop": droop, "resolution": resolution}
+
+
+def pulsed_run(run, corners, config):
+    """The settle_pulsed bench's short form in the run, at each corner of its row."""
+    found = {}
+    for corner in corners:
+        where = f"run folder: spec/settle_pulsed/{corner}"
+        printed = log_figures(run, "settle_pulsed", corner, config)
+        steps = step_table(printed, where)
+        found[corner] = {"steps": steps, **pulsed_worst(steps, printed, where)}
+    return found
+
+
+def pulsed_report(path, corners):
+    """The committed report of `make settle-pulsed`: its header comments (the run it names is
+    the line `# run: ...`, and `# command: ...`, `# date: ...`, `# generator: ...` where
+    given), then CORNER_NAME = number for every corner of the specification, then the
+    convergence run's lines conv_..., free form. Any other line fails."""
+    name = display(path)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{name}: no such file (the report of make settle-pulsed)")
+    with open(path, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    header, printed, conv, body = {}, {}, 0, False
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if text.startswith("#"):
+            match = REPORT_HEADER.fullmatch(text)
+            if match and not body:
+                header.setdefault(match.group(1).lower(), match.group(2).strip())
+            continue
+        if not text:
+            continue
+        body = True
+        if text.startswith("conv_"):
+            conv += 1
+            continue
+        match = FIGURE_LINE.fullmatch(text)
+        value = spice_number(match.group(2)) if match else None
+        if value is None or not math.isfinite(value):
+            raise DatasheetError(f"{name}:{number}: garbled line {text!r}")
+        corner, _, figure = match.group(1).partition("_")
+        if corner not in corners or not figure:
+            raise DatasheetError(f"{name}:{number}: {match.group(1)} does not start with a corner "
+                                 f"({', '.join(corners)})")
+        if figure in printed.setdefault(corner, {}):
+            raise DatasheetError(f"{name}:{number}: {match.group(1)} given twice")
+        printed[corner][figure] = value
+    if "run" not in header:
+        raise DatasheetError(f"{name}: its header names no run (no line '# run: ...')")
+    missing = [corner for corner in corners if corner not in printed]
+    if missing:
+        raise DatasheetError(f"{name}: no figures of {', '.join(missing)}")
+    if not conv:
+        raise DatasheetError(f"{name}: no line of the convergence run (conv_...)")
+    found = {}
+    for corner in corners:
+        where = f"{name}: {corner}"
+        steps = step_table(printed[corner], where)
+        found[corner] = {"steps": steps, **pulsed_worst(steps, printed[corner], where)}
+    keys = {tuple(sorted(entry["steps"])) for entry in found.values()}
+    if len(keys) != 1:
+        raise DatasheetError(f"{name}: the steps differ between corners")
+    resolutions = {entry["resolution"] for entry in found.values()}
+    if len(resolutions) != 1:
+        raise DatasheetError(f"{name}: resolution_ns differs between corners")
+    return {"header": header, "corners": found, "conv": conv, "path": path}
+
+
+def code_clock(report):
+    """The slowest step over the report's corners and steps (of equal ones, the first corner in
+    the specification's order, then the first step), and the whole load cycles it needs."""
+    slowest = None
+    for corner, entry in report["corners"].items():
+        for key in sorted(entry["steps"]):
+            t_settle = entry["steps"][key]["t_settle_ns"]
+            if slowest is None or t_settle > slowest[0]:
+                slowest = (t_settle, corner, key)
+    resolution = next(iter(report["corners"].values()))["resolution"]
+    cycles = max(1, math.ceil(slowest[0] / resolution - CYCLE_SLACK))
+    return {"t_settle": slowest[0], "corner": slowest[1], "step": slowest[2], "resolution": resolution,
+            "cycles": cycles}
+
+
+def pending_row(path, key):
+    """The line of signoff/pending that holds key, as its words after the key."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{display(path)}: no such file (the project's open items)")
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(None, 1)
+            if words and words[0] == key:
+                return words[1].strip() if len(words) > 1 else ""
+    raise DatasheetError(f"{display(path)}: no row {key}; the SNR section says the circuit-level figure is "
+                         "not yet measured, which the datasheet can then no longer say: write that part anew")
+
+
 # -- the leakage study's report -------------------------------------------------------------
 
 def study(path, cond_tt):
@@ -645,7 +886,38 @@ def study(path, cond_tt):
 
 # -- the datasheet --------------------------------------------------------------------------
 
-def gather(run, config, report_path, rtl):
+def one_temperature(row, config):
+    temps = {value for key, value in row.get("at", {}).items() if key == "temp"}
+    if len(temps) != 1 or not isinstance(next(iter(temps)), (int, float)):
+        raise DatasheetError(f"{display(config['path'])}: the row {row['name']} names no one temperature")
+    return next(iter(temps))
+
+
+def gather_release(run, config, pulsed_path, pending_path):
+    """The figures of the contract's benches (load_range, leak at 125 C, gate_cap,
+    settle_pulsed and its committed report, wake, skew) and the circuit-level SNR row's line of
+    signoff/pending."""
+    rows = {name: contract_row(config, name) for name in CONTRACT_ROWS}
+    corners = lambda name: row_corners(rows[name], config)   # noqa: E731
+    pins = list(weight_names(BITS))
+    hot_temp = one_temperature(rows["leak_hot"], config)
+    skew_corners = corners("skew")
+    if TYPICAL not in skew_corners:
+        raise DatasheetError(f"{display(config['path'])}: the row skew does not run at {TYPICAL}")
+    return {"contract_rows": rows,
+            "load_range": bench_figures(run, "load_range", corners("load_range"), LOAD_RANGE_FIGURES, config),
+            "hot": leak_figures(run, corners("leak_hot"), hot_temp, config), "hot_temp": hot_temp,
+            "gate_pins": pins,
+            "gate_cap": bench_figures(run, "gate_cap", corners("gate_cap"),
+                                      [gate_figure(pin, state) for pin in pins for state in GATE_STATES], config),
+            "pulsed": pulsed_run(run, corners("settling_pulsed"), config),
+            "pulsed_report": pulsed_report(pulsed_path, [corner["name"] for corner in config["corners"]]),
+            "wake": wake_figures(run, corners("wake"), config),
+            "skew": skew_figures(run, TYPICAL, config),
+            "snr_pending": pending_row(pending_path, SNR_CIRCUIT_KEY), "pending_path": pending_path}
+
+
+def gather(run, config, report_path, rtl, pulsed_path=None, pending_path=None):
     """Everything the datasheet says, read from the run folder and the project."""
     report = read_report(run)
     values = read_values(run)
@@ -658,17 +930,16 @@ def gather(run, config, report_path, rtl):
     if sorted(ports) != sorted(PORTS):
         raise DatasheetError(f"{display(config['path'])}: {BLOCK}'s ports {' '.join(ports)}; its "
                              f"generator draws {' '.join(PORTS)}")
+    for name in CONTRACT_ROWS:
+        contract_row(config, name)
     summaries = {row["name"]: summarize(row, config, values, run, report) for row in config["rows"]}
     corners = [corner["name"] for corner in config["corners"]]
     monotonic = rows_of(config, "cond.monotonic")
     mc_row = rows_of(config, "cond.dnl_max_lsb", lambda row: "samples" in row)
-    leak_row = rows_of(config, "leak.i_off_na")
+    leak_row = rows_of(config, "leak.i_off_na", lambda row: not row["figure_row"])
     settle_row = rows_of(config, "settle.t_settle_ns")
     snr_row = rows_of(config, "snr.ratio_low_noise")
-    temps = {value for key, value in leak_row.get("at", {}).items() if key == "temp"}
-    if len(temps) != 1 or not isinstance(next(iter(temps)), (int, float)):
-        raise DatasheetError(f"{display(config['path'])}: the row {leak_row['name']} names no one temperature")
-    temp = next(iter(temps))
+    temp = one_temperature(leak_row, config)
     tables = cond_tables(run, row_corners(monotonic, config), config)
     samples = mismatch(run, mc_row["samples"], config)
     steps, worsts = {}, {}
@@ -706,7 +977,8 @@ def gather(run, config, report_path, rtl):
     for bench in ("cond", "drop", "settle"):
         if not isinstance(found_loads.get(bench), float):
             raise DatasheetError(f"run folder: spec/{bench}: the {bench} deck at {TYPICAL} gives no .param iload")
-    return {"config": config, "report": report, "summaries": summaries, "corners": corners,
+    release = gather_release(run, config, pulsed_path or ROOT / PULSED_REPORT, pending_path or ROOT / PENDING)
+    return {**release, "config": config, "report": report, "summaries": summaries, "corners": corners,
             "vdd": vdd, "tables": tables, "samples": samples, "mc_row": mc_row,
             "leak": leak_figures(run, row_corners(leak_row, config), temp, config), "leak_row": leak_row,
             "temp": temp, "steps": steps, "worsts": worsts, "settle_row": settle_row,
@@ -754,14 +1026,18 @@ def spec_table(data):
             typ = "not measured" if typical is None else (
                 with_unit(typical[0], unit) + (f" ({typical[1]})" if typical[1] else ""))
             least, greatest = judged["least"], judged["greatest"]
-            status = "met" if judged["met"] else "**not met**"
+            if judged["met"] is None:
+                status = "measured"
+            else:
+                status = "met" if judged["met"] else "**not met**"
             if summary["missing"]:
                 status = f"not measured at {', '.join(case_text(case) for case in summary['missing'])}" + \
-                         ("" if judged["met"] else "; **not met** where measured")
+                         ("" if judged["met"] is not False else "; **not met** where measured")
+            margin = "none" if judged["margin"] is None else with_unit(judged["margin"], unit)
             cells += [with_unit(least[2], unit) + where_of(least, row, config),
                       typ,
                       with_unit(greatest[2], unit) + where_of(greatest, row, config),
-                      limit_text(row), with_unit(judged["margin"], unit), status, kind]
+                      limit_text(row), margin, status, kind]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -813,6 +1089,8 @@ def write(data, run_name, out, img, snr_plot_path):
         "",
     ]
     lines += pin_table(data, corner_of, drop, drop_summary)
+    lines += ["", "## Gate pins: input capacitance", ""]
+    lines += gate_cap_section(data)
     lines += ["", "## Operating conditions", ""]
     lines += corner_table(config)
     lines += [""] + load_table(data)
@@ -820,18 +1098,30 @@ def write(data, run_name, out, img, snr_plot_path):
     lines += spec_section(data)
     lines += ["", "## Conductance of each code", ""]
     lines += conductance_section(data, link(os.path.join(img, G_PLOT)), run_name)
+    lines += ["", "## Load range", ""]
+    lines += load_range_section(data)
     lines += ["", f"## Mismatch: {len(samples)} samples at {TYPICAL}", ""]
     lines += mismatch_section(data)
     lines += ["", f"## Off-state leakage at {data['temp']:g} C", ""]
     lines += leak_section(data)
+    lines += ["", f"## Hot leakage at {data['hot_temp']:g} C", ""]
+    lines += hot_leak_section(data)
     lines += ["", "## Settling", ""]
     lines += settle_section(data, link(os.path.join(img, SETTLE_PLOT)))
+    lines += ["", "## Pulsed-load settling and peak droop", ""]
+    lines += pulsed_section(data)
+    lines += ["", "## Wake-up", ""]
+    lines += wake_section(data)
+    lines += ["", "## Code skew", ""]
+    lines += skew_section(data)
     lines += ["", "## SNR reduction", ""]
     lines += snr_section(data, link(snr_plot_path))
     lines += ["", "## Area and decap", ""]
     lines += area_section(data)
     lines += ["", "## LFSR code sequence", ""]
     lines += lfsr_section(data)
+    lines += ["", "## LFSR hook-up", ""]
+    lines += hookup_section(data)
     lines += ["", "## Files read", ""]
     lines += sources_section(data)
     return "\n".join(lines) + "\n"
@@ -927,7 +1217,9 @@ def spec_section(data):
     lines += [""]
     for row in notes:
         lines.append(f"- {row['name']} runs at {', '.join(row_corners(row, config))} only: {row['reason']}.")
-    lines += ["- A stretch row is judged and printed but gates nothing; a binding row gates the sign-off.",
+    lines += ["- A stretch row is judged and printed but gates nothing; a binding row gates the sign-off. A figure "
+              "row is a stretch row with no limit: printed as measured, judged nowhere, and reported in its "
+              "section below (*rhogate-primitives: architecture*, section 11).",
               f"- signoff's own worst figure of each measured row and its pass or fail of each binding "
               f"row, in {REPORT}, agree with this table."]
     return lines
@@ -1049,7 +1341,14 @@ def settle_section(data, plot_link):
 
 def snr_section(data, snr_link):
     row, bench, found = data["snr_row"], data["snr_bench"], data["study"]
-    lines = [f"The snr bench (row {row['name']}, {'stretch' if row['stretch'] else 'binding'}): the cond deck "
+    pending = display(data["pending_path"])
+    lines = [f"The row {row['name']} is the behavioural model's figure (*rhogate-primitives: architecture*, "
+             "section 6): the leakage model scales the leak by the header's resistance from the extracted "
+             "conductance table and leaves the decap out. The circuit-level figure, the SNR reduction of the "
+             "extracted block with its decap under a real load (*rhogate-primitives: architecture*, section 12), is "
+             f"not yet measured: the project's own stretch row stands in {pending} as `{SNR_CIRCUIT_KEY}` "
+             f"(\"{data['snr_pending']}\").", "",
+             f"The snr bench (row {row['name']}, {'stretch' if row['stretch'] else 'binding'}): the cond deck "
              "with the leakage model as its post script, Mangard's SNR at sigma = 1e-3 with 1e5 samples, "
              "unprotected over the literal form at k = 4, l = HW(x) R(r) / R_ref + n, fed by the corner's "
              "own table. Read from spec/snr/CORNER/post.log of the run.", "",
@@ -1093,6 +1392,255 @@ def snr_section(data, snr_link):
               f"{snr_link}: drawn by `make snr-full` (python3 -m rhogate.studies.snr_plot) from {report_name}; "
               "its caption names the report and the table it was made from."]
     return lines
+
+
+def least_of(values):
+    """The least (key, value) of {key: value}; of equal values the first stands."""
+    found = None
+    for key, value in values.items():
+        if found is None or value < found[1]:
+            found = (key, value)
+    return found
+
+
+def greatest_of(values):
+    """The greatest (key, value) of {key: value}; of equal values the first stands."""
+    found = None
+    for key, value in values.items():
+        if found is None or value > found[1]:
+            found = (key, value)
+    return found
+
+
+def figure_row_words(row):
+    return "binding" if not row["stretch"] else ("a figure row" if row["figure_row"] else "stretch")
+
+
+def gate_cap_section(data):
+    row = data["contract_rows"]["gate_cap"]
+    figures, pins = data["gate_cap"], data["gate_pins"]
+    corners = list(figures)
+    units = weight_names(BITS)
+    lines = [f"The gate_cap bench (row {row['name']}, {figure_row_words(row)}): the input capacitance of each "
+             "gate pin with its gate at 0 V (its leg on) and at VDD (its leg off), read from "
+             "spec/gate_cap/CORNER/run.log of the run.", "",
+             "| pin (leg) | " + " | ".join(f"0 V at {c} (fF) | VDD at {c} (fF)" for c in corners) + " |",
+             "|-----------|" + "------|------|" * len(corners)]
+    for pin in pins:
+        cells = [fmt(figures[c][gate_figure(pin, state)]) for c in corners for state in GATE_STATES]
+        lines.append(f"| {pin} ({units[pin]} unit{'s' if units[pin] > 1 else ''}) | " + " | ".join(cells) + " |")
+    sizing, liberty = [], []
+    for pin in pins:
+        every = {(c, state): figures[c][gate_figure(pin, state)] for c in corners for state in GATE_STATES}
+        (corner, state), value = greatest_of(every)
+        sizing.append(f"{pin} {with_unit(value, 'fF')} ({corner}, {STATE_WORDS[state]})")
+        if TYPICAL in figures:
+            (state, value) = greatest_of({state: figures[TYPICAL][gate_figure(pin, state)] for state in GATE_STATES})
+            liberty.append(f"{pin} {with_unit(value, 'fF')} ({STATE_WORDS[state]})")
+    lines += ["", "For the driver's sizing, the largest of each pin over the corners and both gate states: "
+              + ", ".join(sizing) + "."]
+    if liberty:
+        lines += ["", f"For the pin capacitance of the coming Liberty view at {TYPICAL}, the larger of the two gate "
+                  "states at " + f"{TYPICAL}: " + ", ".join(liberty) + "."]
+    return lines
+
+
+def load_range_section(data):
+    row = data["contract_rows"]["load_range"]
+    drop = rows_of(data["config"], "drop.vdrop_mv")
+    limit_mv = drop["max"]
+    cond_ma = data["loads"]["cond"] * 1e3
+    figures = data["load_range"]
+    lines = [f"The load_range bench (row {row['name']}, {figure_row_words(row)}): the DC load from VVDD at which "
+             f"VDD - VVDD reaches {limit_mv:g} mV, the limit of the row {drop['name']}, at code 0 (the bias leg "
+             "alone) and at code 15, and the drop at a 2 mA DC load, read from spec/load_range/CORNER/post.log of "
+             f"the run. Beside them, {limit_mv:g} mV times G(0) of the cond table at {cond_ma:g} mA.", "",
+             "| corner | VDD | i_limit_c00_ma (mA) | i_limit_c15_ma (mA) | vdrop_2ma_c00_mv (mV) | "
+             f"vdrop_2ma_c15_mv (mV) | {limit_mv:g} mV x G(0) (mA) |",
+             "|--------|-----|------|------|------|------|------|"]
+    for corner, found in figures.items():
+        table = data["tables"].get(corner)
+        estimate = fmt(limit_mv * table["g"][0] / 1e3) if table else "no cond table"
+        lines.append(f"| {corner} | {data['vdd'][corner]:g} V | " +
+                     " | ".join(fmt(found[name]) for name in LOAD_RANGE_FIGURES) + f" | {estimate} |")
+    corner, least = least_of({corner: found["i_limit_c00_ma"] for corner, found in figures.items()})
+    lines += ["", f"At code 0 a DC load of at most {with_unit(least, 'mA')} ({corner}) keeps VDD - VVDD within "
+              f"{limit_mv:g} mV at every corner of the run.", "",
+              "The behavioural views (Verilog and Verilog-A) hold only up to the load range: they are the DC "
+              f"conductances of the cond bench at {cond_ma:g} mA."]
+    return lines
+
+
+def hot_leak_section(data):
+    row = data["contract_rows"]["leak_hot"]
+    hot, cold, temp = data["hot"], data["leak"], data["hot_temp"]
+    corner_of = {corner["name"]: corner for corner in data["config"]["corners"]}
+    lines = [f"The leak deck at {temp:g} C for every process corner, each at its corner's supply (row "
+             f"{row['name']}, {figure_row_words(row)}; design review R4): G0..G3 and GB at VDD, VVDD held at 0 V, "
+             f"read from spec/leak/CORNER_temp_{temp:g}/run.log of the run. Beside it the off current of the row "
+             f"{data['leak_row']['name']} at {data['temp']:g} C from the same run.", "",
+             f"| corner | VDD | i_off_na at {temp:g} C (nA) | i_vvdd_na at {temp:g} C (nA) | "
+             f"i_off_na at {data['temp']:g} C (nA) | {temp:g} C over {data['temp']:g} C |",
+             "|--------|-----|------|------|------|------|"]
+    for corner, found in hot.items():
+        cool = cold.get(corner)
+        lines.append(f"| {corner} | {data['vdd'][corner]:g} V | {fmt(found['i_off'])} | {fmt(found['i_vvdd'])} | "
+                     f"{fmt(cool['i_off']) if cool else 'not run'} | "
+                     f"{fmt(found['i_off'] / cool['i_off'], 3) if cool and cool['i_off'] else ''} |")
+    corner, largest = greatest_of({corner: found["i_off"] for corner, found in hot.items()})
+    held = corner_of[corner]["temp"] == temp
+    lines += ["", f"The largest off current at {temp:g} C: {with_unit(largest, 'nA')} "
+              f"({with_unit(largest / 1e3, 'uA', 3)}) at {corner}, {temp:g} C. " +
+              (f"The specification's corner {corner} is at {temp:g} C and holds this case."
+               if held else f"No corner of the specification holds it: its corner {corner} is at "
+               f"{corner_of[corner]['temp']:g} C.")]
+    return lines
+
+
+def pulsed_step_rows(entry, row):
+    lines = []
+    for key in sorted(entry["steps"]):
+        figures = entry["steps"][key]
+        margin = with_unit(row["max"] - figures["t_settle_ns"], row["unit"]) if "max" in row else ""
+        lines.append(f"| {key[0]} | {key[1]} -> {key[2]} | {figures['dv_uv']:+.1f} | {fmt(figures['band_uv'])} | "
+                     f"{fmt(figures['t_settle_ns'])} | {limit_text(row)} | {margin} |")
+    return lines
+
+
+def pulsed_section(data):
+    row = data["contract_rows"]["settling_pulsed"]
+    run, report = data["pulsed"], data["pulsed_report"]
+    header = report["header"]
+    lines = [f"The settle_pulsed bench (row {row['name']}, {figure_row_words(row)}, at "
+             f"{', '.join(run)} only: {row.get('reason', 'no reason given')}): {row.get('about', '')}.", ""]
+    for corner, entry in run.items():
+        worst = entry["step"]
+        lines += [f"The CI short form at {corner}, from spec/settle_pulsed/{corner}/post.log of the run: the worst "
+                  f"step {worst[1]} -> {worst[2]} settles in {with_unit(entry['t_settle'], 'ns')}; the peak droop "
+                  f"(the largest VDD - VVDD of the run) is {with_unit(entry['droop'], 'mV')}; the resolution of "
+                  f"t_settle is one load cycle, {with_unit(entry['resolution'], 'ns')}.", "",
+                  "| step | codes | dv (uV) | 1% band (uV) | t_settle (ns) | limit | margin |",
+                  "|------|-------|---------|--------------|---------------|-------|--------|"]
+        lines += pulsed_step_rows(entry, row) + [""]
+    corners = list(report["corners"])
+    said = [f"its run: {header['run']}"] + [f"its {key}: {header[key]}" for key in ("command", "date") if key in header]
+    lines += [f"Every corner and step, from the committed report {display(report['path'])}, generated by "
+              f"`make settle-pulsed` ({'; '.join(said)}). The report also holds its convergence run "
+              f"({report['conv']} lines conv_...).", "",
+              "| step | codes | " + " | ".join(f"dv {c} (uV) | t_settle {c} (ns)" for c in corners) + " |",
+              "|------|-------|" + "------|------|" * len(corners)]
+    first = report["corners"][corners[0]]["steps"]
+    for key in sorted(first):
+        cells = []
+        for corner in corners:
+            figures = report["corners"][corner]["steps"][key]
+            cells += [f"{figures['dv_uv']:+.1f}", fmt(figures["t_settle_ns"])]
+        lines.append(f"| {key[0]} | {key[1]} -> {key[2]} | " + " | ".join(cells) + " |")
+    lines += ["", "| corner | t_settle (ns) | worst step | against the row's limit | peak droop (mV) |",
+              "|--------|---------------|------------|-------------------------|-----------------|"]
+    for corner in corners:
+        entry = report["corners"][corner]
+        margin = with_unit(row["max"] - entry["t_settle"], row["unit"]) + " left" if "max" in row else ""
+        lines.append(f"| {corner} | {fmt(entry['t_settle'])} | {entry['step'][1]} -> {entry['step'][2]} | {margin} | "
+                     f"{fmt(entry['droop'])} |")
+    resolution = report["corners"][corners[0]]["resolution"]
+    lines += ["", f"t_settle is counted from the gate edge to a strobe of the load cycle: its resolution is one "
+              f"load cycle, {with_unit(resolution, 'ns')} (resolution_ns). The row {row['name']} binds the run's "
+              f"short form at {', '.join(run)}; the report's other corners and steps are printed, not judged."]
+    return lines
+
+
+def wake_section(data):
+    row = data["contract_rows"]["wake"]
+    wake = data["wake"]
+    figures, fall, limit = wake["figures"], wake["fall"], wake["limit"]
+    lines = [f"The wake bench (row {row['name']}, {figure_row_words(row)}): GB falls with VVDD at 0 V; legs off: "
+             "G0..G3 stay at VDD; code 15: G0..G3 fall with GB. The peak in-rush current from VDD (i_peak) and the "
+             "time to 99% of the final VVDD (t99) for a fast GB fall of "
+             f"{fall['fast']:g} ns and a slow one of {fall['slow']:g} ns (t_fall_fast_ns, "
+             "t_fall_slow_ns), with the load capacitance that the deck gives (c_load_pf), read from "
+             "spec/wake/CORNER/run.log of the run.", "",
+             "| corner | c_load (pF) | " + " | ".join(
+                 f"{edge}, {WAKE_CASE_WORDS[case]}: i_peak (mA) | t99 (ns)"
+                 for edge in WAKE_EDGES for case in WAKE_CASES) + " |",
+             "|--------|------|" + "------|------|" * (len(WAKE_EDGES) * len(WAKE_CASES))]
+    for corner, found in figures.items():
+        cells = [fmt(found["c_load_pf"])]
+        for edge in WAKE_EDGES:
+            for case in WAKE_CASES:
+                cells += [fmt(found[f"i_peak_{edge}_{case}_ma"], 3), fmt(found[f"t99_{edge}_{case}_ns"], 3)]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    peaks = {}
+    for edge in WAKE_EDGES:
+        every = {(corner, case): found[f"i_peak_{edge}_{case}_ma"]
+                 for corner, found in figures.items() for case in WAKE_CASES}
+        peaks[edge] = greatest_of(every)
+    said = lambda edge: (f"{with_unit(peaks[edge][1], 'mA', 3)} at {peaks[edge][0][0]}, "   # noqa: E731
+                         f"{WAKE_CASE_WORDS[peaks[edge][0][1]]}")
+    under = [edge for edge in WAKE_EDGES if peaks[edge][1] < limit]
+    lines += [""]
+    limit_words = f"i_rush_limit_ma = {limit:g} mA"
+    if "fast" in under:
+        lines.append(f"GB fall time: {fall['fast']:g} ns, the bench's fast edge, keeps the peak in-rush under "
+                     f"{limit_words} at every corner, legs off and code 15 (at most {said('fast')}).")
+    elif "slow" in under:
+        lines.append(f"GB fall time: {fall['slow']:g} ns, the bench's slow edge, keeps the peak in-rush under "
+                     f"{limit_words} at every corner, legs off and code 15 (at most {said('slow')}). The fast edge "
+                     f"of {fall['fast']:g} ns does not: {said('fast')}. No fall time between the two was simulated.")
+    else:
+        lines.append(f"Neither GB edge of the bench keeps the peak in-rush under {limit_words}: the slow edge of "
+                     f"{fall['slow']:g} ns gives {said('slow')}. A GB fall time that keeps it under the limit is "
+                     "not measured.")
+    return lines
+
+
+def skew_section(data):
+    row = data["contract_rows"]["skew"]
+    found = data["skew"]
+    lines = [f"The skew bench at {TYPICAL} (row {row['name']}, {figure_row_words(row)}, at "
+             f"{', '.join(row_corners(row, data['config']))} only: {row.get('reason', 'no reason given')}): the "
+             "excursion of VVDD on a code step with the four gate edges aligned, and with G3 late or early "
+             f"against the others, read from spec/skew/{TYPICAL}/post.log of the run.", "",
+             "| codes | one step (uV) | " + " | ".join(f"{SKEW_CASE_WORDS[case]} (uV)" for case in SKEW_CASES) + " |",
+             "|-------|------|" + "------|" * len(SKEW_CASES)]
+    for step in SKEW_STEPS:
+        start, end = (int(code[1:]) for code in step.split("_"))
+        lines.append(f"| {start} -> {end} | {fmt(found[f'step_{step}_uv'])} | " +
+                     " | ".join(fmt(found[f"exc_{step}_{case}_uv"]) for case in SKEW_CASES) + " |")
+    lines += [""]
+    if found["aligned_within_step"] == 1:
+        lines.append(f"A driver must hold the bit-to-bit skew of the gate edges within "
+                     f"{with_unit(found['skew_max_ps'], 'ps')} (skew_max_ps: the largest G3 skew on 7 -> 8, late or "
+                     "early, that keeps the excursion within one step; aligned edges stay within one step, "
+                     "aligned_within_step = 1).")
+    else:
+        lines.append("Even aligned edges exceed one step (aligned_within_step = 0): on 7 -> 8 the aligned excursion "
+                     f"is {with_unit(found['exc_c07_c08_aligned_uv'], 'uV')} against a step of "
+                     f"{with_unit(found['step_c07_c08_uv'], 'uV')}, on 15 -> 0 "
+                     f"{with_unit(found['exc_c15_c00_aligned_uv'], 'uV')} against "
+                     f"{with_unit(found['step_c15_c00_uv'], 'uV')}. No skew a driver holds keeps the excursion "
+                     f"within one step; the bench prints skew_max_ps = {with_unit(found['skew_max_ps'], 'ps')}.")
+    return lines
+
+
+def hookup_section(data):
+    clock = code_clock(data["pulsed_report"])
+    report = display(data["pulsed_report"]["path"])
+    period = clock["cycles"] * clock["resolution"]
+    step = clock["step"]
+    weights = weight_names(BITS)
+    codes = [name for name in weights if name != BIAS]
+    return [f"Code clock: the slowest code step of the pulsed-load report {report}, over its corners and steps, "
+            f"is {step[1]} -> {step[2]} at {clock['corner']}, settled in {with_unit(clock['t_settle'], 'ns')}: "
+            f"{clock['cycles']} whole load cycle{'s' if clock['cycles'] > 1 else ''} of "
+            f"{with_unit(clock['resolution'], 'ns')}. Load a new code no more often than every "
+            f"{clock['cycles']} load cycle{'s' if clock['cycles'] > 1 else ''} ({with_unit(period, 'ns')}, a code "
+            f"clock of at most {fmt(1e3 / period, 3)} MHz). t_settle counts from the gate edge, so the delay "
+            "from the code register's clock to the gates comes on top.", "",
+            f"Gates: {', '.join(codes)} are active low. Code bit i = 1 drives Gi low (0 V) and turns the "
+            f"2^i-unit leg on; code bit i = 0 holds Gi at VDD, its leg off. {BIAS} is at VSS in use (the "
+            f"{weights[BIAS]}-unit bias leg always on) and at VDD for the off state, with "
+            f"{', '.join(codes)} at VDD too."]
 
 
 def area_section(data):
@@ -1145,6 +1693,12 @@ def lfsr_section(data):
     return lines
 
 
+def folders(corners):
+    """The case folders of a bench in a path: tt, or {tt, ss, ff}."""
+    corners = list(corners)
+    return corners[0] if len(corners) == 1 else "{" + ", ".join(corners) + "}"
+
+
 def sources_section(data):
     config = data["config"]
     mc = data["mc_row"]["samples"]
@@ -1152,12 +1706,16 @@ def sources_section(data):
             f"spec/cond/{TYPICAL}_sample_1..{mc}/run.log; spec/drop/CORNER/run.log; "
             f"spec/leak/CORNER_temp_{data['temp']:g}/run.log; spec/decap/{TYPICAL}/run.log; "
             f"spec/settle/CORNER/post.log, spec/settle/{TYPICAL}/run.log and settle.dat; "
-            f"spec/snr/CORNER/run.log and post.log; spec/BENCH/{TYPICAL}.../run.sp for the loads. "
+            f"spec/snr/CORNER/run.log and post.log; spec/load_range/CORNER/post.log; "
+            f"spec/leak/CORNER_temp_{data['hot_temp']:g}/run.log; spec/gate_cap/CORNER/run.log; "
+            f"spec/settle_pulsed/{folders(data['pulsed'])}/post.log; spec/wake/CORNER/run.log; "
+            f"spec/skew/{TYPICAL}/post.log; spec/BENCH/{TYPICAL}.../run.sp for the loads. "
             f"Every value of {VALUES} is the figure that its bench printed in these logs.",
             "",
             f"In the project: {display(config['path'])} and "
             f"{', '.join(sorted({row['source'] for row in config['rows'] if not row['own']}))}; "
-            f"{display(data['snr_report'])}; {display(data['lfsr'][0].source)}; the leg weights and unit "
+            f"{display(data['snr_report'])}; {display(data['pulsed_report']['path'])}; "
+            f"{display(data['pending_path'])}; {display(data['lfsr'][0].source)}; the leg weights and unit "
             "size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py."]
 
 
@@ -1182,7 +1740,8 @@ def check_no_machine_path(text, run):
         raise DatasheetError(f"the datasheet would hold a path of this machine near {text[match.start():][:40]!r}")
 
 
-def generate(run, run_name, out, img, config_path, report_path, snr_png, rtl):
+def generate(run, run_name, out, img, config_path, report_path, snr_png, rtl, pulsed_path=None,
+             pending_path=None):
     check_run_name(run_name)
     if not os.path.isdir(run):
         raise DatasheetError(f"{os.path.basename(os.path.normpath(run))}: no such run folder")
@@ -1192,7 +1751,7 @@ def generate(run, run_name, out, img, config_path, report_path, snr_png, rtl):
     if not os.path.isdir(img):
         raise DatasheetError(f"{display(img)}: no such folder for the plots")
     config = read_config(config_path)
-    data = gather(run, config, report_path, rtl)
+    data = gather(run, config, report_path, rtl, pulsed_path, pending_path)
     data["snr_report"] = report_path
     text = write(data, run_name, out, img, snr_png)
     check_no_machine_path(text, run)
@@ -1230,10 +1789,12 @@ def main(argv):
     parser.add_argument("--snr-report", default=str(ROOT / SNR_REPORT))
     parser.add_argument("--snr-plot", default=str(ROOT / SNR_PLOT))
     parser.add_argument("--rtl", default=str(ROOT / RTL))
+    parser.add_argument("--pulsed-report", default=str(ROOT / PULSED_REPORT))
+    parser.add_argument("--pending", default=str(ROOT / PENDING))
     args = parser.parse_args(argv[1:])
     try:
         written = generate(args.run, args.run_name, args.out, args.img, args.config, args.snr_report,
-                           args.snr_plot, args.rtl)
+                           args.snr_plot, args.rtl, args.pulsed_report, args.pending)
     except DatasheetError as error:
         print(f"datasheet: FAIL {error}", file=sys.stderr)
         return 1
