@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet sizing check pictures pending clean
+.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet datasheet-check sizing check pictures pending clean
 
 all: gds spice
 
@@ -194,6 +194,14 @@ DATASHEET_RUN_NAME ?=
 datasheet:
 	$(PYTHON) -m rhogate.views.datasheet $(DATASHEET_RUN) "$(DATASHEET_RUN_NAME)" \
 		--out docs/datasheet.md --img docs/img
+
+# The datasheet of the last `signoff run` (build/signoff/rhogate) into build/datasheet/, so that
+# CI fails when a figure, log or row that the datasheet reads is missing or garbled; the
+# committed docs/datasheet.md and its plots are left as they are
+datasheet-check:
+	rm -rf build/datasheet && mkdir -p build/datasheet/img
+	$(PYTHON) -m rhogate.views.datasheet build/signoff/rhogate "the signoff run of make check" \
+		--out build/datasheet/datasheet.md --img build/datasheet/img
 
 # Tests, the LFSR check, the layout check, the whole sign-off run, the leakage study on that
 # run's cond table, the bench figures of that run against their second computations, then
