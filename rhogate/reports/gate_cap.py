@@ -32,7 +32,9 @@ Tolerance, block over hand, 0.7 to 1.3 (the issue's; its argument):
   correction, all in series with the oxide. PSP's operating-point cgg of one lone device of the
   unit's size at tt, gate at 0 V and 30 mV across it, is 0.265 fF, 62% of C_ch (0.430 fF); that
   ngspice run was made while this check was written and is not part of it. The channel term is
-  about a third of a unit's hand figure, so a unit reads about 14% under it.
+  about a third of a unit's hand figure, so a unit reads about 14% under it: in the tt run of
+  2026-12-20 a pin less its wiring, over its units, gave 1.023 to 1.026 fF on G0..G3 and
+  1.056 fF on GB, against 1.200 fF.
 - VVDD moves against the gate (the leg's gm over the rail's conductance, 3% of the gate's swing
   on GB at tt), which adds that fraction of the drain overlap: under 1% of the pin.
 - Together the block should read 0 to 15% under the hand figure, most on GB, where the legs are
