@@ -19,8 +19,9 @@
 * The deck itself prints the edge time of G0..G2, edge_time_ns, and the load, load_ma.
 *
 * Tolerances (this deck's own; no other bench shares them): the smallest step, 7 -> 8, is about
-* 190 uV at tt. The options and the largest time step below read every excursion and step
-* within a few uV of a tighter setting (the convergence run of docs/benches.md, section skew).
+* 190 uV at tt, and the aligned 7 -> 8 excursion lies within a few uV of it. A convergence run
+* at tt (Benches, section skew) read every excursion and step within 0.7 uV, and skew_max_ps
+* within 0.11 ps, of reltol 1e-7 with 10 ps steps under the options and largest time step below.
 .options reltol=1e-6 vntol=1e-7 abstol=1e-12 method=gear
 * no print of each case's initial transient solution in the log
 .options noinit
