@@ -42,12 +42,13 @@ T_SKEW_PS = 1000
 # - the charge that the switching legs put on VVDD at their gate edges (channel and overlap).
 #   The 8-unit leg of G3 draws charge from VVDD as it turns on: late, that lands at the bottom
 #   of the dip and deepens it; G0..G2's 7 units give charge back as they turn off, 1 ns before,
-#   and most of that has decayed by then. The kit's gate charge of 8 units (channel charge
-#   W L Cox (VSG - |VT|) of about 1 fC a unit, half of it from the drain, and the overlap charge
-#   on a 1.2 V swing) comes to a few fC, a few hundred uV on 20 pF: up to about 30% of the late
-#   figure (about 1.2 mV at tt), so the block reads above the form. Early, G3's charge comes
-#   first and decays (exp(-1 ns / 0.5 ns) leaves 14% of it), and G0..G2's lands at the peak:
-#   a few to 10% above.
+#   and most of that has decayed by then. An estimate of the charge of 8 units (a channel charge
+#   W L Cox (VSG - |VT|) of about 1 fC a unit for an assumed Cox of 10 fF/um2, half of it from
+#   the drain, and the overlap charge on a 1.2 V swing) comes to a few fC, a few hundred uV on
+#   20 pF: up to about 30% of the late figure (about 1.2 mV at tt), so the block reads above the
+#   form. (The bench's own early cases show G3's edge alone as a dip of about 270 uV at tt.)
+#   Early, G3's charge comes first and decays (exp(-1 ns / 0.5 ns) leaves 14% of it), and
+#   G0..G2's lands at the peak: a few to 10% above.
 # - the legs' drain and the wiring's capacitance on VVDD beside the decap, and the code-0
 #   conductance at 0.5 mA rather than the table's 1 mA: a larger tau, a few % below.
 # - the 100 ps ramps: a PMOS leg turns off when its rising gate passes VDD - |VT| (about 60 ps
