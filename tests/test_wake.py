@@ -138,7 +138,7 @@ def test_figures_from_the_logs():
     print("\ncheck: the wake, decap and cond figures at tt are read from their run logs")
     found = wake.wake_figures(folders("nominal", "decap", "cond"))
     print(f"  {found}")
-    assert found["i_peak_fast_off_ma"] == pytest.approx(13.7869, rel=1e-5)
+    assert found["i_peak_fast_off_ma"] == pytest.approx(13.785584, rel=1e-6)
     assert found["c_decap_pf"] == 20.2765
     assert found["g_c00_ms"] == 32.5146
     assert found["c_load_pf"] == 10
@@ -163,10 +163,11 @@ def test_missing_or_garbled_logs_fail(names, says):
 
 # --- the second computation: each ratio -------------------------------------------------------
 
-UNIT = {"vdd_v": 1.2, "i_sat_a": 210e-6}
-WAKE = {"i_peak_fast_off_ma": 13.8, "t99_fast_off_ns": 5.7, "i_peak_slow_off_ma": 5.76,
-        "dvdt_peak_slow_off_v_per_ns": 0.19, "t_fall_fast_ns": 0.1, "c_load_pf": 10.0,
-        "c_decap_pf": 20.28, "g_c00_ms": 32.5}
+# Inputs of the shape of the tt run (tests/cases/wake/nominal), rounded
+UNIT = {"vdd_v": 1.2, "i_sat_a": 210.7e-6}
+WAKE = {"i_peak_fast_off_ma": 13.79, "t99_fast_off_ns": 5.717, "i_peak_slow_off_ma": 3.748,
+        "dvdt_peak_slow_off_v_per_ns": 0.1233, "t_fall_fast_ns": 0.1, "c_load_pf": 10.0,
+        "c_decap_pf": 20.28, "g_c00_ms": 32.51}
 
 
 def hand(check):
@@ -209,19 +210,21 @@ def test_ratio_just_past_each_end_and_at_half_and_twice(check, side, verdict):
     assert bool(failures) == (verdict == "fail")
 
 
+# Ratios of the tt run (docs/second-computations.md): 13.786 / 13.485 mA fast, 3.748 / 3.732 mA
+# slow, 5.717 / 5.012 ns t99; a swap replaces one side of a check by another figure of that run
 @pytest.mark.parametrize("what, check, ratio", [
-    ("the code-15 peak taken for code 0", "wake_fast", 79 / 64),
-    ("the slow edge's peak taken for the fast one", "wake_fast", 5.76 / 13.8),
-    ("the bench load left out of C", "wake_slow", 30.28 / 20.28),
-    ("the bench load counted twice", "wake_slow", 30.28 / 40.28),
-    ("the fast edge's peak taken for the slow one", "wake_slow", 13.8 / 5.76),
+    ("the code-15 peak taken for code 0", "wake_fast", 17.196 / 13.485),
+    ("the slow edge's peak taken for the fast one", "wake_fast", 3.748 / 13.485),
+    ("the bench load left out of C", "wake_slow", 3.748 / (20.28 * 0.1233)),
+    ("the bench load counted twice", "wake_slow", 3.748 / (40.28 * 0.1233)),
+    ("the fast edge's peak taken for the slow one", "wake_slow", 13.786 / 3.732),
     ("a time to 90% in place of 99%", "wake_t99", None),
-    ("the slow edge's time taken for the fast one", "wake_t99", 10.69 / 5.7 * 5.7 / 5.0),
+    ("the slow edge's time taken for the fast one", "wake_t99", 14.427 / 5.012),
 ])
 def test_swaps_fail(what, check, ratio):
     if ratio is None:
         # the tail to 10% of VDD in place of 1%: the charge plus tau ln(drop / 0.12 V)
-        h = wake.t99_hand_ns(30.28, 13.44, 32.5, 1.2, 0.1)
+        h = wake.t99_hand_ns(30.28, 13.485, 32.51, 1.2, 0.1)
         ratio = (h["t_charge_ns"] + h["tau_ns"] * math.log(h["drop_knee_v"] / 0.12) - 0.05) / h["t99_ns"]
     print(f"\ncheck: {what} reads a ratio of {ratio:.4g} and fails {check}")
     found, failures = run_check(check, ratio)

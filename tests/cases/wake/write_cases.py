@@ -4,7 +4,8 @@
 
 Each case is a folder FOLDER/spec/BENCH/tt/run.log as signoff leaves it, the figure lines as the
 deck prints them among a few of ngspice's own lines. nominal holds the wake figures at tt of
-`signoff sim signoff/rhogate.toml wake --corner tt` (WAKE below, as that run printed them);
+`signoff sim signoff/rhogate.toml wake --corner tt` on the deck of commit 1dee983 (WAKE below,
+as that run printed them);
 decap and cond hold the decap and cond figures at tt of the sign-off run in docs/benches.md.
 tests/test_wake.py checks that this script writes the committed files unchanged.
 """
@@ -16,16 +17,16 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 HEAD = ("* Test input of the wake bench's second computation, written by write_cases.py in this\n"
         "* folder; the lines around the figures are as ngspice writes them in a run log.\n\n"
-        "Circuit: * run at tt, 1.2 v, 27 c\n\nNo. of Data Rows : 1589\n")
+        "Circuit: * run at tt, 1.2 v, 27 c\n\nNo. of Data Rows : 333\n")
 TAIL = "Note: Simulation executed from .control section \n"
 
-# The wake deck's figures at tt, as printed in run.log
-WAKE = [("i_peak_fast_off_ma", "1.378690146008e+01"), ("t99_fast_off_ns", "5.723780000000e+00"),
-        ("i_peak_fast_on_ma", "1.719873340869e+01"), ("t99_fast_on_ns", "4.648368000000e+00"),
-        ("i_peak_slow_off_ma", "5.759021661114e+00"), ("t99_slow_off_ns", "1.068919000000e+01"),
-        ("dvdt_peak_slow_off_v_per_ns", "1.894272420516e-01"),
-        ("i_peak_slow_on_ma", "6.259871908424e+00"), ("t99_slow_on_ns", "9.502760000000e+00"),
-        ("t_fall_fast_ns", "1.000000000000e-01"), ("t_fall_slow_ns", "2.000000000000e+01"),
+# The wake deck's figures at tt, as printed in run.log by the deck of commit 1dee983
+WAKE = [("i_peak_fast_off_ma", "1.378558397529e+01"), ("t99_fast_off_ns", "5.716565000000e+00"),
+        ("i_peak_fast_on_ma", "1.719643844688e+01"), ("t99_fast_on_ns", "4.640540000000e+00"),
+        ("i_peak_slow_off_ma", "3.747934552604e+00"), ("t99_slow_off_ns", "1.442748000000e+01"),
+        ("dvdt_peak_slow_off_v_per_ns", "1.232641212404e-01"),
+        ("i_peak_slow_on_ma", "4.037153641037e+00"), ("t99_slow_on_ns", "1.275228000000e+01"),
+        ("t_fall_fast_ns", "1.000000000000e-01"), ("t_fall_slow_ns", "4.000000000000e+01"),
         ("c_load_pf", "1.000000000000e+01"), ("i_rush_limit_ma", "5.000000000000e+00")]
 
 # case: (bench, figure lines)
@@ -35,8 +36,8 @@ CASES = {
     "cond": ("cond", [("g_c00_ms", "32.5146")]),
     # no slope of VVDD: the slow edge's second figure cannot be made
     "no_slope": ("wake", [line for line in WAKE if line[0] != "dvdt_peak_slow_off_v_per_ns"]),
-    # the letter O in place of a zero in the judged figure
-    "garbled": ("wake", [(name, "1.37869O146008e+01" if name == "i_peak_fast_off_ma" else value)
+    # the letter l in place of the exponent's 1 in the judged figure
+    "garbled": ("wake", [(name, "1.378558397529e+0l" if name == "i_peak_fast_off_ma" else value)
                          for name, value in WAKE]),
     # a figure printed twice
     "twice": ("wake", WAKE + [("t99_fast_off_ns", "5.7")]),
