@@ -19,8 +19,8 @@
 * t_fall_slow is the GB fall time that keeps the peak in-rush under i_rush_limit_ma = 5 mA
 * (five times the 1 mA load of the specification's row rail_drop) at every corner. It was found
 * by probe runs of the slow_on transient at ff, the corner and case of the largest in-rush
-* (docs/benches.md, section wake): 30, 35, 40, 45 and 60 ns gave 5.84, 5.27, 4.82, 4.45 and
-* 3.65 mA; 40 ns is the shortest of them under 5 mA.
+* (Benches, section wake): 30, 35, 40, 45 and 60 ns gave 5.84, 5.27, 4.82, 4.45 and
+* 3.65 mA (at reltol 1e-4 and 20 ps steps); 40 ns is the shortest of them under 5 mA.
 *
 * For each transient the deck prints (CASE one of the four above):
 *   i_peak_CASE_ma   peak current drawn from the VDD source, in mA
@@ -28,15 +28,16 @@
 *                    of 99% of the final VVDD (VVDD at the end of the run), in ns
 * and once: t_fall_fast_ns, t_fall_slow_ns, c_load_pf, i_rush_limit_ma, and
 *   dvdt_peak_slow_off_v_per_ns  the largest dV/dt of VVDD in the slow_off transient, in V/ns,
-*                    for the second computation C dV/dt (docs/second-computations.md).
+*                    for the second computation C dV/dt (Second computations for the benches,
+*                    section wake).
 * The crossings are found by .meas, whose own lines go to wake_meas.txt in the run's folder.
 * Sources and the load capacitor are bench-only.
 *
 * Tolerances (this deck's own; no other bench shares them): a peak current and a 99% time
-* need no microvolt accuracy. Chosen by the convergence run in docs/benches.md (section wake):
+* need no microvolt accuracy. Chosen by the convergence run in Benches, section wake:
 * at tt and ff every figure of this setting lies within 0.6% of the run at reltol 1e-6, vntol
 * 10 nV, abstol 0.1 pA and 10 ps steps (the largest move, -0.55%, is t99_fast_on_ns at ff).
-* The 100 ps GB edge is resolved whatever the largest step: its corners are breakpoints.
+* ngspice steps onto the corners of the PWL gate edges (breakpoints) at any largest step.
 .options reltol=1e-3 vntol=1e-6 abstol=1e-12 method=gear
 .param tstep_max = 100p
 

@@ -210,7 +210,7 @@ def test_ratio_just_past_each_end_and_at_half_and_twice(check, side, verdict):
     assert bool(failures) == (verdict == "fail")
 
 
-# Ratios of the tt run (docs/second-computations.md): 13.786 / 13.485 mA fast, 3.748 / 3.732 mA
+# Ratios of the tt run (Second computations for the benches, section wake): 13.786 / 13.485 mA fast, 3.748 / 3.732 mA
 # slow, 5.717 / 5.012 ns t99; a swap replaces one side of a check by another figure of that run
 @pytest.mark.parametrize("what, check, ratio", [
     ("the code-15 peak taken for code 0", "wake_fast", 17.196 / 13.485),

@@ -6,7 +6,7 @@ Each case is a folder FOLDER/spec/BENCH/tt/run.log as signoff leaves it, the fig
 deck prints them among a few of ngspice's own lines. nominal holds the wake figures at tt of
 `signoff sim signoff/rhogate.toml wake --corner tt` on the deck of commit 1dee983 (WAKE below,
 as that run printed them);
-decap and cond hold the decap and cond figures at tt of the sign-off run in docs/benches.md.
+decap and cond hold the decap and cond figures at tt of the sign-off run in Benches, sections cond and decap.
 tests/test_wake.py checks that this script writes the committed files unchanged.
 """
 
