@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-convergence tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet sizing check pictures pending clean
+.PHONY: all gds spice views lef table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check lfsr-check lfsr-xspice settle-full settle-pulsed settle-convergence tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet sizing check pictures pending clean
 
 all: gds spice
 
@@ -123,6 +123,17 @@ benches/rg_lfsr_xspice.sp: rtl/rg_lfsr.v rhogate/views/lfsr_xspice.py rhogate/mo
 # LFSR period from seed 7), one ngspice run a corner, three at once
 settle-full: gds spice
 	signoff sim signoff/rhogate.toml settle --corner tt,ss,ff --at nper=21 -j 3 --out build/signoff/settle-full
+
+# Settling into a pulsed load at every corner and step (docs/benches.md, section settle_pulsed):
+# the settle_pulsed deck with nper = 6 code periods (the steps 15 -> 0, 0 -> 15, 15 -> 7, 7 -> 8,
+# 8 -> 7) at tt, ss and ff, three runs at once; then its convergence run at tt and at the corner of
+# the worst figure, SETTLE_PULSED_JOBS ngspice runs at once, one thread each; then the committed,
+# generated report docs/settle/pulsed-full.txt
+SETTLE_PULSED_JOBS ?= 4
+settle-pulsed: gds spice
+	signoff sim signoff/rhogate.toml settle_pulsed --corner tt,ss,ff --at nper=6 -j 3 --out build/signoff/settle-pulsed
+	$(PYTHON) -m rhogate.studies.settle_pulsed_full build/signoff/settle-pulsed -j $(SETTLE_PULSED_JOBS) \
+		--out docs/settle/pulsed-full.txt
 
 # The settle bench's convergence run (docs/benches.md, section Settling): the short form at
 # every corner, then each step's t_settle under looser and tighter tolerances than the
