@@ -380,8 +380,8 @@ def test_hand_figures_at_tt():
     (1.0, 1.0, []), (1.049, 1.0, []), (1.051, 1.0, ["settle_pulsed_t_settle"]),
     (0.951, 1.0, []), (0.949, 1.0, ["settle_pulsed_t_settle"]),
     (2.0, 1.0, ["settle_pulsed_t_settle"]), (0.5, 1.0, ["settle_pulsed_t_settle"]),
-    (1.0, 1.249, []), (1.0, 1.251, ["settle_pulsed_droop"]),
-    (1.0, 0.951, []), (1.0, 0.949, ["settle_pulsed_droop"]),
+    (1.0, 1.059, []), (1.0, 1.061, ["settle_pulsed_droop"]),
+    (1.0, 0.971, []), (1.0, 0.969, ["settle_pulsed_droop"]),
     (1.0, 2.0, ["settle_pulsed_droop"]), (1.0, 0.5, ["settle_pulsed_droop"]),
 ])
 def test_check_just_past_each_end(tmp_path, t_factor, droop_factor, fails):
@@ -399,6 +399,15 @@ def test_check_from_the_clock_edge_fails(tmp_path):
     hand_t, hand_droop = hand_figures()
     _figures, failures = report.check(write_runs(tmp_path, hand_t + GATE_DELAY * 1e9, hand_droop))
     assert [failure.split(":")[0] for failure in failures] == ["settle_pulsed_t_settle"]
+
+
+def test_check_with_g15_for_g0_fails(tmp_path):
+    """R taken from G(15), 40.2679 mS at tt, in place of G(0): the hand droop falls to about 126 mV
+    and the block's 139 mV reads 1.10, past 1.06; the strobe of the hand t_settle stays the same."""
+    hand_t, hand_droop = hand_figures()
+    folders = write_runs(tmp_path, hand_t, hand_droop, cond="g_c00_ms = 40.2679\n")
+    _figures, failures = report.check(folders)
+    assert [failure.split(":")[0] for failure in failures] == ["settle_pulsed_droop"]
 
 
 @pytest.mark.parametrize("bench", ["settle_pulsed", "cond", "decap"])

@@ -47,13 +47,16 @@ TOLERANCES = {
     # edge reads (t + 1.16 ns) / t, 1.118 at 9.84 ns. 5% either side passes the first and fails
     # every one of these.
     "settle_pulsed_t_settle": (0.95, 1.05),
-    # The block reads above one R and one C: the legs are in triode, G = beta (VSG - |VT| - VDS / 2),
-    # so at a droop of about 140 mV G is some 7% under G(0) at the cond bench's 31 mV; the
-    # wiring between the legs and the decap only adds resistance. Below it only by the decap's
-    # figure at 1 MHz against its value at the packet's GHz edges and the solver's sampling of
-    # the peak (20 ps steps: under 0.1%): 5% under. Over it by up to 25%. Half or twice fails, and
-    # so does a run without the decap (the droop would be ipeak / G, 2.2 times the hand figure).
-    "settle_pulsed_droop": (0.95, 1.25),
+    # The peak of one R and one C under these packets moves with R at about the power 0.45 (from
+    # G(0) to G(15) at tt, R down 19%, the peak falls from 139.1 to 126.2 mV): the decap carries
+    # most of the packet. The block reads above it: its legs are in triode, G = beta (VSG - |VT| -
+    # VDS / 2), so at a droop of about 140 mV G is some 7% under G(0) at the cond bench's 31 mV,
+    # which raises the peak by at most 0.45 x 7% = 3%; the wiring between the legs and the decap
+    # adds 0.4% to R (Wiring of the leg array, section "Resistance at code 0"), 0.2% to the peak.
+    # Below it only by the decap's figure at 1 MHz against its value at the packets' edges and the
+    # sampling of the peak (0.02 mV): 3% under. 0.97 to 1.06 fails half or twice, R from G(15) in
+    # place of G(0) (1.10), and a run without the decap (the droop would be ipeak / G, 2.2).
+    "settle_pulsed_droop": (0.97, 1.06),
 }
 
 
