@@ -475,11 +475,25 @@ def test_cpu_line_missing_or_twice_fails(tmp_path):
         full.cpu_seconds(tmp_path)
 
 
+def test_corner_folder_by_its_case_name(tmp_path):
+    """signoff names a run with --at nper=6 tt_nper_6.0: found as the corner's one folder; none,
+    or two (tt and tt_nper_6.0), fail."""
+    bench = tmp_path / "spec" / "settle_pulsed"
+    with pytest.raises(full.FullError, match="0 run folders of the corner tt"):
+        full.corner_folder(tmp_path, "tt")
+    (bench / "tt_nper_6.0").mkdir(parents=True)
+    (bench / "ttx").mkdir()
+    assert full.corner_folder(tmp_path, "tt") == str(bench / "tt_nper_6.0")
+    (bench / "tt").mkdir()
+    with pytest.raises(full.FullError, match="2 run folders of the corner tt"):
+        full.corner_folder(tmp_path, "tt")
+
+
 def test_corner_figures_missing_or_garbled_fail(tmp_path):
-    with pytest.raises(full.FullError, match="no such file"):
-        full.corner_figures(tmp_path, "tt")
     folder = tmp_path / "spec" / "settle_pulsed" / "tt"
     folder.mkdir(parents=True)
+    with pytest.raises(full.FullError, match="no such file"):
+        full.corner_figures(tmp_path, "tt")
     (folder / "post.log").write_text("t_settle_ns = 9.8\ndroop_peak_mv = 1x\nresolution_ns = 10\n")
     with pytest.raises(full.FullError, match="garbled"):
         full.corner_figures(tmp_path, "tt")

@@ -1,8 +1,8 @@
 """The settle_pulsed bench's full form and convergence run, written as docs/settle/pulsed-full.txt
 
 Reads the full form's runs of `signoff sim signoff/rhogate.toml settle_pulsed --corner tt,ss,ff
---at nper=6` (one folder a corner under RUNS/spec/settle_pulsed/, each with run.sp, cells.spice,
-run.log and post.log as signoff wrote them). The corner that sets the worst figure is the one
+--at nper=6` (one folder a corner under RUNS/spec/settle_pulsed/, named tt_nper_6.0 and so on,
+each with run.sp, cells.spice, run.log and post.log as signoff wrote them). The corner that sets the worst figure is the one
 with the longest t_settle_ns, and of equal ones the one with the largest droop_peak_mv. At tt and
 at that corner, runs the deck again under every other setting of SETTINGS, with its .options line
 and its largest time step replaced (the settle bench's convergence run's rewrite and run_deck), one
@@ -53,7 +53,15 @@ class FullError(Exception):
 
 
 def corner_folder(runs, corner):
-    return os.path.join(runs, "spec", BENCH, corner)
+    """The one run folder of a corner: signoff names it CORNER, or CORNER_nper_6.0 and the like
+    when --at sets a parameter."""
+    bench = os.path.join(runs, "spec", BENCH)
+    names = sorted(os.listdir(bench)) if os.path.isdir(bench) else []
+    found = [name for name in names if name == corner or name.startswith(f"{corner}_")]
+    if len(found) != 1:
+        raise FullError(f"{bench}: {len(found)} run folders of the corner {corner} "
+                        f"({', '.join(found) or 'none'}), expected one")
+    return os.path.join(bench, found[0])
 
 
 def corner_figures(runs, corner):
