@@ -243,6 +243,8 @@ def test_strobe_before_the_last_just_inside_and_just_outside(tmp_path, factor, s
     found, _droop, _period = settle_pulsed.measure(tmp_path, VDD)
     want = FIRST_STROBE if settled else TPER - GATE_DELAY
     assert found[0]["t_settle"] == pytest.approx(want, abs=T_TOL)
+    # the spread, the deepest of the settled strobes' distances from V_final in the band
+    assert found[0]["spread"] == pytest.approx(factor, abs=1e-6)
 
 
 @pytest.mark.parametrize("slow_period", [1, 2])

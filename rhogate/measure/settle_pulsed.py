@@ -17,7 +17,8 @@ for k = 1 .. code_periods - 1. For each such step:
 - t_settle runs from the gate edge to the first strobe after it from which every strobe of the
   period stays within 1% of the step of V_final. When the strobe before the last is outside
   the band, the step has not settled and reads the whole time from the gate edge to the
-  period's end, as in the settle bench. Its resolution is one load cycle.
+  period's end, as in the settle bench. Its resolution is one load cycle. The step also keeps
+  (not printed) its spread: the largest distance of those strobes from V_final, in the band.
 
 Prints each step's figures and the worst step's as the settle bench's post script names them
 (its figures()), then droop_peak_mv, the largest VDD - VVDD of the run, and resolution_ns, one
@@ -137,10 +138,11 @@ def step_at(columns, k, period, load, vdd):
                           f"{settle.MIN_STEP * 1e6:g} uV whose 1% band the solver resolves: no settling "
                           "time can be read in it")
     band = settle.BAND * abs(step)
-    outside = np.flatnonzero(np.abs(values - v_final) > band)
+    distance = np.abs(values - v_final) / band
+    outside = np.flatnonzero(distance > 1)
     if len(outside) and outside[-1] == len(values) - 2:
         # the strobe before the last is outside the band: not settled within the period
-        t_settle = stop - edge
+        t_settle, first_in = stop - edge, len(values) - 2
     else:
         first_in = outside[-1] + 1 if len(outside) else 0
         t_settle = after[first_in] - edge
@@ -150,6 +152,9 @@ def step_at(columns, k, period, load, vdd):
         "to": settle.code_at(listed, gates, stop - settle.CODE_READ, vdd),
         "v_initial": v_initial, "v_final": v_final, "step": step, "band": band,
         "edge": edge, "t_settle": t_settle, "strobes": len(after),
+        # how deep in the band the strobes lie from the one t_settle names to the one before the
+        # last, as the largest distance from V_final over the band (over 1 when not settled)
+        "spread": float(np.max(distance[first_in:-1])),
     }
 
 

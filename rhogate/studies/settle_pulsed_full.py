@@ -6,15 +6,16 @@ each with run.sp, cells.spice, run.log and post.log as signoff wrote them). The 
 with the longest t_settle_ns, and of equal ones the one with the largest droop_peak_mv. At tt and
 at that corner, runs the deck again under every other setting of SETTINGS, with its .options line
 and its largest time step replaced (the settle bench's convergence run's rewrite and run_deck), one
-ngspice a run on one thread, each measured by the bench's own post script; the deck's own setting
-is the full form's run itself, measured again from its raw file, with ngspice's CPU time from its
-run.log. Writes the report:
+ngspice a run on one thread, each measured by the bench's own post script, with ngspice's CPU time
+from its run.log; the deck's own setting is the full form's run itself, measured again from its raw
+file. With --reuse, the convergence runs that an earlier run left are measured again, not run. Writes the report:
 comment lines first, then each corner's post-script figures prefixed by the corner, then the
 convergence run's figures prefixed by conv_.
 
     python3 -m rhogate.studies.settle_pulsed_full RUNS [-j JOBS] [--out FILE] [--command TEXT]
+        [--work FOLDER] [--reuse]
 
-Its runs go to build/settle-pulsed-convergence/CORNER/SETTING/.
+Its runs go to WORK/CORNER/SETTING/, by default build/settle-pulsed-convergence/CORNER/SETTING/.
 """
 
 import argparse
@@ -99,33 +100,34 @@ def worst_corner(figures):
     return max(figures, key=lambda corner: (figures[corner]["t_settle_ns"], figures[corner]["droop_peak_mv"]))
 
 
-def run_setting(source, folder, options, tstep):
-    """The deck of source run again in folder under a setting: (steps, droop V, CPU s)."""
-    with open(os.path.join(source, "run.sp")) as handle:
-        deck = handle.read()
-    vdd = set(VDD.findall(deck))
-    if len(vdd) != 1:
-        raise ConvergenceError(f"{source}/run.sp: no '.param vdd=' line, or lines that differ")
-    cpu = run_deck(source, folder, rewrite(deck, options, tstep), "run.log")
-    found, droop, _ = settle_pulsed.measure(folder, float(vdd.pop()))
-    return found, droop, cpu
-
-
-def deck_setting(runs, corner):
-    """The full form's own run at the deck's setting: (steps, droop V, CPU s)."""
-    folder = corner_folder(runs, corner)
+def deck_vdd(folder):
+    """VDD of a run, from the one '.param vdd=' value of its run.sp."""
     with open(os.path.join(folder, "run.sp")) as handle:
         vdd = set(VDD.findall(handle.read()))
     if len(vdd) != 1:
         raise ConvergenceError(f"{folder}/run.sp: no '.param vdd=' line, or lines that differ")
-    found, droop, _ = settle_pulsed.measure(folder, float(vdd.pop()))
+    return float(vdd.pop())
+
+
+def measured(folder):
+    """A run's steps, droop (V) and ngspice's CPU seconds, from its own CPU time line."""
+    found, droop, _ = settle_pulsed.measure(folder, deck_vdd(folder))
     return found, droop, cpu_seconds(folder)
+
+
+def run_setting(source, folder, options, tstep):
+    """The deck of source run again in folder under a setting: (steps, droop V, CPU s)."""
+    with open(os.path.join(source, "run.sp")) as handle:
+        deck = handle.read()
+    deck_vdd(source)
+    run_deck(source, folder, rewrite(deck, options, tstep), "run.log")
+    return measured(folder)
 
 
 def convergence_lines(results, corners):
     """conv_ figure lines: for each corner and setting the worst t_settle, the largest move of a
-    step's t_settle and of a step's dv (in its band) against the tightest setting, the droop and
-    the CPU seconds."""
+    step's t_settle and of a step's dv (in its band) against the tightest setting, the largest
+    spread of a step's settled strobes (in its band), the droop and the CPU seconds."""
     tightest = SETTINGS[-1][0]
     lines = []
     for corner in corners:
@@ -136,10 +138,11 @@ def convergence_lines(results, corners):
             move = max(abs(step["t_settle"] - reference[step["period"]]["t_settle"]) for step in found)
             dv_move = max(abs(step["step"] - reference[step["period"]]["step"]) / reference[step["period"]]["band"]
                           for step in found)
+            spread = max(step["spread"] for step in found)
             prefix = f"conv_{corner}_{name}"
             lines += [(f"{prefix}_t_settle_ns", worst * 1e9), (f"{prefix}_t_settle_move_ns", move * 1e9),
-                      (f"{prefix}_dv_move_band", dv_move), (f"{prefix}_droop_peak_mv", droop * 1e3),
-                      (f"{prefix}_cpu_s", cpu)]
+                      (f"{prefix}_dv_move_band", dv_move), (f"{prefix}_strobe_spread_band", spread),
+                      (f"{prefix}_droop_peak_mv", droop * 1e3), (f"{prefix}_cpu_s", cpu)]
     return lines
 
 
@@ -152,7 +155,7 @@ def commit():
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
-def report(figures, cpus, worst, conv, command, runs_name):
+def report(figures, cpus, worst, conv, command, runs_name, runs_how):
     """The report's text."""
     lines = [
         "# settle_pulsed, full form and convergence run: code-step settling into a pulsed load",
@@ -171,7 +174,11 @@ def report(figures, cpus, worst, conv, command, runs_name):
         "#   conv_CORNER_SETTING_t_settle_ns: the worst step's t_settle under that setting;",
         f"#   _t_settle_move_ns: the largest change of a step's t_settle against {SETTINGS[-1][0]};",
         "#   _dv_move_band: the largest change of a step's dv against it, in that step's 1% band;",
-        "#   _droop_peak_mv: droop_peak_mv; _cpu_s: CPU seconds of that ngspice run",
+        "#   _strobe_spread_band: the largest distance from V_final of a strobe from the one that",
+        "#     t_settle names to the one before the last, in that step's band (over 1: not settled);",
+        "#   _droop_peak_mv: droop_peak_mv; _cpu_s: ngspice's CPU seconds of that run (its",
+        "#     'Total analysis time' line)",
+        f"#   convergence runs: {runs_how}",
         "#   settings, loosest first:",
         *[f"#     {name}: .options {options}, largest time step {tstep}" for name, options, tstep in SETTINGS],
         f"#   {DECK_SETTING} is the deck's own: the full form's run above, not run again",
@@ -188,6 +195,10 @@ def main(argv):
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default=REPORT)
     parser.add_argument("--command", default="make settle-pulsed")
+    parser.add_argument("--work", default=OUT, help=f"folder of the convergence runs (default {OUT})")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the convergence runs that an earlier run of this module left in the "
+                             "work folder (each folder's run.log and raw file) without running them again")
     args = parser.parse_args(argv[1:])
     try:
         figures = {corner: corner_figures(args.runs, corner) for corner in CORNERS}
@@ -202,12 +213,14 @@ def main(argv):
         # tightest first: the longest runs start first
         for name, options, tstep in reversed(SETTINGS):
             for corner in corners:
+                folder = os.path.join(args.work, corner, name)
                 if name == DECK_SETTING:
-                    jobs[corner, name] = pool.submit(deck_setting, args.runs, corner)
-                    continue
-                folder = os.path.join(OUT, corner, name)
-                jobs[corner, name] = pool.submit(run_setting, corner_folder(args.runs, corner), folder,
-                                                 options, tstep)
+                    jobs[corner, name] = pool.submit(measured, corner_folder(args.runs, corner))
+                elif args.reuse:
+                    jobs[corner, name] = pool.submit(measured, folder)
+                else:
+                    jobs[corner, name] = pool.submit(run_setting, corner_folder(args.runs, corner), folder,
+                                                     options, tstep)
     for key, job in jobs.items():
         try:
             results[key] = job.result()
@@ -217,8 +230,11 @@ def main(argv):
         for line in failed:
             print(f"settle-pulsed: FAIL {line}", file=sys.stderr)
         return 1
+    work = os.path.normpath(args.work)
+    how = (f"measured again from the folders under {work} that an earlier run ran and left (--reuse)"
+           if args.reuse else f"run by this command into {work}")
     text = report(figures, cpus, worst, convergence_lines(results, corners), args.command,
-                  os.path.normpath(args.runs))
+                  os.path.normpath(args.runs), how)
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     with open(args.out, "w") as handle:
         handle.write(text)
