@@ -215,7 +215,8 @@ datasheet-check:
 		--out build/datasheet/datasheet.md --img build/datasheet/img
 
 # Tests, the LFSR check, the layout check, the whole sign-off run, the leakage study on that
-# run's cond table, the bench figures of that run against their second computations, then
+# run's cond table, the bench figures of that run against their second computations, the
+# datasheet of that run (a figure missing from it fails), then
 # what is still open
 check: clean
 	@echo "== build: every GDS and netlist from source ($$(date +%T))"
@@ -232,6 +233,7 @@ check: clean
 	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
 	echo "== snr-study ($$(date +%T))"; $(MAKE) -s snr-study || status=1; \
 	echo "== bench-report ($$(date +%T))"; $(MAKE) -s bench-report || status=1; \
+	echo "== datasheet-check ($$(date +%T))"; $(MAKE) -s datasheet-check || status=1; \
 	echo "== done ($$(date +%T))"; $(MAKE) -s pending; exit $$status
 
 # Pictures of layouts for the docs, drawn from the built GDS

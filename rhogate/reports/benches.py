@@ -13,7 +13,11 @@ estimate or a simulation of one unit leg (rg_pmos_unit, from Magic's extracted n
   ln(100) R C, with R = 1 / G(8) from the cond bench and C the decap bench's figure;
 - the SNR ratio at the lowest noise, snr.ratio_low_noise (from the sampled leakage model),
   against ratio_low_noise_closed, the same ratio from the model's closed forms, both printed by
-  the snr bench's post script.
+  the snr bench's post script;
+- the integrator's figures of release 1.0, each in its own module of rhogate/reports: the load
+  range (load_range), the off current at 125 C (leak_hot), the gate pins' capacitance
+  (gate_cap), the pulsed-load settling and droop (settle_pulsed), the wake-up in-rush (wake) and
+  the code skew (skew).
 
 Reads the run logs of a signoff run, folder/spec/BENCH/CORNER/run.log (and the settle and snr
 benches' post scripts' logs, post.log, beside them), from one or more
@@ -439,6 +443,13 @@ def report(folders):
     for found, failed in (g0_check(block, unit), vdrop_check(block), i_off_check(block, unit, extracted),
                           dnl_sigma_check(block, unit, kit_mismatch()), settle_check(settle_figures(folders)),
                           snr_check(snr_figures(folders))):
+        figures += found
+        failures += failed
+    # The integrator's figures of release 1.0 (architecture, section 11), each kind in a module of
+    # its own that reads this module's run logs, hence imported here and not at the top
+    from rhogate.reports import gate_cap, leak_hot, load_range, settle_pulsed, skew, wake
+    for module in (load_range, leak_hot, gate_cap, settle_pulsed, wake, skew):
+        found, failed = module.check(folders)
         figures += found
         failures += failed
     return figures, failures
