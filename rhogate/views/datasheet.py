@@ -1612,7 +1612,11 @@ def skew_section(data):
         lines.append(f"A driver must hold the bit-to-bit skew of the gate edges within "
                      f"{with_unit(found['skew_max_ps'], 'ps')} (skew_max_ps: the largest G3 skew on 7 -> 8, late or "
                      "early, that keeps the excursion within one step; aligned edges stay within one step, "
-                     "aligned_within_step = 1).")
+                     "aligned_within_step = 1). With aligned edges the gates' own charge already moves VVDD "
+                     f"{with_unit(found['exc_c07_c08_aligned_uv'], 'uV')} beyond the 7 -> 8 step, "
+                     f"{fmt(100 * found['exc_c07_c08_aligned_uv'] / found['step_c07_c08_uv'], 3)}% of it, so a "
+                     "skew of a few ps takes the excursion past one step: keep G0..G3 as closely aligned as the "
+                     "driver can.")
     else:
         lines.append("Even aligned edges exceed one step (aligned_within_step = 0): on 7 -> 8 the aligned excursion "
                      f"is {with_unit(found['exc_c07_c08_aligned_uv'], 'uV')} against a step of "

@@ -24,7 +24,7 @@ Run the main job (build every GDS and netlist from source, then sign off):
     bash .ci/install && make signoff
 
 Run the tests (what CI runs: build, pytest, the LFSR check, the layout check, the whole sign-off
-run, the leakage study and the bench report on it, the open items):
+run, the leakage study, the bench report and the datasheet on it, the open items):
 
     bash .ci/install && make check
 
@@ -74,6 +74,12 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | settle | VVDD after each code step, the codes from the XSPICE LFSR and a bench register, 0.5 mA load; t_settle of the worst step from its post script rhogate/measure/settle.py (short form: 0->15, 15->0, 0->7, 7->8, 8->7, then the LFSR's 7->15 and 15->14) | settling |
 | snr | the cond deck's table, then Mangard's SNR of the leakage model at sigma = 1e-3 (1e5 samples), unprotected over randomized, from its post script rhogate/measure/snr.py | snr_reduction (stretch) |
 | tran_table | an XSPICE counter steps the code through 0..15 at a 1 mA load; at the end of each 10 ns code period, rail current over rail drop gives G_tran(c), which its post script rhogate/measure/tran_table.py compares with the committed table of views/verilog/rhogate_k4.v: dg_max_lsb, the largest absolute G_tran(c) - T(c) over the codes in LSB of the table (tt only) | table_agreement (the project's own row: at most 0.25 LSB) |
+| load_range | the DC load at which VDD - VVDD reaches 100 mV, at code 0 and code 15, and the drop at 2 mA, from DC sweeps (post script rhogate/measure/load_range.py) | load_range (a figure row: measured, gates nothing) |
+| leak at 125 C | the leak deck at 125 C at every process corner | leak_hot (a figure row) |
+| gate_cap | the input capacitance of G0..G3 and GB, each gate at 0 V and at VDD, by a 1 MHz AC point at a 1 mA load | gate_cap (a figure row) |
+| settle_pulsed | VVDD after each code step into 100 MHz triangular packets of 5 pC (0.5 mA mean), judged stroboscopically against the new code's periodic steady state; CI runs the step 15 -> 0 at tt, `make settle-pulsed` every step at every corner (post script rhogate/measure/settle_pulsed.py) | settling_pulsed (the project's own row: at most 50 ns, tt) |
+| wake | wake-up from VVDD at 0 V: peak in-rush current from VDD and time to 99% for a 100 ps and a 40 ns GB edge, code legs off and code 15, 10 pF bench load | wake (a figure row) |
+| skew | the VVDD excursion beyond the steps 7 -> 8 and 15 -> 0 with G3 late or early, and the skew that keeps it within one step (post script rhogate/measure/skew.py; tt) | skew (a figure row) |
 
 ## Make targets
 
@@ -85,6 +91,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `lfsr-check` | the LFSR's Icarus bench on rtl/rg_lfsr.v: period and per-bit balance from seed 0001 in at most 2^WIDTH + 1 clocks, and the zero-seed guard; prints "FAIL ..." and fails on a fault (docs/lfsr.md) |
 | `lfsr-xspice` | writes the LFSR's XSPICE subcircuit benches/rg_lfsr_xspice.sp from rtl/rg_lfsr.v's WIDTH and TAPS |
 | `settle-full` | the settle bench over 21 code periods at tt, ss and ff: the forced steps, then a whole LFSR period (about 21 CPU-minutes a corner; docs/benches.md) |
+| `settle-pulsed` | the pulsed-load settle bench over every step (15 -> 0, 0 -> 15, 15 -> 7, 7 -> 8, 8 -> 7) at tt, ss and ff, then its convergence run, then the committed, generated report docs/settle/pulsed-full.txt that the datasheet reads (docs/benches.md, section settle_pulsed) |
 | `settle-convergence` | the settle bench's short form at every corner, then again under five other solver settings from reltol 1e-3 with 100 ps steps to reltol 1e-7 with 10 ps steps, each step's t_settle against the tightest (docs/benches.md) |
 | `tran-table-convergence` | the tran_table bench at tt, then its deck again under four solver settings from reltol 1e-3 with 200 ps steps to reltol 1e-7 with 10 ps steps and a 20 ns code period, each code's G_tran against the tightest in LSB (docs/benches.md) |
 | `pictures` | PNG pictures of the layouts in docs/img, drawn from the built GDS |
@@ -100,9 +107,10 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `snr-full` | the same study at 1e7 samples, where the sampled trend rules are judged too; writes docs/leakage/snr-1e7.txt and draws docs/img/snr_sigma.png |
 | `snr-plot` | docs/img/snr_sigma.png again from docs/leakage/snr-1e7.txt |
 | `datasheet` | docs/datasheet.md and its plots docs/img/datasheet_g_code.png and docs/img/datasheet_settle_tt.png from the folder of one `signoff run` (`DATASHEET_RUN`, by default build/signoff/rhogate) and the run's name as the datasheet gives it (`DATASHEET_RUN_NAME`, required), with the leakage study's committed report and plot; fails on a missing or garbled file, row or figure of the run, and on a value of spec/values.csv that is not the figure its bench printed or that disagrees with signoff's report.json |
+| `datasheet-check` | the datasheet of the last `signoff run` (build/signoff/rhogate) into build/datasheet/ (datasheet.md and img/), named "the signoff run of make check"; fails on any missing or garbled file, row, figure or line, as `datasheet` does; leaves docs/datasheet.md as it is |
 | `sizing` | sizing study of the unit leg on the schematic: drop at ss, worst DNL over 30 mismatch samples, off current at ff and 27 C, and areas, at four unit sizes (docs/sizing.md); needs benches/cond.sp |
 | `signoff` | `signoff run signoff/rhogate.toml` on the built views |
-| `check` | clean build, pytest, `lfsr-check`, `layout-check`, `views`, the whole sign-off run, `snr-study` and `bench-report` on that run, then prints signoff/pending |
+| `check` | clean build, pytest, `lfsr-check`, `layout-check`, `views`, the whole sign-off run, `snr-study`, `bench-report` and `datasheet-check` on that run, then prints signoff/pending |
 | `pending` | prints signoff/pending |
 
 ## Open items

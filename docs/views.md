@@ -52,6 +52,14 @@ far from that drop. Not for ss or ff, another supply or temperature. G_off is th
 current with VVDD at 0 V (the full 1.2 V across every leg) over the supply. Neither view holds the
 20 pF decap or any gate capacitance: they are DC models, for power-state and slow-step studies.
 
+Load: the tables hold up to about 2 mA of DC load at tt. Each G(c) is a chord conductance taken
+at 1 mA, and the block's conductance falls as its drop grows. At code 0 the load_range bench
+reads a drop of 62.93 mV at 2 mA against 61.51 mV from the table (2.3% more), and the drop
+reaches the rail_drop limit of 100 mV at 3.09 mA, not at the table's 3.25 mA (`signoff run
+signoff/rhogate.toml --only spec -j 2` of 2026-12-20 on commit c51e297; docs/benches.md, section
+load_range). Past the load range (3.09 mA at tt, 2.08 mA at ss, 4.69 mA at ff, code 0) the drop
+passes the specification's limit and the views no longer describe the block.
+
 ## The run the table came from
 
 `signoff run signoff/rhogate.toml` in `bash .ci/run` of 2026-12-20 on commit d98c7d1 (its logs are
