@@ -22,6 +22,12 @@ work on the machine. The decks print `name = number`; the tables round the print
 | settle | benches/settle.sp | VVDD after each code step, the codes from the XSPICE LFSR and a bench register; post script rhogate/measure/settle.py | 0.5 mA DC sink from VVDD, on before the first code edge | settling |
 | snr | benches/cond.sp | the cond deck's table G(c), then Mangard's SNR of the leakage model at sigma = 1e-3, unprotected over randomized; post script rhogate/measure/snr.py | 1 mA DC sink from VVDD (the cond deck's) | snr_reduction (stretch) |
 | tran_table | benches/tran_table.sp | G_tran(c) = rail current / rail drop at the end of each code period of one transient, the codes 0..15 from an XSPICE counter, against the committed behavioural table; post script rhogate/measure/tran_table.py | 1 mA DC sink from VVDD | table_agreement (the project's own row, tt only) |
+| load_range | benches/load_range.sp | the DC load at which VDD - VVDD reaches 100 mV, codes 0 and 15, and the drop at 2 mA, from DC sweeps; post script rhogate/measure/load_range.py | DC sink from VVDD swept 0 to 8 mA | load_range (figure row) |
+| leak at 125 C | benches/leak.sp | the off current at 125 C at each process corner | none | leak_hot (figure row) |
+| gate_cap | benches/gate_cap.sp | input capacitance of G0..G3 and GB, each gate at 0 V and at VDD, 1 MHz AC point | 1 mA DC sink from VVDD | gate_cap (figure row) |
+| settle_pulsed | benches/settle_pulsed.sp | VVDD after each code step, judged once a load cycle against the new code's periodic steady state; post script rhogate/measure/settle_pulsed.py | 100 MHz triangular packets of 5 pC, 0.5 mA mean | settling_pulsed (the project's own row, tt only) |
+| wake | benches/wake.sp | peak in-rush from VDD and time to 99% when GB falls with VVDD at 0 V, 100 ps and 40 ns edges, code legs off and code 15 | 10 pF bench capacitor, no DC load | wake (figure row) |
+| skew | benches/skew.sp | the VVDD excursion beyond the steps 7 -> 8 and 15 -> 0 with G3 late or early; post script rhogate/measure/skew.py | 0.5 mA DC sink from VVDD | skew (figure row, tt only) |
 
 Sources and loads are in the decks only. Code bit i = 1 drives Gi to 0 V (that leg on) and bit
 i = 0 holds it at VDD; GB sits at VSS, so the bias leg is always on, as in use.
@@ -536,6 +542,193 @@ table chosen by the gates, 20 pF on VVDD), through the bench tests' simulate(): 
 0..15 in order, G_tran(c) is the stand-in's G(c) to 1e-7, and against the stand-in's table the ideal
 block meets the row while an LSB leg worth half a unit reads 0.5 LSB; a stand-in without the block
 is void and the post fails. Each deck run takes under a second.
+
+## The integrator's figures of release 1.0 (architecture, section 11)
+
+Six more benches give what a chip team asks for beside the rows: the load range, the gate pins'
+capacitance, settling into a pulsed load, the off current at 125 C, the wake-up in-rush and the
+code skew. Each has one row in signoff/rhogate.toml so that `signoff run` runs it. All but
+settling_pulsed are figure rows (stretch = true with neither min nor max): signoff prints them
+as measured and gates nothing on them; the datasheet reports them, and `make check` writes the
+datasheet of its own signoff run into build/datasheet (`make datasheet-check`), which fails when
+any of their figures is missing or garbled. settling_pulsed is the project's own binding row,
+the specification's settling limit (50 ns) held under the pulsed load, at tt. Each kind of figure
+is compared once with a second computation in `make bench-report` (docs/second-computations.md).
+The figures in the sections below come from the `signoff sim` runs named in each; the datasheet
+gives those of the CI run it names.
+
+## load_range: DC load range (figure row load_range)
+
+benches/load_range.sp sweeps a DC sink from VVDD from 0 to 8 mA in 25 uA steps (321 points), at
+code 0 (G0..G3 at VDD, GB at VSS) and at code 15 (every gate at 0 V), and writes each sweep to a
+binary raw file. Its post script rhogate/measure/load_range.py reads them with spicelib's
+RawRead, interpolates VDD - VVDD against the load with scipy's PCHIP, and finds with brentq the
+load at which the drop reaches the rail_drop limit (100 mV). It prints i_limit_c00_ma,
+i_limit_c15_ma, vdrop_2ma_c00_mv and vdrop_2ma_c15_mv. It fails on a missing or garbled raw
+file, a sweep that never reaches 100 mV or 2 mA, and a drop that does not rise with the load.
+From `signoff run signoff/rhogate.toml --only spec -j 2` of 2026-12-20 on commit c51e297:
+
+| corner | i_limit_c00_ma | i_limit_c15_ma | vdrop_2ma_c00_mv | vdrop_2ma_c15_mv |
+|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 3.0884 | 3.8099 | 62.926 | 50.554 |
+| ss (1.08 V, 125 C) | 2.0766 | 2.5622 | 95.890 | 76.142 |
+| ff (1.32 V, -40 C) | 4.6895 | 5.7832 | 41.153 | 33.224 |
+
+The plan's probe figures were 2.1 / 3.1 / 4.7 mA at code 0. 100 mV x G(0) from the cond bench
+gives 2.193 / 3.251 / 4.916 mA; the bench reads 5% under that at each corner, because a triode
+leg's chord conductance falls as its drop grows. The deck was run again at every corner with
+reltol 1e-6 and 5 uA steps (edited copies of the deck from a shell loop, not a committed target):
+no figure moved by more than 2.3e-5 of itself. At ss, code 0 leaves triode within the sweep (a
+1252 mV drop at 8 mA: the ideal sink pulls VVDD below VSS); the figures lie at 2.08 mA or less
+and are not affected. The behavioural views hold only below this load range (docs/views.md).
+
+## leak_hot: off current at 125 C (figure row leak_hot)
+
+The leak deck, unchanged, at 125 C with each process corner's own supply (design review R4: the
+corners of the specification put ff at -40 C, and ff at 125 C, the worst case, lies in none of
+them). `signoff run` names the runs spec/leak/CORNER_temp_125. Same run as load_range:
+
+| corner (process, supply, 125 C) | i_off_na | i_vvdd_na |
+|---|---|---|
+| tt, 1.2 V | 231.04 | 231.13 |
+| ss, 1.08 V | 47.851 | 47.870 |
+| ff, 1.32 V | 1245.6 | 1246.0 |
+
+The worst is ff at 125 C, 1.25 uA, 31 times the off current of the ff process at 27 C (40.715 nA); the datasheet
+prints the largest with its corner. A note: `signoff sim signoff/rhogate.toml leak --at
+temp=125` also judges the leak_off row's 100 nA limit against the 125 C figures and prints it
+missed; `signoff run` judges leak_off only at 27 C, as its row says.
+
+## gate_cap: input capacitance of the gate pins (figure row gate_cap)
+
+benches/gate_cap.sp measures the capacitance a driver sees on each gate pin by one AC point at
+1 MHz: 1 V AC on the pin under test, every other source AC-grounded, C = Im(I) / (2 pi f V). The
+load is as in use: a 1 mA DC sink from VVDD and the block's own decap. What the other gates hold:
+
+- Gi at 0 V: the other code gates at VDD and GB at VSS (code 2^i);
+- Gi at VDD: code 0;
+- GB at 0 V: code 0;
+- GB at VDD: the bias leg is off, so G0..G3 are held at 0 V (code 15) to keep VVDD up (143 mV
+  below VDD at tt, from an operating-point print made while writing the deck).
+
+The pin's wiring capacitance to the other gate buses counts, as it does for a driver whose
+neighbours are held by their own drivers. From `signoff sim signoff/rhogate.toml gate_cap
+--corner C -j 1` for C = tt, ss, ff on commit 9688e8f, 2026-12-20 (fF):
+
+| pin | gate at | tt | ss | ff |
+|---|---|---|---|---|
+| G0 | 0 V | 21.482 | 21.439 | 21.522 |
+| G0 | VDD | 21.209 | 21.183 | 21.238 |
+| G1 | 0 V | 30.183 | 30.098 | 30.262 |
+| G1 | VDD | 29.637 | 29.585 | 29.694 |
+| G2 | 0 V | 39.559 | 39.393 | 39.716 |
+| G2 | VDD | 38.464 | 38.360 | 38.578 |
+| G3 | 0 V | 75.012 | 74.691 | 75.319 |
+| G3 | VDD | 72.810 | 72.602 | 73.038 |
+| GB | 0 V | 175.461 | 174.795 | 176.999 |
+| GB | VDD | 155.541 | 153.687 | 157.471 |
+
+The plan's probe gave about 22, 30, 40, 75 and 175 fF at tt with the gate at 0 V. The wiring is
+95% of G0 and 62% of GB. Magic's extracted wiring capacitors are the same at every corner; the
+spread between corners comes from the device model and VVDD's bias. Every pin reads more at 0 V
+than at VDD: by 0.27 to 0.28 fF a unit on G0..G3 (the channel in inversion), and by 19.9 fF on
+GB, where VVDD also sits at code 15's drop. Frequency: `signoff sim signoff/rhogate.toml gate_cap
+--corner tt --at f_ac=1e5,1e7` (same commit) moved every figure by at most 4.3e-7 of itself at
+100 kHz and 4.1e-5 at 10 MHz against 1 MHz.
+
+## wake: wake-up in-rush (figure row wake)
+
+benches/wake.sp wakes the powered-down block: before the edge every gate is at VDD and VVDD is
+at 0 V, held there for the operating point by `.ic v(vvdd) = 0` without uic and let go at t = 0
+(the extracted net's other pieces, VVDD__*, follow through the wiring: in the tt run's initial
+solution every piece sits under 0.4 nV). On VVDD: the block's decap and a bench capacitor
+cload = 10 pF to VSS; no DC load. At 1 ns GB falls from VDD to 0 V. Four transients in one run:
+a 100 ps GB edge (fast) and a 40 ns one (slow), each with G0..G3 held at VDD (off) and with
+G0..G3 falling with GB on the same edge (on, code 15). For each it prints the peak current
+drawn from the VDD source, i_peak_CASE_ma, and t99_CASE_ns, the time from GB's VDD / 2 crossing
+to the last crossing of 99% of VVDD at the end of the run (30 ns after the edge, 20 time
+constants at ss); then t_fall_fast_ns, t_fall_slow_ns, c_load_pf, i_rush_limit_ma and
+dvdt_peak_slow_off_v_per_ns (for the second computation).
+
+The slow fall time: i_rush_limit_ma = 5 mA, five times the rail_drop row's 1 mA load. Probe runs
+of the slow, code-15 transient at ff, the largest in-rush (reltol 1e-4, 20 ps steps), gave
+5.84 / 5.27 / 4.82 / 4.45 / 3.65 mA at fall times of 30 / 35 / 40 / 45 / 60 ns; the deck runs
+the shortest under 5 mA, 40 ns, at every corner. From `signoff sim signoff/rhogate.toml wake
+--corner C -j 1` for C = tt, ss, ff, 2026-12-20, deck of commit 1dee983 (6192553 changes only
+its comments):
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| i_peak_fast_off_ma (mA), 100 ps, legs off | 13.786 | 8.173 | 23.390 |
+| t99_fast_off_ns (ns) | 5.717 | 9.156 | 3.490 |
+| i_peak_fast_on_ma (mA), 100 ps, code 15 | 17.196 | 10.234 | 29.088 |
+| t99_fast_on_ns (ns) | 4.641 | 7.428 | 2.832 |
+| i_peak_slow_off_ma (mA), 40 ns, legs off | 3.748 | 3.048 | 4.497 |
+| t99_slow_off_ns (ns) | 14.427 | 19.654 | 9.491 |
+| i_peak_slow_on_ma (mA), 40 ns, code 15 | 4.037 | 3.291 | 4.823 |
+| t99_slow_on_ns (ns) | 12.752 | 17.621 | 8.113 |
+| dvdt_peak_slow_off_v_per_ns (V/ns) | 0.1233 | 0.0940 | 0.1584 |
+
+Every corner's slow peak is under 5 mA; the least margin is ff with code 15, 4.823 mA (3.5%).
+The 40 ns holds for this load only: in the slow case the peak scales with the capacitance on
+VVDD. Code 15 draws 1.25 / 1.25 / 1.24 times the legs-off peak at tt / ss / ff on the fast edge,
+near the 79 / 64 = 1.23 of the units switched on. Against the plan's probe (14 mA at tt, 23 mA
+at ff, 2-4 ns), which had no bench load: with `--at cload=0` at tt the deck gives 13.64 mA and
+t99 = 3.88 ns; the 10 pF load adds 1% to the fast peak and 1.8 ns to t99 at tt.
+
+Tolerances: the tt and ff decks were run again under four settings (the .options line and the
+largest step replaced through rhogate.studies.settle_convergence's rewrite and run_deck, from a
+script that was not committed), 2026-12-20. Largest move of any figure against the tightest
+setting (reltol 1e-6, vntol 10 nV, abstol 0.1 pA, 10 ps): at tt -0.18% with the deck's own
+setting (reltol 1e-3, 100 ps; 54 CPU-s), -0.04% at reltol 1e-4 and 50 ps, -0.01% at 20 ps; at ff
+-0.55%, -0.11% and -0.02%. Every peak current lies within 0.02% of the tightest at every setting;
+only t99 moves. tests/test_wake.py runs the deck on the settle bench tests' stand-in (a
+conductance table switched at a gate's VDD / 2 crossing, 20 pF on VVDD), with 5 ps steps and
+reltol 1e-5 appended after the deck, against closed forms: each peak G VDD within 0.2%, each t99
+(C / G) ln(100) within 0.1%, the slope G VDD / C within 0.5%.
+
+## skew: code skew (figure row skew, tt)
+
+benches/skew.sp runs the extracted block in 24 transients of 12 ns, each from the DC operating
+point of its initial code, at a 0.5 mA DC load with the block's own decap. G0..G2 switch at 2 ns
+with 100 ps ramps and G3 at 2 ns plus the skew: 7 -> 8 aligned and with G3 late and early by 10,
+25, 50, 75, 100, 150, 200, 500 and 1000 ps; 15 -> 0 aligned and with G3 late and early by 0.5
+and 1 ns. Each case's waveforms go to a binary raw file. The post script rhogate/measure/skew.py
+reads them with spicelib and prints each step |V_final - V_initial| (V_initial is VVDD at the DC
+point, V_final its mean over the last ns) and, for each case, the excursion: the largest distance
+by which VVDD leaves [V_initial, V_final] after the first edge starts, and its side. skew_max_ps
+is the smaller of the late and early first crossings of the step on 7 -> 8, from PCHIP
+interpolation and brentq. From `signoff sim signoff/rhogate.toml skew --corner tt -j 1` of
+2026-12-20, commit 3a18349:
+
+| figure, tt | value |
+|---|---|
+| step 7 -> 8 / 15 -> 0 | 190.79 / 2904.70 uV |
+| excursion 7 -> 8, aligned | 184.98 uV |
+| 7 -> 8, G3 late 10 / 25 / 50 / 100 / 200 / 500 / 1000 ps | 230.75 / 265.98 / 323.85 / 430.51 / 621.13 / 1045.15 / 1432.92 uV |
+| 7 -> 8, G3 early at the same skews | 181.43 / 176.72 / 195.92 / 265.81 / 265.81 / 669.72 / 1057.34 uV |
+| skew_max_ps (late; early 45.3 ps) | 1.07 ps |
+| 15 -> 0, aligned / G3 late 0.5 and 1 ns / G3 early 0.5 and 1 ns | 298.67 / 104.59 / 196.20 uV |
+
+On 15 -> 0 the passing codes (8 and 7) lie inside the step, so what is left is the switching
+gates' own charge. The aligned 7 -> 8 excursion comes from the same charge: G3's 8-unit leg
+turning on pulls VVDD down by about 270 uV alone (the early cases), and G0..G2 turning off push
+it up. The aligned excursion is 5.8 uV inside the step, so skew_max_ps, about 1 ps, is
+interpolated between the runs at 0 and 10 ps: no practical driver holds it, and the datasheet
+says so. The plan's probe expected 1.6 mV with G3 1 ns late; the bench reads 1.43 mV.
+Tolerances: a convergence run at tt (a script that was not committed, through
+settle_convergence's rewrite and run_deck, 22 CPU-minutes) read every figure within 0.70 uV,
+and skew_max_ps within 0.11 ps, of reltol 1e-7 with 10 ps steps: reltol 1e-4 and 100 ps moved
+a figure by 18.1 uV, 1e-5 and 50 ps by 5.6 uV, the deck's 1e-6 and 20 ps by 0.70 uV. Tests:
+tests/test_skew_measure.py (raw files made by ngspice at test time), tests/test_skew_bench.py
+(the deck on an R C stand-in against the closed form: excursions within 1% or 5.5 uV, skew_max
+within 2 ps) and tests/test_skew_report.py.
+
+Not explained yet: the settle section above says VVDD "first dips 29 uV" on 7 -> 8 at tt in the
+settle bench, where this bench reads a dip of 185 uV beyond the step with aligned edges. The two
+benches drive the gates differently (the settle bench through its XSPICE register and a
+dac_bridge, one clock edge for all four gates; this one from four PWL sources). The settle bench
+was not run again to find the cause; it is a listed miss of this page.
 
 ## Planted faults that these rows catch
 

@@ -3,8 +3,9 @@
 The project checks every kind of bench figure that signoff does not simulate again. It compares
 each one, at one point, with a closed-form estimate or with a second simulation. The comparison
 is tight enough to catch a factor of 2, a swapped edge or a swapped sense. This page covers the
-four kinds that the cond, drop and leak benches print, the settle bench's t_settle and the snr
-bench's ratio_low_noise (rhogate-primitives: architecture, sections 3, 4 and 6). Each
+four kinds that the cond, drop and leak benches print, the settle bench's t_settle, the snr
+bench's ratio_low_noise and, in its last section, the integrator's figures of release 1.0 (load
+range, hot off current, gate capacitance, pulsed-load settling and droop, wake-up, code skew) (rhogate-primitives: architecture, sections 3, 4 and 6). Each
 comparison is at tt (1.2 V, 27 C) on the extracted netlists.
 
 | figure, tt | block figure | second figure | ratio | tolerance | made by, 2026-12-19 |
@@ -185,3 +186,72 @@ sigma / sqrt(2 x 29) = 13%. Three standard errors either side give 0.61 to 1.39,
 widened to a tolerance of 0.6 to 1.5. This still fails at half and at twice the second figure.
 It does not separate the 15 units of this step from the 7 of a 3 -> 4 step (sqrt(15/7) = 1.46).
 A check at that level needs more samples than signoff's 30.
+
+## The integrator's figures of release 1.0
+
+`make bench-report` also runs one module of rhogate/reports for each new kind of figure
+(architecture, section 11), each with its function check(folders), reading the same run
+folders. The figures below come from the benches' `signoff sim` runs named in each row, with
+the cond bench at tt (no samples) and the decap bench at tt beside them; the CI run's figures
+are printed by `make bench-report` in its log.
+
+| figure, tt | block figure | second figure | ratio | tolerance | made by, 2026-12-20 |
+|------------|--------------|---------------|-------|-----------|---------------------|
+| load at 100 mV, code 0, load_range.i_limit_c00_ma | 3.08841 mA | 0.1 V x G(0) = 0.1 V x 32.5146 mS = 3.25146 mA | 0.949853 | 0.9 to 1.1 | `signoff run signoff/rhogate.toml --only spec -j 2` (commit c51e297); `python3 -m rhogate.reports.load_range` |
+| drop at 2 mA, code 0, load_range.vdrop_2ma_c00_mv | 62.9257 mV | 2 mA / 32.5146 mS = 61.5108 mV | 1.023 | 0.99 to 1.10 | the same run |
+| off current at 125 C, leak.i_off_na (tt_temp_125) | 231.043 nA | 81 x 1 um x 2852.36 pA/um = 231.041 nA | 1.00001 | 0.95 to 1.05 | the same run; `python3 -m rhogate.reports.leak_hot` (unit deck rg_pmos_unit_off at 125 C) |
+| input capacitance, gate at 0 V, gate_cap.c_X_0v_ff | G0 21.482, G1 30.1829, G2 39.5594, G3 75.012, GB 175.461 fF | units x 1.20048 fF (the PSP card: channel 0.42949 + overlap 0.566337 + fringe 0.203 + gate to bulk 0.00165 fF) + wiring 20.4588 / 28.1359 / 35.4628 / 66.8071 / 107.899 fF = 21.6593 / 30.5369 / 40.2647 / 76.4109 / 184.729 fF | 0.991815 / 0.988409 / 0.982482 / 0.981692 / 0.949825 | 0.7 to 1.3, the pins in the order of their units, and each pin more at 0 V than at VDD | `signoff sim signoff/rhogate.toml gate_cap --corner tt` (commit 9688e8f); `python3 -m rhogate.reports.gate_cap` |
+| peak in-rush, 100 ps GB edge, legs off, wake.i_peak_fast_off_ma | 13.7856 mA | 64 x 210.705 uA = 13.4851 mA | 1.02228 | 0.85 to 1.15 | `signoff sim signoff/rhogate.toml wake --corner tt` (deck of 1dee983); `python3 -m rhogate.reports.wake` (unit deck rg_pmos_unit_sat) |
+| peak in-rush, 40 ns GB edge, legs off, wake.i_peak_slow_off_ma | 3.74793 mA | (20.2765 + 10) pF x 0.123264 V/ns = 3.73201 mA | 1.00427 | 0.95 to 1.10 | the same runs |
+| time to 99%, 100 ps GB edge, legs off, wake.t99_fast_off_ns | 5.71657 ns | 1.76305 + 3.29889 - 0.05 = 5.01193 ns | 1.14059 | 0.95 to 1.40 | the same runs |
+| excursion of 7 -> 8 with G3 1 ns late, skew.exc_c07_c08_g3_late_1000ps_uv | 1432.92 uV, below the step | 0.5 mA x (1/32.5146 mS - 1/36.1375 mS) x (1 - exp(-1 ns / 0.623612 ns)) = 1231.51 uV, below (passing code 0) | 1.16354 | 0.85 to 1.5, and the side | `signoff sim signoff/rhogate.toml skew --corner tt -j 1` (commit 3a18349); `python3 -m rhogate.reports.skew` |
+| the same, G3 1 ns early, skew.exc_c07_c08_g3_early_1000ps_uv | 1057.34 uV, above | 0.5 mA x (1/36.1375 - 1/40.2679 mS) x (1 - exp(-1 ns / 0.50354 ns)) - 0.5 mA x (1/36.1375 - 1/36.6525 mS) = 1030.01 uV, above (passing code 15) | 1.02653 | 0.85 to 1.5, and the side | the same runs |
+
+**Load range.** The chord conductance beta (VSG - |VT| - V/2), with VSG - |VT| = 0.76 V at tt,
+falls to 0.954 of its value between 31 and 100 mV and to 0.978 at 63 mV. The tolerances, 0.9 to
+1.1 and 0.99 to 1.10, fail at half, at twice, and with G(15) or the 1 mA drop taken in place of
+G(0). The hot off current is the 27 C check's i_off_check at 125 C, with its tolerance.
+
+**Gate capacitance: not the plan's drawn-area form.** The plan (architecture, section 11) and
+its issue ask for the kit's gate capacitance per unit area times W L times the units on the pin,
+plus the pin's extracted wiring. Computed that way, with the oxide capacitance from the PSP
+card's TOXO and the drawn W L, one unit gives 2.278 fF and GB reads 175.461 / 253.707 = 0.692,
+past the 0.7 end of the 30% tolerance (G0 to G3: 0.945, 0.923, 0.887, 0.882). The cause: the
+kit's card as the extracted netlist uses it (pre_layout = 0) shortens the length that its
+capacitance model takes to 24.9 nm of the drawn 130 nm, so the model gives about 1.03 fF a
+unit. The check therefore takes the PSP 103 terms, each parameter read by name from the card
+(sg13g2_moslv_parm.lib, with the corner factors of cornerMOSlv.lib mos_tt): channel
+eps0 EPSROXO WEcv LEcv / TOXO, overlap 2 eps0 EPSROXO WEcv LOV / TOXOVO, fringe 2 CFRW Wcv /
+1 um and gate to bulk CGBOVL Lcv / 1 um; a test holds these terms to PSP's own lp_cox, lp_cgov
+and lp_cfr from a tiny ngspice run within 1e-5. The drawn-area term is still printed
+(gate_cap_unit_drawn_ff). The channel term is an upper bound: poly depletion, the inversion
+layer and the card's quantum correction sit in series with the oxide, so the tt run reads 1.023
+to 1.056 fF a unit against 1.200. The wiring term is the netlist the bench ran on (cells.spice
+beside its run log; the same pin sums as build/extracted/rhogate_k4.spice). Two checks beside the
+ratio: the pins at 0 V rise in the order of their units (a G1 / G2 swap reads 1.295 and 0.750,
+inside 30%, and only the order catches it), and each pin reads more at 0 V than at VDD (swapped
+states).
+
+**Wake-up.** Fast peak: the unit deck holds the extracted rg_pmos_unit's gate and VVDD at 0 V
+and VDD at 1.2 V (VSG = VSD = VDD), through the bench report's unit_run: 210.705 uA. With a
+100 ps edge VVDD rises under 50 mV while GB falls, so the bias leg starts in saturation with VDD
+across it. Tolerance 0.85 to 1.15: the gate bus's R C slows the edge inside the array while VVDD
+already rises (lower), the bias leg's gate charge drawn from VDD during the edge adds up to about
+1 mA (higher), and the source wiring degenerates by a few mV (lower); half, twice, the code-15
+peak (1.27) and the slow edge's peak (0.28) fail. Slow peak: the current from VDD is the current
+into every capacitance on VVDD, so it is C dV/dt at every instant, with C the decap bench's
+20.2765 pF plus cload and dV/dt the largest slope of VVDD in the same transient: close to a
+charge balance, so it catches a unit, sense, load or edge taken wrong, not a model error;
+tolerance 0.95 to 1.10; the load left out (1.50) or counted twice (0.75) fails. Fast t99: the
+bias leg as a current source until VVDD reaches VDD - I_sat / G(0), then tau = C / G(0) to 1%;
+near the knee the device carries less than both asymptotes, so the block is slower; tolerance
+0.95 to 1.40; half, twice and a time to 90% (0.63) fail.
+
+**Code skew.** With G3 late the block passes through code 0 for the skew, so VVDD moves towards
+code 0's level with the decap's time constant through G(0): the excursion beyond V(7) is
+I (1/G(0) - 1/G(7)) (1 - exp(-t / tau)), tau = C / G(0). With G3 early it passes through code 15
+and the excursion is measured above V(8). At tt the two passing codes give magnitudes within 1%
+of each other (1231.5 and 1225 uV), so no ratio tolerance can tell the wrong passing code: the
+check also holds the side (below for late, above for early), and a test swaps the passing codes
+and fails on the side. The upper end, 1.5, allows the charge that G3's leg draws from VVDD, from
+an estimate with an assumed 10 fF/um2 (a comment in the module says so).
