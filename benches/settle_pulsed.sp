@@ -26,16 +26,19 @@
 * raw file settle_pulsed.raw and strobes VVDD at the end of every packet (m * tload + 1 ns, a
 * breakpoint of the load source, so a time point of the solver in every cycle). Strobe there, not
 * just before a packet: there VVDD carries the droop of the packet just drawn, which depends on
-* the code (about 17 mV from code 15 to code 0 at tt), while just before the next packet VVDD has
-* recovered for 9 ns, about 15 time constants of C / G, and is equal for every code to under
-* 0.1 uV, under this deck's vntol: no step could be read there (design review R3 found the
-* same). Each step is judged against the new code's periodic steady state, the strobe of the
+* the code (17.3 mV from code 15 to code 0 at tt), while just before the next packet VVDD has
+* recovered for 9 ns, 10 to 15 time constants of C / G, and the codes differ there by 0.06 uV
+* at tt and 8 uV at ss (one R and one C under the same packets), no more than the strobes'
+* solver noise of a few uV: no step could be read there (design review R3 found the same). Each step is judged against the new code's periodic steady state, the strobe of the
 * last load cycle of its code period, within 1% of the step; t_settle runs from the gate edge
 * to the first strobe after which every strobe of the period stays in the band, so its
 * resolution is one load cycle, 10 ns. It also prints droop_peak_mv, the largest VDD - VVDD.
 *
-* Tolerances (this deck's own; no other bench shares them): set by the convergence run of
-* `make settle-pulsed` (docs/benches.md, section settle_pulsed), starting from the settle deck's.
+* Tolerances (this deck's own; no other bench shares them): the settle deck's, kept after the
+* convergence run of `make settle-pulsed` (docs/settle/pulsed-full.txt): at tt and ff every step's
+* t_settle lay within 0.003 ns of reltol 1e-7 with 10 ps steps (the same strobe), the settled
+* strobes within 0.30 of the band of V_final; reltol 1e-4 with 50 ps steps read a small step as
+* not settled.
 .options reltol=1e-6 vntol=1e-7 abstol=1e-12 method=gear
 .param tstep_max = 20p
 
