@@ -3,8 +3,8 @@
 * Measures the settling of each code step under a clocked load (the requirement's "code-step
 * settling into a pulsed load current"; architecture, section 11), judged stroboscopically.
 * Load: a 100 MHz train of triangular charge packets from VVDD to VSS, 5 pC each over a 1 ns
-* base (0.5 ns rise, 0.5 ns fall, zero width: 10 mA peak), 0.5 mA mean; the decap is the block's
-* own. GB is at VSS (bias leg on). The block is fed from {vdd} by Vdd.
+* base (0.5 ns rise, 0.5 ns fall, a top 1 fs wide: 10 mA peak), 0.5 mA mean; the decap is the
+* block's own. GB is at VSS (bias leg on). The block is fed from {vdd} by Vdd.
 *
 * Codes, one a code period of 100 ns, forced by the bench (no LFSR):
 *   period     0   1   2   3   4   5
