@@ -17,7 +17,8 @@
 * through a dac_bridge with 100 ps edges, as in the settle bench.
 *
 * Phase. The load clock is the code clock times ten, from one clock as in use: a packet starts at
-* every code clock edge and every 10 ns between, so packet m runs from m * tload to m * tload + 1 ns.
+* every code clock edge and every 10 ns between, so packet m runs from m * tload to
+* m * tload + 1 ns.
 * The gate edge comes about 1.16 ns after the code clock edge (the adc_bridge's 1 ns, the
 * register's 101 ps, half the dac_bridge's 100 ps edge), 0.16 ns after the end of the packet
 * that starts with the code clock edge, while VVDD recovers from that packet's droop.
@@ -29,7 +30,8 @@
 * the code (17.3 mV from code 15 to code 0 at tt), while just before the next packet VVDD has
 * recovered for 9 ns, 10 to 15 time constants of C / G, and the codes differ there by 0.06 uV
 * at tt and 8 uV at ss (one R and one C under the same packets), no more than the strobes'
-* solver noise of a few uV: no step could be read there (design review R3 found the same). Each step is judged against the new code's periodic steady state, the strobe of the
+* solver noise of a few uV: no step could be read there (design review R3 found the same).
+* Each step is judged against the new code's periodic steady state, the strobe of the
 * last load cycle of its code period, within 1% of the step; t_settle runs from the gate edge
 * to the first strobe after which every strobe of the period stays in the band, so its
 * resolution is one load cycle, 10 ns. It also prints droop_peak_mv, the largest VDD - VVDD.
