@@ -1640,7 +1640,9 @@ def hookup_section(data):
             f"{with_unit(clock['resolution'], 'ns')}. Load a new code no more often than every "
             f"{clock['cycles']} load cycle{'s' if clock['cycles'] > 1 else ''} ({with_unit(period, 'ns')}, a code "
             f"clock of at most {fmt(1e3 / period, 3)} MHz). t_settle counts from the gate edge, so the delay "
-            "from the code register's clock to the gates comes on top.", "",
+            "from the code register's clock to the gates comes on top. In the bench the gate edge falls "
+            "between two packets of the load (benches/settle_pulsed.sp gives its phase); a gate edge inside a "
+            "packet was not run.", "",
             f"Gates: {', '.join(codes)} are active low. Code bit i = 1 drives Gi low (0 V) and turns the "
             f"2^i-unit leg on; code bit i = 0 holds Gi at VDD, its leg off. {BIAS} is at VSS in use (the "
             f"{weights[BIAS]}-unit bias leg always on) and at VDD for the off state, with "
