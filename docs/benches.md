@@ -636,6 +636,85 @@ GB, where VVDD also sits at code 15's drop. Frequency: `signoff sim signoff/rhog
 --corner tt --at f_ac=1e5,1e7` (same commit) moved every figure by at most 4.3e-7 of itself at
 100 kHz and 4.1e-5 at 10 MHz against 1 MHz.
 
+## settle_pulsed: code-step settling into a pulsed load (the project's row settling_pulsed)
+
+The requirement asks for code-step settling into a pulsed load current; the settle bench holds
+0.5 mA DC and serves the locked settling row, which keeps its held-load case. benches/
+settle_pulsed.sp runs the extracted block with the settle bench's header, decap and gate drive:
+a 10 MHz code clock loads forced codes into a d_dff bench register, starting at code 15, and
+the inverted outputs drive G0..G3 through a dac_bridge with 100 ps edges; GB is at VSS. The load
+is a 100 MHz train of triangular packets from VVDD to VSS: 5 pC over a 1 ns base (0.5 ns up,
+0.5 ns down; 10 mA peak), 0.5 mA mean. A packet starts at every code clock edge and every 10 ns
+between; the gate edge comes 1.158 ns after the clock edge, 0.16 ns after the end of that
+packet. The codes are 15 0 15 7 8 7, one every 100 ns. The short form, nper = 2 (the step
+15 -> 0, the worst step of the held-load bench), is the deck's default and what `signoff run`
+runs at tt for the row; `make settle-pulsed` runs nper = 6 at tt, ss and ff.
+
+The post script rhogate/measure/settle_pulsed.py reads settle_pulsed.raw with spicelib's RawRead
+and strobes VVDD at the end of every packet (a breakpoint of the load source) with numpy's
+interp; it uses the settle bench's clock(), gate_edge(), code_at(), worst() and figures().
+V_initial and V_final are the strobes of the last load cycle of the periods before and after the
+edge; the band is 1% of their difference, and a step under 10 uV fails. t_settle runs from the
+gate edge to the first strobe after which every strobe of the period stays in the band; if the
+strobe before the last is outside the band, t_settle is the rest of the period. It prints each
+step's figures, the worst step, droop_peak_mv (the largest VDD - VVDD of the run) and
+resolution_ns = 10: the figure's resolution is one load cycle.
+
+Why the end of a packet: there the strobe carries that packet's droop (17.3 mV between code 15
+and code 0 at tt). Just before the next packet the codes differ by 0.06 uV at tt and 8 uV at ss,
+within the solver's noise (design review R3 saw the same: the decap returns the load's charge
+within the cycle). So the bands are 9.06 to 179 uV, not the plan's 1 to 43 uV, which were those
+of the held load.
+
+From `make settle-pulsed` of 2026-12-20 on commit 46b6e02 (docs/settle/pulsed-full.txt, generated
+by rhogate/studies/settle_pulsed_full.py); dv and band in uV, t_settle in ns:
+
+| step | tt dv / band / t_settle | ss dv / band / t_settle | ff dv / band / t_settle |
+|---|---|---|---|
+| 15 -> 0 | -17257.7 / 172.577 / 9.84045 | -13628.3 / 136.283 / 9.84079 | -17910.2 / 179.102 / 9.84049 |
+| 0 -> 15 | +17257.7 / 172.577 / 9.84123 | +13628.3 / 136.283 / 9.84060 | +17910.2 / 179.102 / 9.84173 |
+| 15 -> 7 | -8801.68 / 88.0168 / 9.84151 | -7073.86 / 70.7386 / 9.84145 | -8884.90 / 88.849 / 9.83932 |
+| 7 -> 8 | +1141.60 / 11.416 / 9.84065 | +906.234 / 9.06234 / 9.83937 | +1181.92 / 11.8192 / 9.84199 |
+| 8 -> 7 | -1141.79 / 11.4179 / 9.83900 | -907.934 / 9.07934 / 9.84017 | -1183.53 / 11.8353 / 9.83900 |
+| t_settle_ns (worst step) | 9.84151 (15 -> 7) | 9.84145 (15 -> 7) | 9.84199 (7 -> 8) |
+| droop_peak_mv | 139.387 | 151.751 | 120.037 |
+
+Every step settles at the first strobe after its gate edge at every corner; the worst, 9.842 ns
+at ff, is against the limit of 50 ns. t_settle is thus set by the phase of the packets against
+the gate edge, not by R C: the bench does not run a gate edge falling inside a packet. The
+droop peaks at 151.8 mV at ss, above the 100 mV of the rail_drop row, whose limit is for a 1 mA
+DC load: no row judges it, and the datasheet gives it.
+
+### Tolerances: the convergence run
+
+`make settle-pulsed` runs the full form again at tt and at the corner that sets the worst figure
+(ff) under looser and tighter settings than the deck's (reltol 1e-6, vntol 0.1 uV, gear, 20 ps),
+through rhogate.studies.settle_convergence's run_deck:
+
+| setting | worst t_settle, tt / ff (ns) | strobe spread, tt / ff (of the band) | ngspice CPU, tt / ff (s) |
+|---|---|---|---|
+| reltol 1e-4, 50 ps | 49.842 / 98.842 | 0.33 / 3.78 | 333 / 312 |
+| reltol 1e-5, 50 ps | 9.842 / 9.842 | 0.92 / 0.64 | 311 / 325 |
+| reltol 1e-6, 20 ps (the deck's) | 9.8415 / 9.8420 | 0.30 / 0.14 | 780 / 792 |
+| reltol 1e-7, 10 ps | 9.8417 / 9.8420 | 0.044 / 0.034 | 1695 / 1701 |
+
+At reltol 1e-4 the settled strobes of 7 -> 8 and 8 -> 7 are too noisy for their band (8 -> 7
+reads 49.842 ns at tt, both read unsettled at ff). The deck's setting is within 0.003 ns of the
+tightest on every step. ss, which has the narrowest band (9.06 uV), was not in the convergence
+run; its own run at the deck's setting keeps the settled strobes within 0.23 of the band. Two
+runs of the same deck at tt gave strobe spreads of 0.276 and 0.053 of the band for 8 -> 7, with
+every printed figure equal to 6 digits; that was not looked into further.
+
+### Tests of the bench
+
+tests/test_settle_pulsed.py runs the deck on the settle bench tests' stand-in: each dv against
+the closed form R a tau (1 - e^(-b / 2 tau))^2 / (1 - e^(-T / tau)) within 20 uV, and t_settle at
+the first strobe; a step that never settles (20 nF) reads 98.84 ns. On raw files made at test
+time: the band at 0.98 and 1.02 of its width, the strobe before the last, unequal steps in both
+orders, 9.8 and 10.2 uV steps, missing, truncated or text raw files, a missing gate trace, and
+missing or garbled logs; the second computation at each end of its tolerances; the report
+generator's choice of the worst corner in both orders.
+
 ## wake: wake-up in-rush (figure row wake)
 
 benches/wake.sp wakes the powered-down block: before the edge every gate is at VDD and VVDD is

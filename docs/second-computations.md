@@ -232,6 +232,20 @@ ratio: the pins at 0 V rise in the order of their units (a G1 / G2 swap reads 1.
 inside 30%, and only the order catches it), and each pin reads more at 0 V than at VDD (swapped
 states).
 
+**Pulsed-load settling and droop.**
+
+| figure, tt | block figure | second figure | ratio | tolerance | made by, 2026-12-20 |
+|---|---|---|---|---|---|
+| t_settle of 15 -> 0, settle_pulsed.s01_c15_c00_t_settle_ns | 9.84045 ns | the first strobe at or after the gate edge (1.158 ns) + ln(100) x 20.2765 pF / 32.5146 mS (2.872 ns): the strobe at 11 ns, 9.842 ns | 0.999843 | 0.95 to 1.05 | `signoff sim signoff/rhogate.toml settle_pulsed --corner tt` (deck of f3e97ad), `... cond --corner tt --samples 0`, `... decap --corner tt`; rhogate.reports.settle_pulsed's check on the three folders |
+| peak droop, settle_pulsed.droop_peak_mv | 139.387 mV | scipy.signal.lsim of R = 1 / G(0) and C = 20.2765 pF under the same packets: 139.062 mV | 1.00233 | 0.97 to 1.06 | the same runs |
+
+t_settle: a strobe a cycle off reads 2 or 0.5, and timing from the clock edge 1.118. Since every
+step settles at its first strobe, a factor of 2 in R C is not caught here, only by the droop.
+Droop: the peak moves as R to the power 0.45; the triode G's sag at 140 mV adds at most 3% and
+the wiring 0.2%. The tolerance fails at half and twice, with R from G(15) (1.10), and without the
+decap (2.2). It was narrowed from 0.95 to 1.25 to 0.97 to 1.06 after the tt figure (1.0023) was
+seen, since the first let R from G(15) through.
+
 **Wake-up.** Fast peak: the unit deck holds the extracted rg_pmos_unit's gate and VVDD at 0 V
 and VDD at 1.2 V (VSG = VSD = VDD), through the bench report's unit_run: 210.705 uA. With a
 100 ps edge VVDD rises under 50 mV while GB falls, so the bias leg starts in saturation with VDD
