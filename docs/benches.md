@@ -223,8 +223,10 @@ A first-order R C settles to 1% in ln(100) R C. At tt the 7 -> 8 step reads 3.06
 ln(100) x 20.2765 pF / 36.653 mS = 2.547 ns, and 15 -> 0 reads 3.093 ns against
 ln(100) x 20.2765 pF / 32.515 mS = 2.872 ns (G from the cond bench, C from the decap bench,
 both at tt). The block is 8% to 20% slower than the lone R C: the switching gates put charge
-on VVDD through their overlap capacitance (at tt VVDD first dips 29 uV below its old level on
-the 7 -> 8 step, then rises), and the wiring lies between the legs and the decap. CI compares
+on VVDD through their overlap capacitance (at tt VVDD first dips 185.4 uV below its old level
+on the 7 -> 8 step, then rises 190.8 uV above it, in settle.dat of the tt run of `bash .ci/run`
+of 2026-12-20 on commit 3898c42; an earlier version of this page gave 29 uV, which that
+waveform does not show), and the wiring lies between the legs and the decap. CI compares
 the 7 -> 8 step with ln(100) R C in `make bench-report` (docs/second-computations.md).
 
 ### Tolerances: the convergence run (design review B2)
@@ -803,11 +805,9 @@ tests/test_skew_measure.py (raw files made by ngspice at test time), tests/test_
 (the deck on an R C stand-in against the closed form: excursions within 1% or 5.5 uV, skew_max
 within 2 ps) and tests/test_skew_report.py.
 
-Not explained yet: the settle section above says VVDD "first dips 29 uV" on 7 -> 8 at tt in the
-settle bench, where this bench reads a dip of 185 uV beyond the step with aligned edges. The two
-benches drive the gates differently (the settle bench through its XSPICE register and a
-dac_bridge, one clock edge for all four gates; this one from four PWL sources). The settle bench
-was not run again to find the cause; it is a listed miss of this page.
+The settle bench agrees: in settle.dat of its tt run in `bash .ci/run` of 2026-12-20 on commit
+3898c42, VVDD on the 7 -> 8 step (every gate edge from one clock edge) dips 185.4 uV below its
+old level, against this bench's 184.98 uV with aligned edges.
 
 ## Planted faults that these rows catch
 
