@@ -161,7 +161,7 @@ def test_pins_corners_and_loads(case):
     assert table_line(text, "GB")[2] == "gate of the 64-unit bias leg"
     assert "| ss | ss | 1.08 V | 125 C | wcs | wcs |" in text
     assert table_line(text, "settle")[1] == "0.5 mA"
-    assert table_line(text, "leak")[1] == "none (no .param iload in its deck)"
+    assert table_line(text, "leak")[1] == "no fixed DC load (no .param iload in its deck; its section says what it draws)"
     assert "The benches load VVDD with 0.5 to 1 mA DC." in text
 
 

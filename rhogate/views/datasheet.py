@@ -1196,7 +1196,7 @@ def load_table(data):
         if amps == "not run":
             text = "not in this run"
         elif amps is None:
-            text = "none (no .param iload in its deck)"
+            text = "no fixed DC load (no .param iload in its deck; its section says what it draws)"
         else:
             text = f"{amps * 1e3:g} mA"
             currents.append(amps)

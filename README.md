@@ -31,14 +31,15 @@ run, the leakage study, the bench report and the datasheet on it, the open items
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is signed off.
 `SIGNOFF OPEN` means that everything failing is on the pending list, which is not a sign-off.
 
-With the views, the tran_table bench and the datasheet in, `bash .ci/run` of 2026-12-20 on
-commit 6fb5c3d (on two cores) ended the sign-off run with `SIGNOFF PASS rhogate: 8 passed; not
-applicable: goals`. Every row of the specification is met on the extracted block at tt, ss and
-ff and over 30 mismatch samples, both stretch rows among them, with the project's own rows decap
-and table_agreement. The faults check caught all 11 planted faults. signoff/pending is empty:
-each of its rows, copied from the locked list of the specification's parts not yet built or met,
-was dropped when its part passed. docs/datasheet.md gives every figure of that run. No release
-has been cut, and `signoff run --release` has not been run.
+With the integrator's figures of release 1.0 in (load range, gate pins, pulsed-load settling,
+hot leakage, wake-up in-rush and code skew), `bash .ci/run` of 2026-12-20 on commit dd96350 (on
+two cores) ended the sign-off run with `SIGNOFF PASS rhogate: 8 passed; not applicable: goals`.
+Every row of the specification is met on the extracted block at tt, ss and ff and over 30
+mismatch samples, both stretch rows among them, with the project's own rows decap,
+table_agreement and settling_pulsed; the new figure rows are measured. The faults check caught
+all 11 planted faults. docs/datasheet.md gives every figure of that run. signoff/pending holds one
+row, `stretch:snr_reduction_circuit`: the circuit-level SNR reduction (architecture, section 12)
+is not measured yet, so no release can be cut, and `signoff run --release` has not been run.
 
 The leakage study (docs/leakage-study.md) runs in the same CI job after the sign-off run. It
 reproduces the trend of the randomization paper's SNR figure in the paper's additive form; the
@@ -102,7 +103,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `table-views` | writes the behavioural Verilog and Verilog-A views (docs/views.md) from the cond table at tt and the off current at tt and 27 C of the last `signoff run`; TABLE_COND, TABLE_LEAK and TABLE_RUN name other logs and their run. Not part of `views` or `check`: CI never rewrites the committed table |
 | `veriloga` | compiles the Verilog-A view with openvaf into build/veriloga/rhogate_k4.osdi |
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
-| `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md) |
+| `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md); and the integrator's figures: the load range, the off current at 125 C, the gate pins' capacitance, the pulsed-load settling and droop, the wake-up in-rush and the code skew, each against its second computation |
 | `snr-study` | the leakage study (docs/leakage-study.md) at 1e5 samples a sigma on the cond bench's tt table of the last `signoff run` (SNR_TABLE names another): Mangard's SNR against sigma for k = 2..6, literal and paper forms, closed form and sampled; fails on an estimate more than 3 standard errors from its closed form, or a trend rule that the plan predicts to hold and is not met on the closed form |
 | `snr-full` | the same study at 1e7 samples, where the sampled trend rules are judged too; writes docs/leakage/snr-1e7.txt and draws docs/img/snr_sigma.png |
 | `snr-plot` | docs/img/snr_sigma.png again from docs/leakage/snr-1e7.txt |

@@ -122,3 +122,61 @@ one 800 ns and one 2.1 us transient of the stand-in.
 
 On a machine where the Debian packages are not yet installed, the set-up part also downloads
 and installs them.
+
+## With the integrator's figures of release 1.0 (commit dd96350)
+
+Six new rows run their benches in the spec check: load_range, leak_hot (the leak deck at 125 C),
+gate_cap, settling_pulsed (the settle_pulsed bench's short form, tt only), wake and skew (tt
+only). Their cost on this machine, one ngspice thread a run, each measured by the engineer who
+built the bench on 2026-12-20 with other work on the machine:
+
+| bench | corners in CI | CPU a corner | how it was measured |
+|-------|---------------|--------------|---------------------|
+| load_range | tt, ss, ff | 13.0 / 15.9 / 14.1 CPU-s of ngspice, plus 1.1 to 1.6 CPU-s of post script | the run's deck run again alone (commit c51e297) |
+| leak at 125 C | tt, ss, ff | 1.9 CPU-s | the same |
+| gate_cap | tt, ss, ff | 20.0 / 16.3 / 26.1 CPU-s | `signoff sim ... gate_cap --corner C -j 1` under /usr/bin/time, extraction included (commit 9688e8f) |
+| settle_pulsed, short form | tt | 5.3 CPU-minutes (315.1 s user, 0.8 s system) | `signoff sim ... settle_pulsed --corner tt` under /usr/bin/time, extraction included (deck of f3e97ad) |
+| wake | tt, ss, ff | 49.3 / 50.1 / 50.2 CPU-s | `signoff sim ... wake --corner C -j 1` under /usr/bin/time, extraction included (deck of 1dee983) |
+| skew | tt | 6.1 CPU-minutes (368 CPU-s of ngspice) | wait4 of the deck's run in its convergence run (commit 3a18349) |
+
+About 16 CPU-minutes in all, of which settle_pulsed and skew at tt are 11.4. Their tests add
+about 1.5 minutes to pytest (test_settle_pulsed.py 18 to 33 s, test_skew_*.py 20 s,
+test_wake.py 11 s, test_load_range*.py and test_leak_hot.py 11 s, test_gate_cap_*.py 8 s, and the
+datasheet's tests grew to 132 cases, 15 to 30 s). `make check` also writes the datasheet of its
+run into build/datasheet (`make datasheet-check`, a few seconds), and `make bench-report` runs the
+new second computations (its unit decks for the wake and hot-leakage checks among them).
+
+`bash .ci/run` with CI=true on a fresh clone of commit dd96350, with an empty HOME and the packages
+already installed, pinned to cores 6 and 7 (`taskset -c 6,7`, the 2-core stand-in), on 2026-12-20.
+Other work used cores 0 to 5 for part of the time (the last ten minutes of `make settle-pulsed`'s
+convergence run, and one pytest run pinned to cores 0 to 5); signoff and make saw 8 cores.
+
+| part | command | 2 cores |
+|------|---------|---------|
+| set-up | `bash .ci/install` (packages already present) | 6 s |
+| build | `make gds spice` | 22 s |
+| tests | `python3 -m pytest -v tests` (1052 passed, 3 listed misses) | 3 min 7 s |
+| LFSR check, own layout check, views | `make lfsr-check`, `make layout-check`, `make views` | 2 s |
+| sign-off | `signoff run signoff/rhogate.toml`: spec 2192 s, faults 299 s (11 faults), drc 38 s, pex 26 s, lvs 6 s | 41 min 33 s |
+| leakage study | `make snr-study` | 2 s |
+| bench report | `make bench-report` (with the new second computations and their unit decks) | 8 s |
+| datasheet | `make datasheet-check` | 3 s |
+| whole | `bash .ci/run` | 45 min 23 s |
+
+The sign-off run ended in SIGNOFF PASS, and every ratio of the bench report was within its
+tolerance. The run exited 2 all the same: on dd96350 the pulsed bench's report
+docs/settle/pulsed-full.txt, which the datasheet reads, was not committed yet, and
+`make datasheet-check` failed on its absence, as it must. The report was committed after it;
+dd96350 and the commits after it differ in no bench deck but for comments.
+
+The spec check took 2192 s against 1744 s at 6fb5c3d: the new benches' 16 CPU-minutes on two
+cores, about 8 minutes of wall time. The whole run, 45 min 23 s, is the figure to plan with now:
+it leaves about 15 of the 60 minutes for the parts still to come (the transistor-level study's CI
+form, the wider LFSR, the leg-array family), each of which must bring its own CPU-minutes here
+first.
+
+Not in CI: `make settle-pulsed`, the pulsed bench's full form at tt, ss and ff (13.0 / 13.3 / 13.2
+CPU-minutes of ngspice's analysis time) and its convergence run, 117.6 CPU-minutes and 41 min 54 s
+of wall time in all on 2026-12-20 (docs/benches.md, section settle_pulsed); the convergence runs
+of the wake bench (28 CPU-minutes) and the skew bench (22 CPU-minutes), which were run from
+scripts that are not committed.

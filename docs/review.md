@@ -2,7 +2,7 @@
 
 The design review of the rhogate plan found eleven faults in it in its first round (O1 to O5,
 L1 to L3, B1 to B3), and five more in its second round on the benches, the LFSR, the leakage
-study, the views and the CI budget (N1 to N5). Each row below gives the test or run that answers
+study, the views and the CI budget (N1 to N5), and five in its third round (R1 to R5, below). Each row below gives the test or run that answers
 a finding today, or the part of the library that will bring that answer. A row says only what was run. "Open" means that nothing answers the finding yet.
 
 | finding | failing case in short | answered by | state |
@@ -23,3 +23,17 @@ a finding today, or the part of the library that will bring that answer. A row s
 | N3 | the hand-over views had no off state | Both views take GB: every gate at VDD is the off state, G_off = i_off / vdd = 3.15637e-06 mS at tt (i_off 3.78765 nA from the leak bench at 27 C), not code 0; GB at VDD with a code c > 0 gives G(c) - G(0) (docs/views.md). tests/test_views.py drives the Verilog view in Icarus through every code with GB low and high, the off state, and X and Z on each gate (a flagged output, valid = 0), against the table and G_OFF_MS read from the view; a copy that reads the off state as code 0 fails. The Verilog-A model compiled by openvaf gives i_off_na = 3.78764 nA in benches/leak.sp against the block's 3.78765 nA (limit: a factor of 2), and the cond deck on it reads the extracted tt table within 0 LSB at 6 printed digits (limit 0.25 LSB). | answered |
 | N4 | the settle short form could push CI past 60 minutes | The short form is one chained run of 8 code periods: forced 0 -> 15, 15 -> 0, 0 -> 7, 7 -> 8, then the LFSR seeded at 7 gives 8 -> 7, 7 -> 15 and 15 -> 14. Its tolerances are in the deck's own .options line; signoff/rhogate.toml has no [spice] section. One corner costs 8.5 CPU-minutes (`make settle-convergence` of 2026-12-20). `bash .ci/run` of 2026-12-20 took 23 min 39 s on the 2-core stand-in, with the spec check at 20 min 15 s (docs/ci-budget.md). `make settle-full` ran whole LFSR periods at every corner, and the short form's worst step bounds every step of the sequence (docs/benches.md). | answered |
 | N5 | signoff refuses a catch text that the clean run also prints | a clean `make lfsr-check` prints "lfsr: period 15 clocks, every bit 1 in 8 of 15 states" and no line starting FAIL (`tests/test_lfsr.py`, test_clean_run_never_prints_fail_period); the lfsr_tap entry says "FAIL period". In `signoff run signoff/rhogate.toml --only faults` of 2026-12-20 the unpatched command printed no "FAIL period" and the patched one did, and the item passed. | answered |
+
+## Round 3: release 1.0 figures, the transistor-level study, unpredictable codes, the family
+
+The design review's third round (architecture, sections 11 to 15) found five more faults in the
+plan, R1 to R5. This table says what answers each today; the parts of sections 12 to 14 are not
+built yet.
+
+| finding | failing case in short | answered by | state |
+|---------|-----------------------|-------------|-------|
+| R1 | the pulsed case and the circuit study would push CI far past 60 minutes | Each new bench's CPU-minutes a corner are in docs/ci-budget.md with the 2-core stand-in's total (section "With the integrator's figures of release 1.0": 45 min 23 s for `bash .ci/run` on commit dd96350). The pulsed case runs in CI at tt for the step 15 -> 0 only (the settle_pulsed bench's short form, nper = 2, about 5.3 CPU-minutes); `make settle-pulsed` runs every step at tt, ss and ff with its convergence run and writes docs/settle/pulsed-full.txt. The locked settling row keeps its held-load case. The circuit study's part (U and R in CI, the rest in `make sca-full`) is not built. | answered for the pulsed case; open for the circuit study |
+| R2 | an unmet stretch row cannot stand in signoff/pending under signoff's key | signoff/pending holds `stretch:snr_reduction_circuit`, a row of the locked list, with its reason; `signoff lock` passes with it, and CI prints it at the end of every run. The row is not measured yet (the circuit study is not built), so no release can be cut while it stands. | answered: `bash .ci/run` of 2026-12-20 on commit dd96350 (2-core stand-in) ended its sign-off run in `SIGNOFF PASS rhogate: 8 passed; not applicable: goals` and printed the row at its end (docs/ci-budget.md) |
+| R3 | the charge attacker measured the bench, not the header | the transistor-level study (architecture, section 12) is not built | open |
+| R4 | "hot leakage at each corner's own temperature" misses the worst case | the row leak_hot runs the leak deck at 125 C for the tt, ss and ff processes (figure row: measured, gates nothing); the datasheet's hot-leakage section prints every corner and the largest with its corner, beside the 27 C figures; `make bench-report` compares the tt figure at 125 C with 81 units' off current from the unit deck at 125 C. In `bash .ci/run` of 2026-12-20 on commit dd96350 the off current at 125 C read 231.0 / 47.85 / 1246 nA at tt / ss / ff (the largest at ff, 1.25 uA, 31 times the ff process at 27 C), and the bench report's ratio read 1.00001 (docs/datasheet.md, section Hot leakage at 125 C). | answered |
+| R5 | widening the LFSR breaks parts already built | the wider LFSR (architecture, section 13) is not built; the LFSR is still 4 bits wide | open |
