@@ -1,5 +1,5 @@
 """The datasheet generator on a trimmed copy of a signoff run folder, with made-up logs of the
-benches of the figure contract of issue 16 and a made-up report of make settle-pulsed: the
+benches of the integrator's figures of architecture, section 11 and a made-up report of make settle-pulsed: the
 datasheet and its plots, every row of the specification, the judgement of a row at and past its
 limit, the integrator's sections, and missing or garbled inputs, which must fail and write
 nothing"""
@@ -479,7 +479,7 @@ def test_a_configuration_whose_block_lacks_a_pin_fails(tmp_path, run, capsys):
           "--config", config)
 
 
-# -- the integrator's sections (the figure contract of issue 16) -----------------------------
+# -- the integrator's sections (the integrator's figures of architecture, section 11) -----------------------------
 
 def test_the_gate_pins_of_the_case(case):
     _, text = case
@@ -693,7 +693,7 @@ def test_a_configuration_without_a_row_of_the_contract_fails(tmp_path, run, caps
     config = tmp_path / "config.toml"
     config.write_text((ROOT / datasheet.CONFIG).read_text().replace(
         'figure = "wake.i_peak_fast_off_ma"', 'figure = "wake.i_peak_fast_on_ma"'))
-    fails(tmp_path, run, capsys, "no row wake of figure wake.i_peak_fast_off_ma (the figure contract of issue 16)",
+    fails(tmp_path, run, capsys, "no row wake of figure wake.i_peak_fast_off_ma (the integrator's figures of architecture, section 11)",
           "--config", config)
 
 

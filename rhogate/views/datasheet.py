@@ -14,7 +14,7 @@ its judgement of each binding row), spec/values.csv (every row's value at each c
 sample and condition) and the run logs spec/BENCH/CASE/run.log and post.log: the cond table at
 each corner and in each mismatch sample, the off current, the settle bench's steps and its
 settle.dat at tt, the snr bench's figures, the decap, each bench's load from its deck (run.sp),
-and the benches of the figure contract of issue 16 (architecture, section 11): load_range, the
+and the benches of the integrator's figures of architecture, section 11: load_range, the
 leak deck at 125 C, gate_cap, settle_pulsed, wake and skew. From the project it reads the
 configuration and its included locked limits (corners, rows, benches, the block's ports), the
 leakage study's 1e7 report, the committed report of `make settle-pulsed`, the circuit-level SNR
@@ -80,14 +80,14 @@ LSEED = 1                       # the LFSR's sequence is given from seed 0...01
 LOAD_LINE = re.compile(r"\.param\s+iload\s*=\s*(\S+)\s*$", re.IGNORECASE)
 STEP_FIGURE = re.compile(r"s(\d+)_c(\d+)_c(\d+)_(dv_uv|band_uv|t_settle_ns)")
 RULE_LINE = re.compile(r"rule (falls|meet) (literal|paper) (closed form|sampled): (met|not met)\b(.*)")
-# The committed report of `make settle-pulsed` (the figure contract of issue 16) and the
+# The committed report of `make settle-pulsed` (the integrator's figures of architecture, section 11) and the
 # project's open items, where the circuit-level SNR row stands
 PULSED_REPORT = "docs/settle/pulsed-full.txt"
 PENDING = "signoff/pending"
 SNR_CIRCUIT_KEY = "stretch:snr_reduction_circuit"
 REPORT_HEADER = re.compile(r"#\s*(generator|command|run|date)\s*[:=]\s*(.+)", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-# The rows of the figure contract of issue 16 and their figures
+# The rows of the integrator's figures of architecture, section 11 and their figures
 CONTRACT_ROWS = {"load_range": "load_range.i_limit_c00_ma", "leak_hot": "leak.i_off_na",
                  "gate_cap": "gate_cap.c_gb_0v_ff", "settling_pulsed": "settle_pulsed.t_settle_ns",
                  "wake": "wake.i_peak_fast_off_ma", "skew": "skew.exc_c07_c08_g3_late_1000ps_uv"}
@@ -659,14 +659,14 @@ def loads(run, config):
     return found
 
 
-# -- the integrator's figures (the figure contract of issue 16; architecture, section 11) ---
+# -- the integrator's figures (architecture, section 11) ---
 
 def contract_row(config, name):
     """The contract's row of that name, which must have the contract's figure."""
     rows = [row for row in config["rows"] if row["name"] == name]
     if len(rows) != 1 or rows[0]["figure"] != CONTRACT_ROWS[name]:
         raise DatasheetError(f"{display(config['path'])}: no row {name} of figure {CONTRACT_ROWS[name]} "
-                             "(the figure contract of issue 16)")
+                             "(the integrator's figures of architecture, section 11)")
     return rows[0]
 
 

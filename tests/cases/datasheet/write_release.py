@@ -1,5 +1,5 @@
 """Writes the made-up parts of the datasheet's test case for the benches of the figure contract
-of issue 16 (architecture, section 11), for tests/test_datasheet.py (run from the repository's
+of architecture, section 11, for tests/test_datasheet.py (run from the repository's
 root: python3 tests/cases/datasheet/write_release.py).
 
 Not a simulation: none of these benches had run when the case was written. The figures are

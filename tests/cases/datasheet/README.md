@@ -2,7 +2,7 @@
 
 run/ is a trimmed copy of the parts of a `signoff run signoff/rhogate.toml` folder that
 `python3 -m rhogate.views.datasheet` reads, from the run of `bash .ci/run` of 2026-12-20 on
-commit d98c7d1, with made-up logs of the benches of the figure contract of issue 16 added.
+commit d98c7d1, with made-up logs of the benches of the integrator's figures of architecture, section 11 added.
 
 ## Copied from the run
 
@@ -27,7 +27,7 @@ Nothing below comes from a simulation.
   over the two 10 ns windows whose means give V_initial and V_final and the first 10 ns after
   the clock edge. The datasheet measures the step on it at post.log's t_settle to the printed
   digit. The run's own waveform is not committed.
-- The benches of the figure contract of issue 16, which had not run when this case was written,
+- The benches of the integrator's figures of architecture, section 11, which had not run when this case was written,
   written by write_release.py in this folder (`python3 tests/cases/datasheet/write_release.py`),
   with plausible values near the probe figures of *rhogate-primitives: architecture*, section 11:
   - spec/load_range/CORNER/run.log and post.log, spec/gate_cap/CORNER/run.log,
