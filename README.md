@@ -32,8 +32,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rhogate.toml` is si
 `SIGNOFF OPEN` means that everything failing is on the pending list, which is not a sign-off.
 
 With the integrator's figures of release 1.0 in (load range, gate pins, pulsed-load settling,
-hot leakage, wake-up in-rush and code skew), `bash .ci/run` of 2026-12-20 on commit dd96350 (on
-two cores) ended the sign-off run with `SIGNOFF PASS rhogate: 8 passed; not applicable: goals`.
+hot leakage, wake-up in-rush and code skew), `bash .ci/run` of 2026-12-20 on commit 19afc98 (on
+eight cores; on two cores, commit dd96350 with the same decks took 45 min 23 s) ended the
+sign-off run with `SIGNOFF PASS rhogate: 8 passed; not applicable: goals` and exited 0.
 Every row of the specification is met on the extracted block at tt, ss and ff and over 30
 mismatch samples, both stretch rows among them, with the project's own rows decap,
 table_agreement and settling_pulsed; the new figure rows are measured. The faults check caught

@@ -180,3 +180,12 @@ CPU-minutes of ngspice's analysis time) and its convergence run, 117.6 CPU-minut
 of wall time in all on 2026-12-20 (docs/benches.md, section settle_pulsed); the convergence runs
 of the wake bench (28 CPU-minutes) and the skew bench (22 CPU-minutes), which were run from
 scripts that are not committed.
+
+**8 cores.** `bash .ci/run` with CI=true on a fresh clone of commit 19afc98 (the same decks as
+dd96350, with the pulsed bench's report committed), with an empty HOME, on 8 cores with nothing
+else running, on 2026-12-20: exit 0 in 30 min 46 s. Its parts: set-up 6 s, build 34 s, tests
+4 min 16 s (1052 passed, 3 listed misses), LFSR check, layout check and views 3 s, sign-off
+25 min 30 s (spec 1324 s, faults 204 s, drc 27 s, pex 13 s), leakage study 2 s, bench report
+10 s, datasheet 5 s. On 8 cores the spec check waits on its longest runs, the settle bench's
+three corners (about 13 CPU-minutes each) beside the pulsed and skew benches at tt.
+
