@@ -23,6 +23,10 @@ class FigureError(Exception):
     """An ngspice log whose figure lines cannot be read."""
 
 
+class RawError(Exception):
+    """An ngspice raw file that cannot be read."""
+
+
 def spice_number(text):
     """A SPICE number such as 1u, 0.13u, 1e15 or 1meg, or None when it is not one."""
     match = NUMBER.fullmatch(text.strip().lower())
@@ -82,3 +86,36 @@ def print_figures(figures, who, digits=6):
             problems.append(f"{name} is {value}")
             print(f"{who}: FAIL {name} is {value}", file=sys.stderr)
     return problems
+
+
+def read_raw(path, traces):
+    """The axis (time, or a DC sweep's source) and the named traces of a binary raw file that
+    ngspice wrote, read by spicelib's RawRead with dialect "ngspice", as numpy float arrays by name,
+    the axis under "axis". A missing file, a file that spicelib cannot read, a missing trace, or a
+    trace of another length than the axis raises RawError naming the path. The callers judge the
+    values (finite, rising) themselves, each by its own rules."""
+    import numpy as np
+    from spicelib import RawRead
+
+    if not os.path.isfile(path):
+        raise RawError(f"{path}: no such file")
+    try:
+        # the traces are named, since without traces_to_read spicelib 1.6.4 finds no axis
+        raw = RawRead(str(path), traces_to_read=list(traces), dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        if not names:
+            raise RawError(f"{path}: not readable as an ngspice raw file (no trace in it)")
+        missing = [name for name in traces if name not in names]
+        if missing:
+            raise RawError(f"{path}: no trace {', '.join(missing)} among {', '.join(names)}")
+        columns = {"axis": np.asarray(raw.get_axis(), dtype=float)}
+        for name in traces:
+            columns[name] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+    except RawError:
+        raise
+    except Exception as error:  # spicelib raises many kinds on a damaged file; each is a failure
+        raise RawError(f"{path}: not readable as an ngspice raw file ({type(error).__name__}: {error})") from None
+    for name, values in columns.items():
+        if len(values) != len(columns["axis"]):
+            raise RawError(f"{path}: {name} has {len(values)} points, the axis {len(columns['axis'])}")
+    return columns

@@ -299,13 +299,13 @@ def test_truncated_raw_fails(tmp_path):
     write_synthetic(tmp_path, [15, 0], [V0, V0 + DV])
     raw = tmp_path / settle_pulsed.RAW
     raw.write_bytes(raw.read_bytes()[:-4000])
-    post_fails(tmp_path, "not a raw file")
+    post_fails(tmp_path, "not readable as an ngspice raw file")
 
 
 def test_text_in_place_of_raw_fails(tmp_path):
     write_synthetic(tmp_path, [15, 0], [V0, V0 + DV])
     (tmp_path / settle_pulsed.RAW).write_text("this is not a raw file\n")
-    post_fails(tmp_path, "not a raw file")
+    post_fails(tmp_path, "not readable as an ngspice raw file")
 
 
 def test_raw_without_a_gate_fails(tmp_path):

@@ -27,9 +27,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
-from spicelib import RawRead
 
-from rhogate.spice import print_figures
+from rhogate.spice import RawError, print_figures, read_raw as ngspice_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = "signoff/rhogate.limits.toml"
@@ -69,23 +68,11 @@ def read_sweep(path):
     """Load in A and drop VDD - VVDD in V of one sweep's raw file, as numpy arrays. The file must be
     there and readable as an ngspice raw file, with the sweep, v(vdd) and v(vvdd) of equal length,
     at least MIN_POINTS points, every value finite, and the load rising from point to point."""
-    if not os.path.isfile(path):
-        raise LoadRangeError(f"{path}: no such file")
     try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        if not names:
-            raise LoadRangeError(f"{path}: not readable as an ngspice raw file (no trace in it)")
-        missing = [name for name in (SWEEP, VDD, VVDD) if name not in names]
-        if missing:
-            raise LoadRangeError(f"{path}: no trace {', '.join(missing)} among {', '.join(names)}")
-        load, vdd, vvdd = (np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in (SWEEP, VDD, VVDD))
-    except LoadRangeError:
-        raise
-    except Exception as error:  # spicelib raises many kinds on a damaged file
-        raise LoadRangeError(f"{path}: not readable as an ngspice raw file ({type(error).__name__}: {error})") from None
-    if not len(load) == len(vdd) == len(vvdd):
-        raise LoadRangeError(f"{path}: traces of {len(load)}, {len(vdd)} and {len(vvdd)} points")
+        columns = ngspice_raw(path, (SWEEP, VDD, VVDD))
+    except RawError as error:
+        raise LoadRangeError(str(error)) from None
+    load, vdd, vvdd = (columns[name] for name in (SWEEP, VDD, VVDD))
     if len(load) < MIN_POINTS:
         raise LoadRangeError(f"{path}: {len(load)} points, fewer than {MIN_POINTS}")
     for name, values in ((SWEEP, load), (VDD, vdd), (VVDD, vvdd)):

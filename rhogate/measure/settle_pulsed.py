@@ -30,10 +30,9 @@ import os
 import sys
 
 import numpy as np
-from spicelib import RawRead
 
 from rhogate.measure import settle
-from rhogate.spice import FigureError, print_figures, read_figures
+from rhogate.spice import FigureError, RawError, print_figures, read_figures, read_raw as ngspice_raw
 
 RAW = "settle_pulsed.raw"
 TRACES = ["v(vdd)", "v(vvdd)", "v(g0)", "v(g1)", "v(g2)", "v(g3)"]
@@ -48,22 +47,11 @@ def read_raw(path):
     """time and TRACES of an ngspice binary raw file, by name, as numpy arrays. Every trace must
     be there with finite values, time must never fall, and of samples at the same time the last
     stands."""
-    if not os.path.isfile(path):
-        raise PulsedError(f"{path}: no such file")
     try:
-        raw = RawRead(path, traces_to_read=TRACES, dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        missing = [name for name in TRACES if name not in names]
-        if missing:
-            raise PulsedError(f"{path}: no trace {', '.join(missing)} among {', '.join(names)}")
-        columns = {"time": np.asarray(raw.get_axis(), dtype=float)}
-        for name in TRACES:
-            columns[name] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
-    except PulsedError:
-        raise
-    except Exception as error:  # spicelib's errors on a garbled file are of many kinds
-        raise PulsedError(f"{path}: not a raw file that spicelib reads as ngspice's: "
-                          f"{type(error).__name__}: {error}") from None
+        columns = ngspice_raw(path, TRACES)
+    except RawError as error:
+        raise PulsedError(str(error)) from None
+    columns["time"] = columns.pop("axis")
     time = columns["time"]
     if len(time) < 2:
         raise PulsedError(f"{path}: fewer than two samples")

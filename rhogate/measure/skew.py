@@ -38,9 +38,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.interpolate import PchipInterpolator, interp1d
 from scipy.optimize import brentq
-from spicelib import RawRead
 
-from rhogate.spice import print_figures
+from rhogate.spice import RawError, print_figures, read_raw as ngspice_raw
 
 TRACES = ["v(vdd)", "v(vvdd)", "v(g0)", "v(g1)", "v(g2)", "v(g3)"]
 BITS = 4
@@ -100,21 +99,11 @@ def cases():
 def read_raw(path):
     """time and TRACES of a binary raw file that ngspice wrote, as numpy arrays by name. The
     file must hold every trace, at least MIN_POINTS samples, finite values and a rising time."""
-    if not os.path.isfile(path):
-        raise SkewError(f"{path}: no such file")
     try:
-        raw = RawRead(path, traces_to_read=TRACES, dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        missing = [name for name in TRACES if name not in names]
-        if missing:
-            raise SkewError(f"{path}: no trace {', '.join(missing)} (traces: {', '.join(names)})")
-        waves = {"time": np.abs(np.asarray(raw.get_axis(), dtype=float))}
-        for name in TRACES:
-            waves[name] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
-    except SkewError:
-        raise
-    except Exception as error:  # spicelib raises many kinds on a garbled file; each is a failure
-        raise SkewError(f"{path}: not a readable ngspice raw file ({type(error).__name__}: {error})") from None
+        waves = ngspice_raw(path, TRACES)
+    except RawError as error:
+        raise SkewError(str(error)) from None
+    waves["time"] = np.abs(waves.pop("axis"))
     time = waves["time"]
     if len(time) < MIN_POINTS:
         raise SkewError(f"{path}: {len(time)} samples, fewer than {MIN_POINTS}")
