@@ -46,21 +46,21 @@ def test_time_constant():
     (0.127 ns) is far out."""
     y, lead, t = step_response(0.0, 1.0)
     k = 80
-    assert -t[k] / np.log(1 - y[lead + k]) == pytest.approx(TAU_PLAN, rel=1e-3)
+    assert -t[k] / np.log(1 - y[lead + k]) == pytest.approx(TAU_PLAN, rel=1e-3, abs=0)
 
 
 def test_falling_step():
     """A step from 1 mA down to 0: exp(-k dt / tau) of 1 mA k samples later, within 1e-15 A."""
     y, lead, t = step_response(1e-3, 0.0)
     tau = 1.0 / (2 * np.pi * F3DB_HZ)
-    assert np.all(y[:lead + 1] == pytest.approx(1e-3, rel=1e-14))
+    assert np.all(y[:lead + 1] == pytest.approx(1e-3, rel=1e-14, abs=0))
     assert np.max(np.abs(y[lead:] - 1e-3 * np.exp(-t / tau))) < 1e-15
 
 
 def test_constant_passes_unchanged():
     """The filter starts in the steady state of x[0]: a constant trace passes unchanged."""
     x = np.full(1000, 3.7e-3)
-    assert lowpass_200mhz(x, DT) == pytest.approx(x, rel=1e-14)
+    assert lowpass_200mhz(x, DT) == pytest.approx(x, rel=1e-14, abs=0)
 
 
 def test_rows_filtered_apart():
@@ -79,7 +79,7 @@ def test_filtered_charge_is_kept():
     x = triangle(t, 1e-9, 2e-9, 3e-9, 2e-3)
     raw = features(cut_cycles(t, x, [0.0], PERIOD, DT), DT)["charge"][0]
     filtered = features(cut_cycles(t, lowpass_200mhz(x, DT), [0.0], PERIOD, DT), DT)["charge"][0]
-    assert filtered == pytest.approx(raw, rel=3e-4)
+    assert filtered == pytest.approx(raw, rel=3e-4, abs=0)
     assert filtered < raw
 
 
@@ -173,7 +173,7 @@ def test_charge_of_a_triangle():
     t = grid(1)
     x = 0.5e-3 + triangle(t, 1e-9, 2e-9, 3e-9, 2e-3)
     charge = features(cut_cycles(t, x, [0.0], PERIOD, DT), DT)["charge"]
-    assert charge == pytest.approx([7e-12], rel=1e-12)
+    assert charge == pytest.approx([7e-12], rel=1e-12, abs=0)
 
 
 def spikes(t, first, second):
@@ -189,11 +189,11 @@ def test_peak_and_minimum_in_both_orders():
     peaks = np.where(base, spikes(t, 3e-3, 2e-3), spikes(t - PERIOD, 2.5e-3, 4e-3))
     dips = np.where(base, spikes(t, -1.2e-3, -0.8e-3), spikes(t - PERIOD, -0.7e-3, -1.1e-3))
     found = features(cut_cycles(t, peaks, [0.0, PERIOD], PERIOD, DT), DT)
-    assert found["peak"] == pytest.approx([3.5e-3, 4.5e-3], rel=1e-12)
-    assert found["minimum"] == pytest.approx([0.5e-3, 0.5e-3], rel=1e-12)
+    assert found["peak"] == pytest.approx([3.5e-3, 4.5e-3], rel=1e-12, abs=0)
+    assert found["minimum"] == pytest.approx([0.5e-3, 0.5e-3], rel=1e-12, abs=0)
     found = features(cut_cycles(t, dips, [0.0, PERIOD], PERIOD, DT), DT)
-    assert found["minimum"] == pytest.approx([-0.7e-3, -0.6e-3], rel=1e-12)
-    assert found["peak"] == pytest.approx([0.5e-3, 0.5e-3], rel=1e-12)
+    assert found["minimum"] == pytest.approx([-0.7e-3, -0.6e-3], rel=1e-12, abs=0)
+    assert found["peak"] == pytest.approx([0.5e-3, 0.5e-3], rel=1e-12, abs=0)
 
 
 def test_time_feature_is_the_samples():

@@ -70,7 +70,7 @@ def test_noise_sd_adds_to_the_noise():
     noise 0.34) with noise_sd = 0.3 has noise 0.34 + 0.09 = 0.43 (0.64 if it were added as
     noise_sd)."""
     y, ids, prob, classes = small_case()
-    assert snr(y, ids, prob, classes, noise_sd=0.3) == pytest.approx(0.49 / 0.43, rel=1e-12)
+    assert snr(y, ids, prob, classes, noise_sd=0.3) == pytest.approx(0.49 / 0.43, rel=1e-12, abs=0)
 
 
 def test_cell_order_does_not_matter():
@@ -82,8 +82,8 @@ def test_cell_order_does_not_matter():
     order = np.random.default_rng(3).permutation(len(CELLS))
     prob, rising = np.empty_like(PROB), np.empty_like(RISING)
     prob[order], rising[order] = PROB, RISING
-    assert snr(y, order[ids], prob, rising) == pytest.approx(reference, rel=1e-12)
-    assert snr(y, ids, PROB, 8 - RISING) == pytest.approx(reference, rel=1e-12)
+    assert snr(y, order[ids], prob, rising) == pytest.approx(reference, rel=1e-12, abs=0)
+    assert snr(y, ids, PROB, 8 - RISING) == pytest.approx(reference, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("spread_u, spread_r", [(0.5, 3.0), (3.0, 0.5)])
@@ -107,15 +107,15 @@ def test_setups_in_both_orders(spread_u, spread_r):
 
 def test_weighting_by_cells():
     """Class 0 is cell 0 (p = 0.5, mean 0); class 1 is cell 1 (p = 0.4, mean 1) and cell 2
-    (p = 0.1, mean 3); each cell has two cycles, mean -+ 0.1, so v_c = 0.02. By hand:
+    (p = 0.1, mean 3); each cell has two cycles, mean -+ 0.1, so v_c = 0.02. Worked out here:
     m_1 = (0.4 x 1 + 0.1 x 3) / 0.5 = 1.4, M = 0.7, signal = 0.5 x 0.49 + 0.5 x 0.49 = 0.49;
     noise = 0.02 + 0.4 x 0.4^2 + 0.1 x 1.6^2 = 0.02 + 0.064 + 0.256 = 0.34; SNR = 0.49 / 0.34.
     Equal weights of the cells (m_1 = 2) would give signal 1 and noise 0.52."""
     ids = np.array([0, 0, 1, 1, 2, 2])
     y = np.array([-0.1, 0.1, 0.9, 1.1, 2.9, 3.1])
     prob, classes = [0.5, 0.4, 0.1], [0, 1, 1]
-    assert snr(y, ids, prob, classes) == pytest.approx(0.49 / 0.34, rel=1e-12)
-    assert snr(y, ids, prob, classes) != pytest.approx(1.0 / 0.52, rel=0.1)
+    assert snr(y, ids, prob, classes) == pytest.approx(0.49 / 0.34, rel=1e-12, abs=0)
+    assert snr(y, ids, prob, classes) != pytest.approx(1.0 / 0.52, rel=0.1, abs=0)
 
 
 def test_two_dimensional_is_per_column():
@@ -125,14 +125,14 @@ def test_two_dimensional_is_per_column():
     together = snr(columns, ids, PROB, HAMMING)
     assert together.shape == (2,)
     for j in range(2):
-        assert together[j] == pytest.approx(snr(columns[:, j], ids, PROB, HAMMING), rel=1e-12)
+        assert together[j] == pytest.approx(snr(columns[:, j], ids, PROB, HAMMING), rel=1e-12, abs=0)
 
 
 def test_a_cell_of_probability_zero_is_left_out():
     """A cell of probability 0 may have one cycle or none; its cycles weigh nothing."""
     ids = np.array([0, 0, 1, 1, 2, 2, 3])
     y = np.array([-0.1, 0.1, 0.9, 1.1, 2.9, 3.1, 100.0])
-    assert snr(y, ids, [0.5, 0.4, 0.1, 0.0], [0, 1, 1, 1]) == pytest.approx(0.49 / 0.34, rel=1e-12)
+    assert snr(y, ids, [0.5, 0.4, 0.1, 0.0], [0, 1, 1, 1]) == pytest.approx(0.49 / 0.34, rel=1e-12, abs=0)
 
 
 # -- inputs that must fail ------------------------------------------------------------------
@@ -200,7 +200,7 @@ def test_garbled_inputs(change, message):
 def test_probabilities_just_inside_their_limit():
     """cell_prob summing to 1 + 0.5e-9 passes (the limit is 1e-9) and is scaled to 1."""
     y, ids, _, classes = small_case()
-    assert snr(y, ids, [0.5, 0.4, 0.1 + 0.5e-9], classes) == pytest.approx(0.49 / 0.34, rel=1e-8)
+    assert snr(y, ids, [0.5, 0.4, 0.1 + 0.5e-9], classes) == pytest.approx(0.49 / 0.34, rel=1e-8, abs=0)
 
 
 def test_no_spread_at_all():
@@ -241,10 +241,10 @@ def loop_case(columns):
 def test_jackknife_against_the_loop(noise_sd):
     y, ids, prob, classes = loop_case(5)
     fast = jackknife_se(y, ids, prob, classes, noise_sd)
-    assert fast == pytest.approx(jackknife_loop(y, ids, prob, classes, noise_sd), rel=1e-12)
+    assert fast == pytest.approx(jackknife_loop(y, ids, prob, classes, noise_sd), rel=1e-12, abs=0)
     single = jackknife_se(y[:, 2], ids, prob, classes, noise_sd)
     assert isinstance(single, float)
-    assert single == pytest.approx(jackknife_loop(y[:, 2], ids, prob, classes, noise_sd), rel=1e-12)
+    assert single == pytest.approx(jackknife_loop(y[:, 2], ids, prob, classes, noise_sd), rel=1e-12, abs=0)
 
 
 def test_jackknife_of_the_best_column_against_the_loop():
@@ -255,7 +255,7 @@ def test_jackknife_of_the_best_column_against_the_loop():
              for i in range(len(ids))}
     assert len(picks) > 1
     fast = jackknife_se(y, ids, prob, classes, 0.1, best=True)
-    assert fast == pytest.approx(jackknife_loop(y, ids, prob, classes, 0.1, best=True), rel=1e-12)
+    assert fast == pytest.approx(jackknife_loop(y, ids, prob, classes, 0.1, best=True), rel=1e-12, abs=0)
 
 
 def test_jackknife_against_the_spread_over_seeds():
@@ -347,8 +347,8 @@ def test_floor_is_the_shuffled_snr():
     y, ids, prob, classes = loop_case(6)
     shuffled = ids[np.random.default_rng(5).permutation(len(ids))]
     expected = snr(y, shuffled, prob, classes, 0.2)
-    assert floor(y, ids, prob, classes, 0.2, seed=5) == pytest.approx(expected, rel=1e-15)
-    assert floor(y, ids, prob, classes, 0.2, seed=5, best=True) == pytest.approx(expected.max(), rel=1e-15)
+    assert floor(y, ids, prob, classes, 0.2, seed=5) == pytest.approx(expected, rel=1e-15, abs=0)
+    assert floor(y, ids, prob, classes, 0.2, seed=5, best=True) == pytest.approx(expected.max(), rel=1e-15, abs=0)
 
 
 # -- the class step -------------------------------------------------------------------------
@@ -361,8 +361,8 @@ def test_class_step_weighted_by_class():
     gives one slope a column."""
     ids = designed(3)
     y = np.column_stack([RISING[ids] ** 2, -2.0 * RISING[ids]]).astype(float)
-    assert class_step(y[:, 0], ids, PROB, RISING) == pytest.approx(4.5, rel=1e-9)
-    assert class_step(y, ids, PROB, RISING) == pytest.approx([4.5, -2.0], rel=1e-9)
+    assert class_step(y[:, 0], ids, PROB, RISING) == pytest.approx(4.5, rel=1e-9, abs=0)
+    assert class_step(y, ids, PROB, RISING) == pytest.approx([4.5, -2.0], rel=1e-9, abs=0)
 
 
 def test_class_step_needs_two_classes():
@@ -418,7 +418,7 @@ def test_known_code_residual_of_one_code():
     clean, _, ids, _, _ = code_case()
     fixed = np.full(len(ids), 15)
     residual = known_code_residual(clean, ids, fixed, fixed)
-    assert snr(residual, ids, PROB, RISING) == pytest.approx(snr(clean, ids, PROB, RISING), rel=1e-9)
+    assert snr(residual, ids, PROB, RISING) == pytest.approx(snr(clean, ids, PROB, RISING), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [
