@@ -247,6 +247,18 @@ def test_jackknife_against_the_loop(noise_sd):
     assert single == pytest.approx(jackknife_loop(y[:, 2], ids, prob, classes, noise_sd), rel=1e-12, abs=0)
 
 
+@pytest.mark.parametrize("noise_sd", [0.0, 1e-8])
+def test_jackknife_against_the_loop_at_the_study_scale(noise_sd):
+    """Currents of 1 mA with class steps of 10 uA, a spread of 1 nA and noise_sd 10 nA (sigma
+    1e-3 of the step): SNRs of 2e4 to 8e7, where the updates of the fast form are smallest
+    against the sums they update. (Run at writing: within 7.2e-13.)"""
+    y, ids, prob, classes = loop_case(5)
+    spread = np.random.default_rng(12).normal(0.0, 1e-4, y.shape)
+    current = 1e-3 + 1e-5 * (np.array(classes)[ids][:, None] * np.linspace(1.0, 0.2, 5) + spread)
+    fast = jackknife_se(current, ids, prob, classes, noise_sd)
+    assert fast == pytest.approx(jackknife_loop(current, ids, prob, classes, noise_sd), rel=1e-12, abs=0)
+
+
 def test_jackknife_of_the_best_column_against_the_loop():
     """With best=True each deletion takes its own largest column; the columns' SNRs are close
     enough here that some deletions pick another column than the whole sample does."""
