@@ -189,6 +189,7 @@ def test_nan_in_a_column():
     (lambda c: {**c, "cell_prob": [0.6, 0.5, -0.1]}, r"cell_prob of cell 2 is negative"),
     (lambda c: {**c, "cell_prob": [0.5, np.nan, 0.1]}, r"cell_prob of cell 1 is not finite"),
     (lambda c: {**c, "noise_sd": -1e-12}, r"noise_sd must be a finite number at least 0"),
+    (lambda c: {**c, "noise_sd": "0.1 mA"}, r"noise_sd must be a finite number at least 0"),
 ])
 def test_garbled_inputs(change, message):
     y, ids, prob, classes = small_case()

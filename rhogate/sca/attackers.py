@@ -29,7 +29,10 @@ ATTACKERS = {"charge": "a", "peak": "b", "time": "c", "minimum": "d"}
 
 
 def _positive(value, name):
-    number = float(value)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = np.nan
     if not np.isfinite(number) or number <= 0:
         raise ValueError(f"{name} must be a finite number above 0, not {value}")
     return number

@@ -101,7 +101,10 @@ def _probabilities(cell_prob):
 
 
 def _noise_sd(noise_sd):
-    value = float(noise_sd)
+    try:
+        value = float(noise_sd)
+    except (TypeError, ValueError):
+        value = np.nan
     if not np.isfinite(value) or value < 0:
         raise ValueError(f"noise_sd must be a finite number at least 0, not {noise_sd}")
     return value
