@@ -285,6 +285,33 @@ def test_jackknife_against_the_spread_over_seeds():
     assert 0.7 < np.mean(errors) / np.std(estimates, ddof=1) < 1.4
 
 
+PEAKED = np.exp(-((np.arange(50) - 25) / 5.0) ** 2)   # a leak that peaks at one sample time
+FLAT = np.ones(50)                                     # the same leak at every sample time
+
+
+@pytest.mark.parametrize("leak", [
+    PEAKED,
+    pytest.param(FLAT, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the delete-one jackknife of a largest SNR over many columns that leak "
+        "alike, with noise apart in each column, overstates its spread over seeds about 1.7x "
+        "(run at writing: 0.083 against 0.047); the largest is a statistic that does not move "
+        "smoothly with the data, where the jackknife is known to be poor"))),
+], ids=["peaked", "flat"])
+def test_jackknife_of_the_best_column_against_the_spread_over_seeds(leak):
+    """The second computation of the best column's standard error: 50 sample times, class
+    means r times the leak's shape, noise of 2 apart at each time, 16 cycles a cell; the mean
+    jackknife SE with best=True over 40 seeds against the standard deviation of the 40 largest
+    SNRs, held to 0.7 to 1.4 as in the test above. (Run at writing, peaked: 0.067 against
+    0.059.)"""
+    ids = designed(STUDY_CYCLES)
+    estimates, errors = [], []
+    for seed in range(40):
+        y = RISING[ids][:, None] * leak + np.random.default_rng(500 + seed).normal(0.0, 2.0, (len(ids), 50))
+        estimates.append(snr(y, ids, PROB, RISING).max())
+        errors.append(jackknife_se(y, ids, PROB, RISING, best=True))
+    assert 0.7 < np.mean(errors) / np.std(estimates, ddof=1) < 1.4
+
+
 def test_jackknife_timing():
     """N = 720 cycles, T = 1000 samples, 45 cells, best=True: well under 10 s."""
     ids = designed(STUDY_CYCLES)
