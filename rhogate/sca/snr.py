@@ -234,7 +234,11 @@ def jackknife_se(y, cells, cell_prob, cell_class, noise_sd=0.0, best=False):
         signal' = signal + 2 p_c delta (m_k - M) + (p_c delta)^2 (1 / P_k - 1)
         noise'  = noise + p_c (v_c' - v_c) + p_c delta^2 (1 - p_c / P_k) + 2 p_c delta (m_c - m_k)
     (cell_prob scaled to sum to 1). A cycle of a cell of probability 0 leaves the SNR as it is.
-    Every cell of probability > 0 needs 3 cycles, so that a deletion leaves 2."""
+    Every cell of probability > 0 needs 3 cycles, so that a deletion leaves 2.
+
+    The largest SNR over columns does not move smoothly with the data: where many columns leak
+    alike with noise apart in each, this jackknife overstated the spread over seeds about 1.7x
+    (tests/test_sca_snr.py, a listed miss); with one column leaking most it held within 1.4x."""
     sd = _noise_sd(noise_sd)
     values, flat, ids, p, classes = _cells(y, cells, cell_prob, cell_class, 3,
                                            "a deletion of the jackknife (it leaves 2)")
@@ -271,7 +275,9 @@ def jackknife_se(y, cells, cell_prob, cell_class, noise_sd=0.0, best=False):
 def floor(y, cells, cell_prob, cell_class, noise_sd=0.0, seed=FLOOR_SEED, best=False):
     """The estimator's floor: the SNR of the same y with the cell labels shuffled among the
     cycles (numpy.random.default_rng(seed).permutation), so that no class can leak; with
-    best=True (2-D y) the largest over the columns. The shuffle keeps each cell's count."""
+    best=True (2-D y) the largest over the columns. The shuffle keeps each cell's count. One
+    shuffle is one draw: at 16 cycles a cell and no leak its spread over seeds is about as
+    large as its mean (tests/test_sca_snr.py: mean 0.013, spread 0.009)."""
     _cells(y, cells, cell_prob, cell_class, 2, "the within-cell variance")
     ids = np.asarray(cells).astype(np.int64)
     shuffled = ids[np.random.default_rng(seed).permutation(len(ids))]
