@@ -15,7 +15,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 COMMON := rhogate/kit.py rhogate/layout.py rhogate/placement.py
 
-.PHONY: all gds spice views lef liberty blackbox table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check antenna lfsr-check lfsr-xspice settle-full settle-pulsed settle-convergence tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet datasheet-check sizing check pictures pending clean
+.PHONY: all gds spice views lef liberty blackbox table-views veriloga xschem-symbol xschem-netlist lef-openroad test signoff layout-check antenna lfsr-check lfsr-xspice settle-full settle-pulsed settle-convergence sca-full tran-table-convergence wiring-report bench-report snr-study snr-full snr-plot datasheet datasheet-check sizing check pictures pending clean
 
 all: gds spice
 
@@ -162,6 +162,16 @@ settle-pulsed: gds spice
 	signoff sim signoff/rhogate.toml settle_pulsed --corner tt,ss,ff --at nper=6 -j 3 --out build/signoff/settle-pulsed
 	$(PYTHON) -m rhogate.studies.settle_pulsed_full build/signoff/settle-pulsed -j $(SETTLE_PULSED_JOBS) \
 		--out docs/settle/pulsed-full.txt
+
+# The transistor-level leakage study's full form (docs/circuit-leakage-study.md): the bench
+# sca_full on the extracted block at tt, every set-up on the full designed sequence (U, F, R, L,
+# R with ideal gate sources, the packet load, 500 MHz, the decomposition's held-code runs), as
+# many ngspice runs at once as the cores this make may use, one thread each; then the report
+# and plots of docs/circuit-leakage/, which name the commit and date of the run
+sca-full: gds spice
+	signoff sim signoff/rhogate.toml sca_full --corner tt --out build/signoff/sca-full
+	$(PYTHON) -m rhogate.sca.report build/signoff/sca-full/spec/sca_full/tt docs/circuit-leakage \
+		--run "make sca-full on commit $$(git rev-parse --short HEAD), $$(date +%F)"
 
 # The settle bench's convergence run (docs/benches.md, section Settling): the short form at
 # every corner, then each step's t_settle under looser and tighter tolerances than the
