@@ -84,10 +84,10 @@ def plan(form):
     return runs, extra
 
 
-def write_decks(runs, ctx):
+def write_decks(runs, ctx, tolerances=decks.TOLERANCES):
     out = {}
     for r in runs:
-        opts = decks.TOLERANCES["U" if r["setup"] == "U" else "header"]
+        opts = tolerances["U" if r["setup"] == "U" else "header"]
         text = decks.deck(r["setup"], r["words"], r["codes"], header=ctx["SIGNOFF_HEADER"],
                           netlist=ctx["SIGNOFF_NETLIST"], root=str(ROOT), load=r["load"],
                           gates=r["gates"], period=r["period"], vdd=f"{ctx['vdd']:g}",
