@@ -47,6 +47,30 @@ Nothing below comes from a simulation.
   (header comments naming generator, command, run and date; each corner's figures prefixed by
   the corner; four conv_ lines), also written by write_release.py.
 
+## The circuit-level SNR
+
+Written by write_sca.py in this folder (`python3 tests/cases/datasheet/write_sca.py
+COMMAND_LOG`) from the command.log of one run of the bench sca, `signoff sim
+signoff/rhogate.toml sca --corner tt` of the main branch at the time (the
+log does not name its commit), CI's short form of U and R, 180 cycles:
+
+- spec/sca/tt/command.log: that log line for line, with the run folder's absolute path cut to
+  its part from build/ on in ngspice's eight "Simulation output goes to rawfile: ..." and
+  "Comments and warnings go to log-file: ..." lines; no figure changed;
+- spec/values.csv: the line of the row snr_reduction_circuit at tt, the log's ratio_least as
+  printed (11.5542);
+- report.json: signoff's figure spec.snr_reduction_circuit, the same value.
+
+The values.csv line and the report.json figure are made up in the form signoff writes for the
+other rows; no run folder of `signoff run` with the row in it had been seen. The run of
+d98c7d1 that the rest of run/ comes from had no bench sca.
+
+pending, beside run/: the project's open items of signoff/pending as they stood, without the row
+stretch:snr_reduction_circuit, since the case's run meets that row (11.5542 against at least
+10). The tests add the row where a case needs it.
+
 The tests copy run/ into a temporary folder and break the copy (a file deleted, a line garbled
 or dropped, a value moved past a limit or to another corner) where a case needs it; the tests
-of the report of make settle-pulsed break a copy of pulsed-full.txt.
+of the report of make settle-pulsed break a copy of pulsed-full.txt; the tests of the
+circuit-level SNR (tests/test_datasheet_circuit_snr.py) break the copy's command.log, values.csv
+and report.json, and write their own open items.
