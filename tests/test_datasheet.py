@@ -15,6 +15,9 @@ from rhogate.views import datasheet
 
 CASE = ROOT / "tests" / "cases" / "datasheet"
 PULSED_REPORT = CASE / "pulsed-full.txt"
+# The case's open items: the project's, without the circuit-level SNR row, which the case's run
+# meets (its least ratio 11.55 against at least 10)
+PENDING = CASE / "pending"
 RUN_NAME = "signoff run of the test case (CI run of 2026-12-20 on commit d98c7d1, trimmed)"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 PNG_MOST = 150_000
@@ -30,13 +33,14 @@ def run(tmp_path):
 
 
 def generate(tmp_path, run, *extra, name=RUN_NAME):
-    """Run the generator into tmp_path/out, with the case's report of make settle-pulsed unless
-    extra names another; its exit code and the datasheet's text (None when it wrote none)."""
+    """Run the generator into tmp_path/out, with the case's report of make settle-pulsed and open
+    items unless extra names others; its exit code and the datasheet's text (None when it wrote
+    none)."""
     out = tmp_path / "out"
     (out / "img").mkdir(parents=True, exist_ok=True)
     code = datasheet.main(["datasheet", str(run), name, "--out", str(out / "datasheet.md"),
                            "--img", str(out / "img"), "--pulsed-report", str(PULSED_REPORT),
-                           *map(str, extra)])
+                           "--pending", str(PENDING), *map(str, extra)])
     page = out / "datasheet.md"
     return code, page.read_text() if page.is_file() else None
 
@@ -559,15 +563,17 @@ def test_the_lfsr_hook_up_and_the_snr_section_of_the_case(case):
     assert "GB is at VSS in use (the 64-unit bias leg always on) and at VDD for the off state" in text
     assert "The row snr_reduction is the behavioural model's figure" in text
     assert "leaves the decap out" in text
-    assert "is not yet measured: the project's own stretch row stands in signoff/pending as " \
-           "`stretch:snr_reduction_circuit`" in text
+    assert "The row snr_reduction_circuit is the circuit-level figure (*rhogate-primitives: architecture*, " \
+           "section 12)" in text
+    assert "### The behavioural model" in text and "### The circuit level" in text
 
 
 def section(run, write, pulsed_report=PULSED_REPORT):
     """One section's text, written by the generator's own function from what it gathers from
     the run; the tests that change a figure and read one section need no plot drawn."""
     config = datasheet.read_config(ROOT / datasheet.CONFIG)
-    data = datasheet.gather(str(run), config, ROOT / datasheet.SNR_REPORT, ROOT / datasheet.RTL, pulsed_report)
+    data = datasheet.gather(str(run), config, ROOT / datasheet.SNR_REPORT, ROOT / datasheet.RTL, pulsed_report,
+                            PENDING)
     return "\n".join(write(data))
 
 
@@ -714,10 +720,9 @@ def test_a_missing_report_of_make_settle_pulsed_fails(tmp_path, run, capsys):
           "--pulsed-report", tmp_path / "pulsed-none.txt")
 
 
-def test_open_items_without_the_circuit_level_snr_row_fail(tmp_path, run, capsys):
-    pending = tmp_path / "pending"
-    pending.write_text("todo:something    another open item\n")
-    fails(tmp_path, run, capsys, "pending: no row stretch:snr_reduction_circuit", "--pending", pending)
+def test_missing_open_items_fail(tmp_path, run, capsys):
+    # whether signoff/pending must hold the circuit-level SNR row follows the row's judgement in
+    # the run: tests/test_datasheet_circuit_snr.py
     fails(tmp_path, run, capsys, "none: no such file (the project's open items)", "--pending", tmp_path / "none")
 
 

@@ -15,15 +15,23 @@ sample and condition) and the run logs spec/BENCH/CASE/run.log and post.log: the
 each corner and in each mismatch sample, the off current, the settle bench's steps and its
 settle.dat at tt, the snr bench's figures, the decap, each bench's load from its deck (run.sp),
 and the benches of the integrator's figures of architecture, section 11: load_range, the
-leak deck at 125 C, gate_cap, settle_pulsed, wake and skew. From the project it reads the
-configuration and its included locked limits (corners, rows, benches, the block's ports), the
-leakage study's 1e7 report, the committed report of `make settle-pulsed`, the circuit-level SNR
-row's line of signoff/pending, the LFSR's RTL through the behavioural model, and the leg
-weights and unit size from the generators.
+leak deck at 125 C, gate_cap, settle_pulsed, wake and skew; and spec/sca/tt/command.log, the
+circuit-level SNR of the command bench sca (architecture, section 12: every attacker's figures,
+the least ratio and the attacker that sets it, the attackers left out). From the project it
+reads the configuration and its included locked limits (corners, rows, benches, the block's
+ports), the leakage study's 1e7 report, the committed report of `make settle-pulsed`,
+signoff/pending, the LFSR's RTL through the behavioural model, the leg weights and unit size
+from the generators, and the circuit-level study's load (benches/sca/load.sp) and constants
+(rhogate.sca).
+
+The circuit-level row snr_reduction_circuit is judged on values.csv as every row is; while it is
+unmet signoff/pending must hold its row stretch:snr_reduction_circuit, which the datasheet
+quotes, and once it is met signoff/pending must not hold it.
 
 Every value of values.csv must be the figure that its bench printed in the run folder, and
 signoff's worst figure and judgement in report.json must agree with the datasheet's own; a row
-of the specification with no value in the run is written "not measured". A missing file, row,
+of the specification with no value in the run is written "not measured" (but for
+snr_reduction_circuit, whose value the SNR section needs: it fails). A missing file, row,
 column or figure, a garbled line or a disagreement fails with exit 1 and writes nothing.
 """
 
@@ -45,7 +53,10 @@ from rhogate.model import lfsr as lfsr_model
 from rhogate.placement import BIAS, weight_names
 from rhogate.primitives.rg_leg_array_k4 import BITS
 from rhogate.primitives.rg_pmos_unit import MODEL, UNIT_LENGTH, UNIT_WIDTH
-from rhogate.spice import FigureError, read_figures, spice_number
+from rhogate.sca import analysis as sca_analysis
+from rhogate.sca import attackers as sca_attackers
+from rhogate.sca import decks as sca_decks
+from rhogate.spice import FigureError, NetlistError, read_figures, spice_number, statements
 from rhogate.studies import snr_plot
 from rhogate.views import datasheet_plots as plots
 
@@ -85,6 +96,27 @@ RULE_LINE = re.compile(r"rule (falls|meet) (literal|paper) (closed form|sampled)
 PULSED_REPORT = "docs/settle/pulsed-full.txt"
 PENDING = "signoff/pending"
 SNR_CIRCUIT_KEY = "stretch:snr_reduction_circuit"
+# The circuit-level SNR row (architecture, section 12): its figure, printed by the command bench
+# sca into command.log (a command bench writes no run.log and no post.log), and the figures it
+# prints for each attacker and kind, as rhogate.sca.analysis.figure_name names them: SNR of U and
+# of R, their jackknife standard errors, U's floor, the ratio, whether the attacker is judged
+# (1 or 0) and the ratio of the known-code attacker (e)
+SNR_CIRCUIT_FIGURE = "sca.ratio_least"
+COMMAND_LOG = "command.log"
+SCA_FIGURES = ("u", "x", "se_u", "se_x", "floor_u", "ratio", "judged", "ratio_e")
+SCA_LOAD = "benches/sca/load.sp"
+SCA_CIRCUIT_NAME = "sca_load8"
+SET_BY_START = "least ratio set by"
+SET_BY_LINE = re.compile(r"least ratio set by attacker (\([a-z]\) \w+ \w+)")
+NOT_JUDGED_START = "not judged"
+NOT_JUDGED_LINE = re.compile(r"not judged \(unprotected SNR within (\d+) standard errors of its floor\): (.+)")
+ATTACKER_WORDS = re.compile(r"\(([a-z])\) (\w+) (\w+)")
+# The study prints every figure with 6 significant digits (%.6g), each within 5e-6 of its value,
+# relative. The ratio is printed from u / x before rounding, so u / x of the printed u and x is
+# within about 1e-5 of it, the printed ratio within 5e-6 more: 2e-5 holds that and still refuses
+# a ratio that is not u / x beyond the rounding of its last digits (u and x swapped, a factor of
+# 2, a dropped digit: 1e4 times wider and more)
+PRINTED_6 = 2e-5
 REPORT_HEADER = re.compile(r"#\s*(generator|command|run|date)\s*[:=]\s*(.+)", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 # The rows of the integrator's figures of architecture, section 11 and their figures
@@ -189,7 +221,9 @@ def read_config(path):
         raise DatasheetError(f"{display(path)}: no [[cell]] {BLOCK} with its ports")
     benches = [bench.get("name") for bench in config.get("bench", [])]
     posts = {bench.get("name") for bench in config.get("bench", []) if "post" in bench}
+    commands = {bench.get("name"): bench["command"] for bench in config.get("bench", []) if "command" in bench}
     return {"corners": corners, "rows": rows, "cells": set(cells), "benches": benches, "posts": posts,
+            "commands": commands,
             "parasitics": cells[BLOCK].get("parasitics", "none"),
             "ports": cells[BLOCK]["ports"].split(), "path": path}
 
@@ -383,8 +417,11 @@ def typical_value(row, found):
 
 def log_figures(run, bench, folder, config):
     """Every figure printed in spec/BENCH/FOLDER: run.log and, when the bench has a post script,
-    post.log. A name printed in both fails."""
+    post.log; for a command bench (a command in place of a deck), command.log. A name printed in
+    both run.log and post.log fails."""
     base = f"spec/{bench}/{folder}"
+    if bench in config["commands"]:
+        return read_log(run, f"{base}/{COMMAND_LOG}")
     figures = read_log(run, f"{base}/run.log")
     if bench in config["posts"]:
         printed = read_log(run, f"{base}/post.log")
@@ -634,7 +671,8 @@ def settle_waveform(run, worst, post, vdd):
 
 def loads(run, config):
     """Each bench's DC load from VVDD, from `.param iload` in its deck at tt as the run wrote it
-    (run.sp): {bench: amps, None (no such line) or "not run"}."""
+    (run.sp): {bench: amps, None (no such line), "command" (a command bench, which writes its
+    own decks) or "not run"}."""
     found = {}
     for bench in config["benches"]:
         folder = os.path.join(run, "spec", bench)
@@ -643,6 +681,9 @@ def loads(run, config):
         cases = [name for name in cases if "_sample_" not in name]
         if not cases:
             found[bench] = "not run"
+            continue
+        if bench in config["commands"]:
+            found[bench] = "command"
             continue
         deck = f"spec/{bench}/{cases[0]}/run.sp"
         if not os.path.isfile(os.path.join(run, deck)):
@@ -835,16 +876,194 @@ def code_clock(report):
 
 
 def pending_row(path, key):
-    """The line of signoff/pending that holds key, as its words after the key."""
+    """The line of signoff/pending that holds key, as its words after the key; None when no
+    line holds it. A key on two lines fails."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{display(path)}: no such file (the project's open items)")
+    found = []
     with open(path) as handle:
         for line in handle:
             words = line.split(None, 1)
             if words and words[0] == key:
-                return words[1].strip() if len(words) > 1 else ""
-    raise DatasheetError(f"{display(path)}: no row {key}; the SNR section says the circuit-level figure is "
-                         "not yet measured, which the datasheet can then no longer say: write that part anew")
+                found.append(words[1].strip() if len(words) > 1 else "")
+    if len(found) > 1:
+        raise DatasheetError(f"{display(path)}: the row {key} is given {len(found)} times")
+    return found[0] if found else None
+
+
+# -- the circuit-level SNR (architecture, section 12) ---------------------------------------
+
+def sca_attackers_of():
+    """The attackers (a) to (d) and their kinds in the study's order: [(letter, feature, kind)]."""
+    return [(letter, feature, kind) for letter, feature in sca_analysis.ATTACKERS for kind in sca_analysis.KINDS]
+
+
+def attacker_words(key):
+    return f"({key[0]}) {key[1]} {key[2]}"
+
+
+def attacker_of(text, where, number, line):
+    """An attacker as the study's lines name it, "(d) minimum filtered", as its key."""
+    match = ATTACKER_WORDS.fullmatch(text)
+    key = tuple(match.groups()) if match else None
+    if key not in sca_attackers_of():
+        raise DatasheetError(f"run folder: {where}:{number}: garbled line {line!r} (no attacker {text!r})")
+    return key
+
+
+def sca_lines(text, where):
+    """The study's two lines of words: the attacker that sets the least ratio, and the floor's
+    count of standard errors with the attackers left out. Each must be there once and parse."""
+    set_by, not_judged = [], []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith(SET_BY_START):
+            match = SET_BY_LINE.fullmatch(line)
+            if not match:
+                raise DatasheetError(f"run folder: {where}:{number}: garbled line {line!r}")
+            set_by.append(attacker_of(match.group(1), where, number, line))
+        elif line.startswith(NOT_JUDGED_START):
+            match = NOT_JUDGED_LINE.fullmatch(line)
+            if not match:
+                raise DatasheetError(f"run folder: {where}:{number}: garbled line {line!r}")
+            names = match.group(2).strip()
+            left = [] if names == "none" else [attacker_of(name.strip(), where, number, line)
+                                               for name in names.split(",")]
+            if len(set(left)) != len(left):
+                raise DatasheetError(f"run folder: {where}:{number}: an attacker named twice in {line!r}")
+            not_judged.append((int(match.group(1)), left))
+    for found, words in ((set_by, "least ratio set by attacker (X) NAME KIND"),
+                         (not_judged, "not judged (unprotected SNR within N standard errors of its floor): ...")):
+        if not found:
+            raise DatasheetError(f"run folder: {where}: no line '{words}'")
+        if len(found) > 1:
+            raise DatasheetError(f"run folder: {where}: the line '{words}' is given {len(found)} times")
+    return set_by[0], not_judged[0]
+
+
+def sca_log(run, bench):
+    """The circuit-level SNR figures of the bench's command.log at tt: for each attacker (a) to (d)
+    and kind, SNR_U and SNR_R with their standard errors, U's floor, the ratio, judged and the
+    known-code ratio; the least ratio, the attacker that sets it, those left out and the cycles.
+    Every figure must be there, each ratio must be u / x, each judged flag the floor's rule, the
+    least ratio the least of the judged attackers' ratios and its attacker one of them."""
+    where = f"spec/{bench}/{TYPICAL}/{COMMAND_LOG}"
+    path = os.path.join(run, where)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"run folder: {where}: no such file")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    try:
+        printed = read_figures(text, f"run folder: {where}")
+    except FigureError as error:
+        raise DatasheetError(str(error)) from None
+    keys = sca_attackers_of()
+    name = lambda key, what: sca_analysis.figure_name(   # noqa: E731
+        {"attacker": key[0], "feature": key[1], "kind": key[2]}, what)
+    need(printed, [name(key, what) for key in keys for what in SCA_FIGURES] + ["cycles", "ratio_least"], where)
+    set_by, (floor_se, left_out) = sca_lines(text, where)
+    cycles = whole(printed["cycles"], "cycles", f"run folder: {where}")
+    if cycles < 1:
+        raise DatasheetError(f"run folder: {where}: cycles = {cycles} is not above zero")
+    rows = {}
+    for key in keys:
+        row = {what: printed[name(key, what)] for what in SCA_FIGURES}
+        judged = name(key, "judged")
+        if row["judged"] not in (0, 1):
+            raise DatasheetError(f"run folder: {where}: {judged} = {row['judged']:g}, not 1 or 0")
+        if row["x"] <= 0 or row["u"] <= 0:
+            raise DatasheetError(f"run folder: {where}: {name(key, 'u')} = {row['u']:g}, {name(key, 'x')} = "
+                                 f"{row['x']:g}: an SNR is not above zero")
+        if not same(row["ratio"], row["u"] / row["x"], PRINTED_6):
+            raise DatasheetError(f"run folder: {where}: {name(key, 'ratio')} = {row['ratio']:g} is not "
+                                 f"{name(key, 'u')} / {name(key, 'x')} = {row['u'] / row['x']:.6g}")
+        # the study's rule: judged when SNR_U lies more than floor_se standard errors above the
+        # floor. A margin within twice the rounding of the printed figures may read either way
+        margin = row["u"] - row["floor_u"] - floor_se * row["se_u"]
+        rounding = 5e-6 * (abs(row["u"]) + abs(row["floor_u"]) + floor_se * abs(row["se_u"]))
+        if abs(margin) > 2 * rounding and (margin > 0) != (row["judged"] == 1):
+            raise DatasheetError(f"run folder: {where}: {judged} = {row['judged']:g}, but {name(key, 'u')} - "
+                                 f"{name(key, 'floor_u')} = {row['u'] - row['floor_u']:.6g} is "
+                                 f"{'above' if margin > 0 else 'within'} {floor_se} x {name(key, 'se_u')} = "
+                                 f"{floor_se * row['se_u']:.6g}")
+        rows[key] = row
+    flagged = [key for key in keys if rows[key]["judged"] == 0]
+    if sorted(flagged) != sorted(left_out):
+        raise DatasheetError(f"run folder: {where}: the line 'not judged ...' names "
+                             f"{', '.join(map(attacker_words, left_out)) or 'none'}; the judged figures leave out "
+                             f"{', '.join(map(attacker_words, flagged)) or 'none'}")
+    judged = [key for key in keys if rows[key]["judged"] == 1]
+    if not judged:
+        raise DatasheetError(f"run folder: {where}: no attacker is judged, yet the log gives ratio_least")
+    least = min(judged, key=lambda key: rows[key]["ratio"])
+    ratio_least = printed["ratio_least"]
+    if not same(ratio_least, rows[least]["ratio"]):
+        raise DatasheetError(f"run folder: {where}: ratio_least = {ratio_least:g} is not the least ratio of the "
+                             f"judged attackers, {rows[least]['ratio']:g} of {attacker_words(least)}")
+    if set_by not in judged or not same(rows[set_by]["ratio"], ratio_least):
+        raise DatasheetError(f"run folder: {where}: the least ratio is set by {attacker_words(set_by)}, whose "
+                             f"ratio is {rows[set_by]['ratio']:g}{'' if set_by in judged else ', not judged'}; "
+                             f"ratio_least = {ratio_least:g}")
+    return {"rows": rows, "ratio_least": ratio_least, "set_by": set_by, "left_out": flagged,
+            "floor_se": floor_se, "cycles": cycles, "where": where}
+
+
+def sca_load(path):
+    """The study's load from its subcircuit: the count of inverters and the one capacitance each
+    drives, in F."""
+    try:
+        lines = statements(path)
+    except NetlistError as error:
+        raise DatasheetError(str(error).replace(str(path), display(path))) from None
+    inside, inverters, caps = False, 0, []
+    for number, text in lines:
+        words = text.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == SCA_CIRCUIT_NAME
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            inverters += 1
+        elif inside and words[0][0] in "Cc":
+            value = spice_number(words[-1]) if len(words) == 4 else None
+            if value is None:
+                raise DatasheetError(f"{display(path)}:{number}: garbled capacitor {text!r}")
+            caps.append(value)
+    if not inverters or len(caps) != inverters or len(set(caps)) != 1:
+        raise DatasheetError(f"{display(path)}: {SCA_CIRCUIT_NAME} holds {inverters} inverters and "
+                             f"{len(caps)} capacitors ({', '.join(f'{c:g}' for c in sorted(set(caps)))} F), "
+                             "not one equal capacitor an inverter")
+    return inverters, caps[0]
+
+
+def gather_circuit(run, config, summaries, pending_path):
+    """The circuit-level SNR row, its bench's log at tt, its value and judgement from values.csv
+    and report.json (as for every row), and its line of signoff/pending: an unmet row must stand
+    there, a met one must not."""
+    row = rows_of(config, SNR_CIRCUIT_FIGURE)
+    bench = row["figure"].split(".", 1)[0]
+    if bench not in config["commands"]:
+        raise DatasheetError(f"{display(config['path'])}: the row {row['name']}'s bench {bench} is no command "
+                             "bench, whose command.log the SNR section reads")
+    if row_corners(row, config) != [TYPICAL] or "min" not in row:
+        raise DatasheetError(f"{display(config['path'])}: the row {row['name']} is not judged at {TYPICAL} alone "
+                             "against a least value, which the SNR section is written for")
+    log = sca_log(run, bench)
+    summary = summaries[row["name"]]
+    if summary["state"] != "measured":
+        raise DatasheetError(f"run folder: {VALUES}: no value of the row {row['name']} at {TYPICAL}, though "
+                             f"{log['where']} gives ratio_least = {log['ratio_least']:g}")
+    met = summary["judged"]["met"]
+    held = pending_row(pending_path, SNR_CIRCUIT_KEY)
+    value = f"{row['name']} = {summary['judged']['worst'][2]:g} (at least {row['min']:g})"
+    if met and held is not None:
+        raise DatasheetError(f"{display(pending_path)}: the row {row['name']} is met in the run ({value}), but "
+                             f"{display(pending_path)} still holds {SNR_CIRCUIT_KEY}: drop the row")
+    if not met and held is None:
+        raise DatasheetError(f"{display(pending_path)}: the row is unmet and {display(pending_path)} lacks its row "
+                             f"{SNR_CIRCUIT_KEY} ({value} in the run)")
+    return {"sca_row": row, "sca": log, "sca_summary": summary, "sca_load": sca_load(ROOT / SCA_LOAD),
+            "snr_pending": held, "pending_path": pending_path}
 
 
 # -- the leakage study's report -------------------------------------------------------------
@@ -893,10 +1112,9 @@ def one_temperature(row, config):
     return next(iter(temps))
 
 
-def gather_release(run, config, pulsed_path, pending_path):
+def gather_release(run, config, pulsed_path):
     """The figures of the contract's benches (load_range, leak at 125 C, gate_cap,
-    settle_pulsed and its committed report, wake, skew) and the circuit-level SNR row's line of
-    signoff/pending."""
+    settle_pulsed and its committed report, wake, skew)."""
     rows = {name: contract_row(config, name) for name in CONTRACT_ROWS}
     corners = lambda name: row_corners(rows[name], config)   # noqa: E731
     pins = list(weight_names(BITS))
@@ -913,8 +1131,7 @@ def gather_release(run, config, pulsed_path, pending_path):
             "pulsed": pulsed_run(run, corners("settling_pulsed"), config),
             "pulsed_report": pulsed_report(pulsed_path, [corner["name"] for corner in config["corners"]]),
             "wake": wake_figures(run, corners("wake"), config),
-            "skew": skew_figures(run, TYPICAL, config),
-            "snr_pending": pending_row(pending_path, SNR_CIRCUIT_KEY), "pending_path": pending_path}
+            "skew": skew_figures(run, TYPICAL, config)}
 
 
 def gather(run, config, report_path, rtl, pulsed_path=None, pending_path=None):
@@ -977,8 +1194,9 @@ def gather(run, config, report_path, rtl, pulsed_path=None, pending_path=None):
     for bench in ("cond", "drop", "settle"):
         if not isinstance(found_loads.get(bench), float):
             raise DatasheetError(f"run folder: spec/{bench}: the {bench} deck at {TYPICAL} gives no .param iload")
-    release = gather_release(run, config, pulsed_path or ROOT / PULSED_REPORT, pending_path or ROOT / PENDING)
-    return {**release, "config": config, "report": report, "summaries": summaries, "corners": corners,
+    release = gather_release(run, config, pulsed_path or ROOT / PULSED_REPORT)
+    circuit = gather_circuit(run, config, summaries, pending_path or ROOT / PENDING)
+    return {**release, **circuit, "config": config, "report": report, "summaries": summaries, "corners": corners,
             "vdd": vdd, "tables": tables, "samples": samples, "mc_row": mc_row,
             "leak": leak_figures(run, row_corners(leak_row, config), temp, config), "leak_row": leak_row,
             "temp": temp, "steps": steps, "worsts": worsts, "settle_row": settle_row,
@@ -1195,6 +1413,8 @@ def load_table(data):
         amps = data["loads"][bench]
         if amps == "not run":
             text = "not in this run"
+        elif amps == "command":
+            text = "no deck of its own (a command bench, which writes its own decks; its section says what it draws)"
         elif amps is None:
             text = "no fixed DC load (no .param iload in its deck; its section says what it draws)"
         else:
@@ -1341,13 +1561,13 @@ def settle_section(data, plot_link):
 
 def snr_section(data, snr_link):
     row, bench, found = data["snr_row"], data["snr_bench"], data["study"]
-    pending = display(data["pending_path"])
     lines = [f"The row {row['name']} is the behavioural model's figure (*rhogate-primitives: architecture*, "
              "section 6): the leakage model scales the leak by the header's resistance from the extracted "
-             "conductance table and leaves the decap out. The circuit-level figure, the SNR reduction of the "
-             "extracted block with its decap under a real load (*rhogate-primitives: architecture*, section 12), is "
-             f"not yet measured: the project's own stretch row stands in {pending} as `{SNR_CIRCUIT_KEY}` "
-             f"(\"{data['snr_pending']}\").", "",
+             "conductance table and leaves the decap out. The row "
+             f"{data['sca_row']['name']} is the circuit-level figure (*rhogate-primitives: architecture*, "
+             "section 12): the SNR reduction of the extracted block with its decap under a real load, from "
+             "transient simulation. The model's part comes first, then the circuit's.", "",
+             "### The behavioural model", "",
              f"The snr bench (row {row['name']}, {'stretch' if row['stretch'] else 'binding'}): the cond deck "
              "with the leakage model as its post script, Mangard's SNR at sigma = 1e-3 with 1e5 samples, "
              "unprotected over the literal form at k = 4, l = HW(x) R(r) / R_ref + n, fed by the corner's "
@@ -1391,6 +1611,61 @@ def snr_section(data, snr_link):
               f"![SNR against sigma]({snr_link})", "",
               f"{snr_link}: drawn by `make snr-full` (python3 -m rhogate.studies.snr_plot) from {report_name}; "
               "its caption names the report and the table it was made from."]
+    lines += ["", "### The circuit level", ""]
+    lines += circuit_snr_part(data)
+    return lines
+
+
+def circuit_snr_part(data):
+    """The circuit-level SNR: what the sca bench measured, its table at tt, the row's line and its
+    line of signoff/pending."""
+    row, log, summary = data["sca_row"], data["sca"], data["sca_summary"]
+    bench = row["figure"].split(".", 1)[0]
+    inverters, cap = data["sca_load"]
+    kind = "stretch" if row["stretch"] else "binding"
+    own = ", the project's own row" if row["own"] else ""
+    sigma = f"{sca_analysis.ROW_SIGMA:.0e}".replace("e-0", "e-").replace("e+0", "e")   # 1e-3
+    command = data["config"]["commands"][bench]
+    lines = [f"The {bench} bench (row {row['name']}, {kind}{own}; a command bench, `{command}`), at {TYPICAL} "
+             f"and {1e-6 / sca_decks.PERIOD:g} MHz, on CI's short form of the designed stimulus, "
+             f"{log['cycles']} designed cycles: {inverters} inverters of core devices, each "
+             f"into {cap * 1e12:g} pF, with a held {sca_decks.SINK * 1e3:g} mA sink beside them. In set-up R "
+             f"the load sits on VVDD of the extracted {BLOCK}, a random code each cycle reaching "
+             f"{', '.join(name for name in weight_names(BITS) if name != BIAS)} through gate drivers fed from the "
+             "same VDD; in set-up U the same load and data sit on VDD with no header. The attacker sees the "
+             "current drawn from VDD; the leak is the count of rising outputs, HW(x_prev and not x). Attackers: "
+             "(a) the charge over the cycle, (b) the peak, (c) the best fixed time after the clock edge, (d) the "
+             f"minimum in the cycle, each raw and through a first-order {sca_attackers.F3DB_HZ / 1e6:g} MHz "
+             f"filter. Each attacker's noise is sigma = {sigma} of its own class step in U. SNR +- its standard "
+             "error (jackknife over cycles); floor_U is the SNR of U's traces with the classes shuffled; an "
+             f"attacker whose SNR_U lies within {log['floor_se']} standard errors of floor_U is left out of the "
+             "least ratio. The known-code ratio is SNR_U over the SNR of attacker (e), who knows every cycle's "
+             "code, on the same figure: reported, not judged, until the codes are unpredictable "
+             f"(*rhogate-primitives: architecture*, section 13). Read from {log['where']} of the run.", "",
+             "| attacker | kind | SNR_U +- SE | floor_U | SNR_R +- SE | ratio SNR_U / SNR_R | judged | known-code "
+             "ratio |",
+             "|----------|------|-------------|---------|-------------|---------------------|--------|-----------|"]
+    for key, figures in log["rows"].items():
+        judged = "yes" if figures["judged"] == 1 else f"no: within {log['floor_se']} SE of its floor"
+        lines.append(f"| ({key[0]}) {key[1]} | {key[2]} | {fmt(figures['u'])} +- {fmt(figures['se_u'], 2)} | "
+                     f"{fmt(figures['floor_u'])} | {fmt(figures['x'])} +- {fmt(figures['se_x'], 2)} | "
+                     f"{fmt(figures['ratio'])} | {judged} | {fmt(figures['ratio_e'])} |")
+    left = ", ".join(map(attacker_words, log["left_out"])) or "none"
+    judged = summary["judged"]
+    least = f"{log['ratio_least']:.6g}"      # as the study prints it
+    lines += ["", f"Left out of the least ratio (SNR_U within {log['floor_se']} standard errors of floor_U): {left}.",
+              ""]
+    said = (f"Row {row['name']}: the least ratio SNR_U / SNR_R over the judged attackers is {least} "
+            f"(ratio_least), set by attacker {attacker_words(log['set_by'])}; the limit is {limit_text(row)}: ")
+    pending = display(data["pending_path"])
+    if judged["met"]:
+        lines.append(said + f"met, margin {fmt(judged['margin'])}. {pending} holds no row of it.")
+    else:
+        lines.append(said + f"**not met**, short by {fmt(-judged['margin'])}. The row stands in {pending} as "
+                     f"`{SNR_CIRCUIT_KEY}` (\"{data['snr_pending']}\"), and no release is cut while it is there.")
+    lines += ["", "This is CI's short form of U and R alone. The full form, `make sca-full` (the circuit-level "
+              "leakage study, docs/circuit-leakage-study.md), adds the set-ups F (a fixed code) and L (the LFSR's "
+              "stream), the packet load, 500 MHz and the decomposition of the charge per cycle."]
     return lines
 
 
@@ -1715,14 +1990,16 @@ def sources_section(data):
             f"spec/snr/CORNER/run.log and post.log; spec/load_range/CORNER/post.log; "
             f"spec/leak/CORNER_temp_{data['hot_temp']:g}/run.log; spec/gate_cap/CORNER/run.log; "
             f"spec/settle_pulsed/{folders(data['pulsed'])}/post.log; spec/wake/CORNER/run.log; "
-            f"spec/skew/{TYPICAL}/post.log; spec/BENCH/{TYPICAL}.../run.sp for the loads. "
+            f"spec/skew/{TYPICAL}/post.log; {data['sca']['where']}; spec/BENCH/{TYPICAL}.../run.sp for the loads. "
             f"Every value of {VALUES} is the figure that its bench printed in these logs.",
             "",
             f"In the project: {display(config['path'])} and "
             f"{', '.join(sorted({row['source'] for row in config['rows'] if not row['own']}))}; "
             f"{display(data['snr_report'])}; {display(data['pulsed_report']['path'])}; "
             f"{display(data['pending_path'])}; {display(data['lfsr'][0].source)}; the leg weights and unit "
-            "size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py."]
+            "size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py; the "
+            f"circuit-level study's load from {SCA_LOAD}, and its clock period, sink, filter, noise level and "
+            "attackers from rhogate/sca/decks.py, attackers.py and analysis.py."]
 
 
 # -- main -----------------------------------------------------------------------------------
