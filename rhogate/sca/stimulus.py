@@ -196,7 +196,9 @@ SHORT_CODES = 4     # codes a cell meets in CI's short form
 
 def _short_codes(rng, per_cell):
     """Each cell's `per_cell` distinct codes, dealt from a shuffled pool of every code 12 times:
-    each code 11 or 12 times in all, and no code a function of the cell beyond chance."""
+    each code 10 to 12 times in all (the 12 codes left in the pool need not be distinct:
+    at SEED, codes 3, 4, 6 and 14 are dealt 10 times), and no code a function of the cell
+    beyond chance."""
     for _ in range(SEARCH_SEEDS):
         pool = list(rng.permutation(np.repeat(np.arange(CODES), 12)))
         out = []
@@ -217,7 +219,7 @@ def _short_codes(rng, per_cell):
 def short_design(seed=SEED, per_cell=SHORT_CODES):
     """CI's short form (architecture, section 12, Budget): each of the 45 cells meets
     `per_cell` = 4 distinct codes, 180 cycles. The codes are dealt to the cells from a shuffled
-    pool (every code 11 or 12 times in all), so that the cells of a class meet the codes about
+    pool (every code 10 to 12 times in all), so that the cells of a class meet the codes about
     equally and no code is tied to a cell (attacker (e) fits code terms beside the cells); the
     cycles are ordered by the popcount search of the full design over the 180 (cell, code)
     items, so code pairs fall as the order falls (not balanced: the full form balances them).
@@ -257,6 +259,11 @@ def check(d, per_cell=CODES):
     n = len(cells)
     if len(codes) != n or len(prev) != n or len(words) != n + 1:
         raise StimulusError("lengths of cells, codes, previous codes and words disagree")
+    wrong = np.flatnonzero(np.asarray(prev) != np.roll(codes, 1))
+    if len(wrong):
+        i = wrong[0]
+        raise StimulusError(f"cycle {i}: previous code {prev[i]}, but cycle {(i - 1) % n} has "
+                            f"code {codes[i - 1]} (the sequence is closed)")
     for i in range(n):
         a, b = int(words[i]), int(words[i + 1])
         r, f = popcount(a & ~b & 0xFF), popcount(~a & b & 0xFF)
