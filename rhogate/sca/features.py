@@ -16,8 +16,9 @@ KINDS = ("raw", "filtered")
 
 
 def _grid(t, values, tstop, dt):
-    """values on the uniform grid 0 .. tstop of step dt."""
-    if t[0] > dt * 1e-3 or t[-1] < tstop * (1 - 1e-9):
+    """values on the uniform grid 0 .. tstop of step dt; a trace that starts late, ends early or
+    runs past tstop (a piece of other cycles than its codes) is refused."""
+    if t[0] > dt * 1e-3 or abs(t[-1] - tstop) > tstop * 1e-9:
         raise RunError(f"the trace runs from {t[0] * 1e9:.6g} ns to {t[-1] * 1e9:.6g} ns, "
                        f"not 0 to {tstop * 1e9:.6g} ns")
     grid = np.arange(int(round(tstop / dt)) + 1) * dt
