@@ -12,8 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-BAD_LOG = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
-                     r"doAnalyses: TRAN", re.I | re.M)
+# each sign of a run that did not finish, matched to the end of its line, which the error quotes
+BAD_LOG = re.compile(r"^[ \t]*(error|fatal).*|timestep too small.*|simulation\(s\) aborted|"
+                     r"doAnalyses: TRAN.*", re.I | re.M)
 RUN_HOURS = 6   # the runner's own limit on one ngspice run; signoff's bench limit is the shorter
 
 
