@@ -124,6 +124,9 @@ def main(argv):
     run = "unnamed run"
     if "--run" in args:
         i = args.index("--run")
+        if i + 1 == len(args):
+            print(__doc__, file=sys.stderr)
+            return 2
         run = args[i + 1]
         del args[i:i + 2]
     if len(args) != 2:
@@ -135,7 +138,7 @@ def main(argv):
         out.mkdir(parents=True, exist_ok=True)
         (out / "report.md").write_text(markdown(data, run))
         plots(data, out)
-    except (ReportError, KeyError, IndexError, TypeError) as error:
+    except (ReportError, KeyError, IndexError, TypeError, ValueError) as error:
         print(f"sca report: {error}", file=sys.stderr)
         return 1
     print(f"wrote {out / 'report.md'}")
