@@ -108,6 +108,7 @@ def level_at(points, t):
 
 def test_l_runs_the_lfsr_through_the_drivers():
     text = deck_of("L", codes=(UNK := pieces.UNKNOWN, UNK, 9, 3), lfsr_seed=9)
+    assert lines_of(text, "Xdut") == ["Xdut vdd vvdd 0 g0 g1 g2 g3 0 rhogate_k4"]
     assert ".include ROOT/benches/rg_lfsr_xspice.sp" in text
     assert lines_of(text, "Xlfsr") and lines_of(text, "Xdrv")
     assert not re.findall(r"^V[cg]\d ", text, re.M)
