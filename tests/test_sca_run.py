@@ -3,10 +3,11 @@ kind of failure, read_traces on raw files that ngspice writes at test time (plai
 point written twice, with time falling, with a value that is not finite, garbled, cut short), and
 run_decks through spicelib's runner on a deck that runs and one that cannot.
 
-Inputs in tests/cases/sca/: logs/*.log, written for these tests in the form of an ngspice-45
-batch log (good.log a finished run; each other one a failure, but error_inside.log, which names
-an error inside a line and is no ngspice error line); raw_*.sp, tiny decks whose .control section
-writes out.raw after changing one point (each deck's header says which).
+Inputs in tests/cases/sca/: logs/*.txt, written for these tests in the form of an ngspice-45
+batch log and copied to a deck's .log at test time (good.txt a finished run; each other one a
+failure, but error_inside.txt, which names an error inside a line and is no ngspice error line);
+raw_*.sp, tiny decks whose .control section writes out.raw after changing one point (each deck's
+header says which).
 """
 
 import os
@@ -41,7 +42,7 @@ def raws(tmp_path_factory):
             for name in ("plain", "repeated_time", "time_falls", "not_finite")}
 
 
-def finished(folder, log="good.log", raw=None, name="piece"):
+def finished(folder, log="good.txt", raw=None, name="piece"):
     """A deck's folder as the runner leaves it: the deck, its log and (if given) its raw file."""
     deck = folder / f"{name}.sp"
     deck.write_text("* a piece\n.end\n")
@@ -61,19 +62,19 @@ def test_finished_run_passes(tmp_path, raws):
 
 def test_error_named_inside_a_line_passes(tmp_path, raws):
     """Just inside the rule: a line that names an error but does not start with it."""
-    deck = finished(tmp_path, log="error_inside.log", raw=raws["plain"])
+    deck = finished(tmp_path, log="error_inside.txt", raw=raws["plain"])
     assert run.check_run(deck, 0) == tmp_path / "piece.raw"
 
 
 @pytest.mark.parametrize("log, message", [
-    ("timestep.log", r"doAnalyses: TRAN:  Timestep too small; time = 9.87654e-06, timestep = "
+    ("timestep.txt", r"doAnalyses: TRAN:  Timestep too small; time = 9.87654e-06, timestep = "
                      r"1.25e-20: trouble with node \"xdut.vvdd\" \(see "),
-    ("timestep_only.log", r"Timestep too small; time = 9.87654e-06, timestep = 1.25e-20 \(see "),
-    ("aborted.log", r"simulation\(s\) aborted \(see "),
-    ("error_line.log", r"Error: no such vector i\(vdd\) \(see "),
-    ("error_indented.log", r"  error: unknown subckt: xload vdd 0 x0 sca_load8 \(see "),
-    ("fatal.log", r"ERROR: fatal error in ngspice, exit\(1\) \(see "),
-    ("fatal_line.log", r"Fatal: the netlist could not be read \(see "),
+    ("timestep_only.txt", r"Timestep too small; time = 9.87654e-06, timestep = 1.25e-20 \(see "),
+    ("aborted.txt", r"simulation\(s\) aborted \(see "),
+    ("error_line.txt", r"Error: no such vector i\(vdd\) \(see "),
+    ("error_indented.txt", r"  error: unknown subckt: xload vdd 0 x0 sca_load8 \(see "),
+    ("fatal.txt", r"ERROR: fatal error in ngspice, exit\(1\) \(see "),
+    ("fatal_line.txt", r"Fatal: the netlist could not be read \(see "),
 ])
 def test_log_of_a_failed_run_is_refused(tmp_path, raws, log, message):
     """Each sign of a run that did not finish, alone in an otherwise good log, with exit 0 and a
