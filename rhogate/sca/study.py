@@ -143,8 +143,8 @@ def main(argv):
         return 1
     d = extra["design"]
     codes = (d["codes"], d["prev_codes"])
-    rows = analysis.compare(figs["U"], figs["R"], d, ROW_LEAK, "R", codes=codes)
     try:
+        rows = analysis.compare(figs["U"], figs["R"], d, ROW_LEAK, "R", codes=codes)
         ratio, worst = analysis.least(rows)
     except ValueError as error:
         print(f"sca: {error}", file=sys.stderr)
@@ -157,7 +157,11 @@ def main(argv):
     print("not judged (unprotected SNR within 3 standard errors of its floor): "
           + (", ".join(left_out) if left_out else "none"))
     if form == "full":
-        report = full_report(figs, extra, ctx)
+        try:
+            report = full_report(figs, extra, ctx)
+        except (StudyError, ValueError) as error:
+            print(f"sca: {error}", file=sys.stderr)
+            return 1
         report["row"] = {"ratio_least": ratio, "attacker": worst["attacker"],
                          "feature": worst["feature"], "kind": worst["kind"]}
         path = Path(ctx["SIGNOFF_DIR"]) / "sca_full.json"
