@@ -143,6 +143,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | settle_pulsed | VVDD after each code step into 100 MHz triangular packets of 5 pC (0.5 mA mean), judged stroboscopically against the new code's periodic steady state; CI runs the step 15 -> 0 at tt, `make settle-pulsed` every step at every corner (post script rhogate/measure/settle_pulsed.py) | settling_pulsed (the project's own row: at most 50 ns, tt) |
 | wake | wake-up from VVDD at 0 V: peak in-rush current from VDD and time to 99% for a 100 ps and a 40 ns GB edge, code legs off and code 15, 10 pF bench load | wake (a figure row) |
 | skew | the VVDD excursion beyond the steps 7 -> 8 and 15 -> 0 with G3 late or early, and the skew that keeps it within one step (post script rhogate/measure/skew.py; tt) | skew (a figure row) |
+| sca | the transistor-level leakage study's CI form (a command bench, `python3 -m rhogate.sca.study ci`): the current from VDD of 8 inverters into 1 pF each and a held 0.5 mA sink, through the extracted block with a random code each cycle (R) and on VDD with no header (U), 180 designed cycles at 100 MHz in pieces by spicelib's runner; Mangard's SNR of attackers (a) to (e), raw and through a 200 MHz filter, with standard errors and floors (tt; docs/circuit-leakage-study.md) | snr_reduction_circuit (the project's own stretch row: the least ratio SNR_U / SNR_R at least 10) |
 
 ## Make targets
 
@@ -171,6 +172,7 @@ designing. docs/benches.md gives every figure with its corner, limit, margin and
 | `wiring-report` | gate widths and code-0 wiring resistance of the extracted leg array against closed-form estimates (docs/wiring.md) |
 | `bench-report` | G(0), the drop, the off current, the 7 -> 8 mismatch sigma and the 7 -> 8 settling time of the last sign-off run at tt against a simulation of one unit leg or a closed-form estimate (docs/second-computations.md); and the integrator's figures: the load range, the off current at 125 C, the gate pins' capacitance, the pulsed-load settling and droop, the wake-up in-rush and the code skew, each against its second computation |
 | `snr-study` | the leakage study (docs/leakage-study.md) at 1e5 samples a sigma on the cond bench's tt table of the last `signoff run` (SNR_TABLE names another): Mangard's SNR against sigma for k = 2..6, literal and paper forms, closed form and sampled; fails on an estimate more than 3 standard errors from its closed form, or a trend rule that the plan predicts to hold and is not met on the closed form |
+| `sca-full` | the transistor-level leakage study's full form, the bench sca_full through `signoff sim` at tt: U, F, R, L, R with ideal gate sources, the packet load, 500 MHz and the decomposition's held-code runs on 720 designed cycles, about 4 CPU-hours of ngspice; then the generated report and plots in docs/circuit-leakage/ (docs/circuit-leakage-study.md) |
 | `snr-full` | the same study at 1e7 samples, where the sampled trend rules are judged too; writes docs/leakage/snr-1e7.txt and draws docs/img/snr_sigma.png |
 | `snr-plot` | docs/img/snr_sigma.png again from docs/leakage/snr-1e7.txt |
 | `datasheet` | docs/datasheet.md and its plots docs/img/datasheet_g_code.png and docs/img/datasheet_settle_tt.png from the folder of one `signoff run` (`DATASHEET_RUN`, by default build/signoff/rhogate) and the run's name as the datasheet gives it (`DATASHEET_RUN_NAME`, required), with the leakage study's committed report and plot; fails on a missing or garbled file, row or figure of the run, and on a value of spec/values.csv that is not the figure its bench printed or that disagrees with signoff's report.json |
@@ -189,9 +191,9 @@ row each. CI prints it at the end of every run. No release is cut while it holds
 
 | folder | contents |
 |--------|----------|
-| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle, snr and tran_table benches' post scripts), model/ (the LFSR and the leakage model), views/ (the LEF, the LFSR's XSPICE subcircuit, the behavioural views, the xschem symbol, the datasheet and its plots), reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
+| rhogate/ | generators (primitives/, blocks/), the placement map, checks/, measure/ (the settle, snr and tran_table benches' post scripts), model/ (the LFSR and the leakage model), views/ (the LEF, the LFSR's XSPICE subcircuit, the behavioural views, the xschem symbol, the datasheet and its plots), sca/ (the transistor-level leakage study: designed stimulus, piece decks, spicelib runs, attackers, SNR, decomposition, report), reports/, studies/ (sizing, convergence, the SNR plot), kit access and drawing helpers |
 | views/ | committed hand-over views: lef/, liberty/ (the Liberty view), verilog/ (behavioural Verilog for plain `iverilog`, and the black-box stub), veriloga/ (Verilog-A and its ngspice subcircuit), xschem/ (the block's symbol and the cond circuit's testbench); docs/views.md |
-| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle, tran_table; the LFSR's generated XSPICE subcircuit |
+| benches/ | ngspice decks that signoff runs on the extracted block: cond, drop, leak, decap, settle, tran_table and the release 1.0 benches; the LFSR's generated XSPICE subcircuit; sca/, the leakage study's bench load (8 inverters into 1 pF) and gate drivers, stimulus only |
 | rtl/, tb/ | the LFSR rg_lfsr (its WIDTH and TAPS are the one source of truth for the model and the XSPICE subcircuit) and its Icarus bench; the Icarus bench of the behavioural Verilog view |
 | signoff/ | rhogate.toml, the locked rhogate.limits.toml, pending |
 | tests/ | pytest; cases/ holds inputs the project writes, fixtures/ files from elsewhere, faults/ planted patches |
