@@ -169,9 +169,10 @@ settle-pulsed: gds spice
 # many ngspice runs at once as the cores this make may use, one thread each; then the report
 # and plots of docs/circuit-leakage/, which name the commit and date of the run
 sca-full: gds spice
-	signoff sim signoff/rhogate.toml sca_full --corner tt --out build/signoff/sca-full
+	commit=$$(git rev-parse --short HEAD); day=$$(date +%F); \
+	signoff sim signoff/rhogate.toml sca_full --corner tt --out build/signoff/sca-full && \
 	$(PYTHON) -m rhogate.sca.report build/signoff/sca-full/spec/sca_full/tt docs/circuit-leakage \
-		--run "make sca-full on commit $$(git rev-parse --short HEAD), $$(date +%F)"
+		--run "make sca-full on commit $$commit, $$day"
 
 # The settle bench's convergence run (docs/benches.md, section Settling): the short form at
 # every corner, then each step's t_settle under looser and tighter tolerances than the

@@ -71,7 +71,7 @@ def test_closed_form_against_brute_force(leak, law, noise_sd):
     q0 = table()
     pairs = decompose.uniform_pairs() if law == "uniform" else decompose.lfsr_pairs(LFSR + [1])
     classes = stimulus.cell_class(leak)
-    closed = decompose.closed_form_snr(q0, V_HELD, C_EFF, G, pairs, leak, noise_sd)
+    closed = decompose.closed_form_snr(q0, decompose.two_term_table(V_HELD, C_EFF, G), pairs, leak, noise_sd)
     counted = brute_force(q0, V_HELD, C_EFF, G, pairs, classes, noise_sd)
     assert closed == pytest.approx(counted, rel=1e-9)
 
@@ -87,11 +87,11 @@ def test_g_term_over_uniform_codes_by_hand():
     variance 2 x (16^2 - 1) / 12 = 42.5, so SNR = 2.16e-24 / (42.5 g^2) = 17,586 at g = 1.7 fC;
     with noise of 10 fC, 2.16e-24 / (42.5 x 2.89e-30 + 1e-28) = 9,693."""
     flat = np.full(CODES, 1.19)
-    snr = decompose.closed_form_snr(hand_table(), flat, C_EFF, G, decompose.uniform_pairs(),
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G), decompose.uniform_pairs(),
                                     "rising", 0.0)
     assert snr == pytest.approx(2.16e-24 / (42.5 * G ** 2), rel=1e-9)
     assert snr == pytest.approx(17586, rel=1e-4)
-    noisy = decompose.closed_form_snr(hand_table(), flat, C_EFF, G, decompose.uniform_pairs(),
+    noisy = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G), decompose.uniform_pairs(),
                                       "rising", 10e-15)
     assert noisy == pytest.approx(2.16e-24 / (42.5 * G ** 2 + 1e-28), rel=1e-9)
 
@@ -100,7 +100,7 @@ def test_g_term_over_the_lfsr_pairs_by_hand():
     """The LFSR's 15 steps have mean 0 and mean square 344 / 15 = 22.93 (listed above):
     SNR = 2.16e-24 / (22.93 g^2), 1.85 times the uniform codes' (42.5 / 22.93)."""
     flat = np.full(CODES, 1.19)
-    snr = decompose.closed_form_snr(hand_table(), flat, C_EFF, G,
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G),
                                     decompose.lfsr_pairs(LFSR + [1]), "rising", 0.0)
     assert snr == pytest.approx(2.16e-24 / (LFSR_STEP_SQUARES / 15 * G ** 2), rel=1e-9)
 
@@ -110,7 +110,7 @@ def test_v_end_term_by_hand():
     round 3, R3): C_eff dV_end = 20 pF x 0.1973 mV = 3.947 fC a unit of code change, so
     SNR = 2.16e-24 / (42.5 x (3.947 fC)^2) = 3,262 over uniform codes."""
     v_end = 1.18 + 2.96e-3 / 15 * np.arange(CODES)
-    snr = decompose.closed_form_snr(hand_table(), v_end, C_EFF, 0.0, decompose.uniform_pairs(),
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(v_end, C_EFF, 0.0), decompose.uniform_pairs(),
                                     "rising", 0.0)
     step = C_EFF * 2.96e-3 / 15
     assert snr == pytest.approx(2.16e-24 / (42.5 * step ** 2), rel=1e-9)
@@ -121,7 +121,7 @@ def test_held_code_gives_back_the_load():
     """Pairs (c, c) only: no term of the header varies, and the rising leak's SNR is the
     table's own, infinite without noise; with 1 fC of noise 2.16e-24 / 1e-30."""
     held = [(c, c, 1 / CODES) for c in range(CODES)]
-    snr = decompose.closed_form_snr(hand_table(), V_HELD, C_EFF, G, held, "rising", 1e-15)
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(V_HELD, C_EFF, G), held, "rising", 1e-15)
     assert snr == pytest.approx(2.16e-24 / 1e-30, rel=1e-9)
 
 
@@ -275,3 +275,28 @@ def test_hand_charge():
             Q_SINK + C_EFF * (V_HELD[0] - V_HELD[15]) - 15 * G]
     assert got == pytest.approx(want, rel=1e-12)
     assert want[1] < Q_SINK - 59e-15           # the held sink's 2.96 mV x 20 pF, and g x 15
+
+
+def test_pair_table_takes_each_pairs_mean_and_needs_every_pair():
+    """pair_table: T(c', c) is the mean residual of the cycles of each pair; with one pair
+    missing it fails."""
+    q0 = hand_table()
+    codes = np.tile(np.arange(CODES), CODES)
+    prev = np.repeat(np.arange(CODES), CODES)
+    cells = np.zeros(len(codes), int)
+    t = np.add.outer(np.arange(CODES) * 1e-15, np.arange(CODES) * 3e-15)   # prev, code
+    charge = q0[cells, codes] + t[prev, codes]
+    table = decompose.pair_table(charge, cells, codes, prev, q0)
+    assert np.allclose(table, t, rtol=0, atol=1e-27)
+    with pytest.raises(ValueError, match="never occur"):
+        decompose.pair_table(charge[1:], cells[1:], codes[1:], prev[1:], q0)
+
+
+def test_two_term_table_sign():
+    """T(c', c) = C_eff (V(c) - V(c')) + g (c - c'): a step up in code with V_end rising draws
+    charge (positive), the step down gives it back."""
+    v_end = 1.18 + 1e-4 * np.arange(CODES)
+    t = decompose.two_term_table(v_end, 20e-12, 1.7e-15)
+    assert t[0, 15] == pytest.approx(20e-12 * 15e-4 + 1.7e-15 * 15)
+    assert t[15, 0] == pytest.approx(-t[0, 15])
+    assert t[3, 3] == 0

@@ -82,23 +82,27 @@ def test_every_table_read_back(data):
 
 
 def test_decomposition_in_its_units(data):
-    """C_eff 20.23e-12 F is 20.23 pF, g 1.7e-15 C is 1.7 fC, the constant -3.2 fC, the fit's
-    residual 4.1 fC, the hand count's 16 fC and its slope 1.212e-12 C is 1.212 pC a rising
-    output; V_end from 1.184620 V to 1.187580 V (the held sink) and its table, a row a leak and
-    sigma."""
+    """C_eff 20.23e-12 F is 20.23 pF, g 1.7e-15 C is 1.7 fC, the constant -3.2 fC, the spread
+    43 fC, the two-term fit's residual 4.1 fC, the pair table's 1.8 fC, the hand count's 16 fC
+    and its slope 1.212e-12 C is 1.212 pC a rising output; V_end from 1.184620 V to 1.187580 V
+    (the held sink) and its table, a row a leak and sigma."""
     text = report.markdown(data, RUN)
-    assert ("C_eff = 20.23 pF, g = 1.7 fC a unit of code, constant -3.2 fC, fit residual RMS "
-            "4.1 fC; V_end over codes 1.184620 V to 1.187580 V; hand count RMS 16 fC, charge "
-            "slope 1.212 pC a rising output.") in text
+    assert ("C_eff = 20.23 pF, g = 1.7 fC a unit of code, constant -3.2 fC. RMS of the charge "
+            "less Q0: 43 fC; left by the two-term fit 4.1 fC, by the pair table 1.8 fC. V_end "
+            "over codes 1.184620 V to 1.187580 V. Hand count (1 pF x VDD a rising output, the "
+            "sink's charge, the two-term fit): RMS 16 fC; the charge's slope 1.212 pC a rising "
+            "output.") in text
     assert "C_eff = 18.5 pF" in text
-    held = text.split("### held sink")[1].split("### packets sink")[0]
+    held = text.split("### R: held sink, drivers gates")[1].split("### R_packets")[0]
     rows = [cells_of(line) for line in held.splitlines() if re.match(r"\| (rising|hd) \|", line)]
     assert len(rows) == 6
-    entry = data["decomposition"]["held"]
+    entry = data["decomposition"]["R"]
+    keys = ("unprotected", "transient", "two_term_uniform", "two_term_lfsr", "pair_table_uniform",
+            "pair_table_lfsr")
     for cells in rows:
         leak, sigma = cells[0], float(cells[1])
         i = data["sigmas"].index(sigma)
-        for cell, key in zip(cells[2:], ("unprotected", "transient", "uniform", "lfsr")):
+        for cell, key in zip(cells[2:], keys):
             assert float(cell) == pytest.approx(entry[leak][key][i], rel=5e-4)
 
 
@@ -175,10 +179,11 @@ def test_json_without_a_key_fails(tmp_path, capsys, key):
 
 @pytest.mark.parametrize("change, message", [
     (lambda d: d["tables"]["R_hd"][3].pop("floor_u"), r"floor_u"),
-    (lambda d: d["decomposition"]["packets"].pop("hd"), r"hd"),
+    (lambda d: d["decomposition"]["R_packets"].pop("hd"), r"hd"),
     (lambda d: d["tables"]["L_rising"][0].update(ratio="n/a"), r"format code 'g'"),
     (lambda d: d["row"].update(ratio_least=None), r"NoneType"),
-    (lambda d: d["decomposition"]["held"]["rising"].update(lfsr=[1.0]), r"index out of range"),
+    (lambda d: d["decomposition"]["R"]["rising"].update(two_term_lfsr=[1.0]),
+     r"index out of range"),
     (lambda d: d["tables"]["R_rising"][0].update(snr_x=[1.0]), r"dimension"),
 ])
 def test_json_with_a_garbled_entry_fails(tmp_path, capsys, change, message):

@@ -2,7 +2,7 @@
 
 The charge drawn from VDD in a cycle of cell s at code c after code c' is
 
-    Q = Q0(s, c) + C_eff (V_end(c) - V_end(c')) + g (c - c')
+    Q = Q0(s, c) + T(c', c),   the plan's form T = C_eff (V_end(c) - V_end(c')) + g (c - c')
 
 Q0(s, c) and V_end(c) come from one simulated cycle per cell and code at a held code (the
 decomposition's runs: a chain of the 45 cells at each code, so that c' = c); C_eff and g are
@@ -10,7 +10,9 @@ fitted by least squares (numpy.linalg.lstsq) to the randomized transient's charg
 Attacker (a)'s SNR then follows in closed form over the true law of code pairs: independent
 uniform codes (256 pairs, each 1/256) or the LFSR's transitions (15 pairs, each 1/15): for each
 cell the exact mean and variance of Q over the pairs, the classes weighted by the cells'
-probabilities, plus the attacker's noise.
+probabilities, plus the attacker's noise. Beside the plan's two terms, pair_table() takes T as
+each pair's mean residual in the transient itself, which assumes no form (and is therefore no
+independent check of that transient).
 """
 
 import numpy as np
@@ -64,15 +66,41 @@ def lfsr_pairs(stream):
     return [(a, b, 1.0 / len(pairs)) for a, b in pairs]
 
 
-def closed_form_snr(q0, v_end, c_eff, g, pairs, leak, noise_sd):
-    """Attacker (a)'s SNR from the decomposition over the law of code pairs."""
+def two_term_table(v_end, c_eff, g, constant=0.0):
+    """The plan's transition term as a table over (c', c): C_eff (V_end(c) - V_end(c')) +
+    g (c - c') + the fit's constant."""
+    codes = np.arange(CODES)
+    return (c_eff * (v_end[None, :] - v_end[:, None]) + g * (codes[None, :] - codes[:, None])
+            + constant)
+
+
+def pair_table(charge, cells, codes, prev, q0):
+    """The transition term as the mean, over the cycles of each ordered pair (c', c), of the
+    charge less Q0(cell, c): no form assumed. Every pair must occur (the full design has each
+    2 or 3 times); this table comes from the same transient that it is then compared with."""
+    y = np.asarray(charge) - q0[cells, codes]
+    table = np.full((CODES, CODES), np.nan)
+    for a in range(CODES):
+        for b in range(CODES):
+            mask = (np.asarray(prev) == a) & (np.asarray(codes) == b)
+            if mask.any():
+                table[a, b] = y[mask].mean()
+    if np.isnan(table).any():
+        raise ValueError(f"{int(np.isnan(table).sum())} ordered code pairs never occur")
+    return table
+
+
+def closed_form_snr(q0, transition, pairs, leak, noise_sd):
+    """Attacker (a)'s SNR from the decomposition Q = Q0(s, c) + T(c', c) over the law of code
+    pairs: for each cell the exact mean and variance over the pairs, the classes weighted by
+    the cells' probabilities, plus the attacker's noise."""
     prob = stimulus.cell_prob()
     cls = stimulus.cell_class(leak)
     a = np.array([p[0] for p in pairs])
     b = np.array([p[1] for p in pairs])
     w = np.array([p[2] for p in pairs])
     w = w / w.sum()
-    q = q0[:, b] + c_eff * (v_end[b] - v_end[a]) + g * (b - a)       # cells x pairs
+    q = q0[:, b] + np.asarray(transition)[a, b][None, :]               # cells x pairs
     m = q @ w
     v = ((q - m[:, None]) ** 2) @ w
     classes = np.unique(cls)

@@ -69,23 +69,32 @@ def markdown(data, run):
             if key not in data["tables"]:
                 raise ReportError(f"no table {key}")
             out += [f"## {title}; leak {LEAK_NAMES[leak]}", "", table(data["tables"][key]), ""]
-    out += ["## Decomposition of the charge attacker (a)", ""]
-    for load, entry in data["decomposition"].items():
-        out += [f"### {load} sink", "",
+    out += ["## Decomposition of the charge attacker (a)", "",
+            "Q = Q0(cell, c) + T(c', c). Two-term: T = C_eff (V_end(c) - V_end(c')) + g (c - c') + "
+            "constant, fitted by least squares to the transient; pair table: T(c', c) the mean "
+            "residual of each ordered pair in the transient itself (no form; not independent of "
+            "it). Q0 and V_end from the held-code runs of the chain.", ""]
+    for name, entry in data["decomposition"].items():
+        out += [f"### {entry['setup']}: {entry['load']} sink, {entry['gates']} gates", "",
                 f"C_eff = {entry['c_eff'] * 1e12:.4g} pF, g = {entry['g'] * 1e15:.4g} fC a unit "
-                f"of code, constant {entry['constant'] * 1e15:.3g} fC, fit residual RMS "
-                f"{entry['fit_rms'] * 1e15:.3g} fC; V_end over codes "
-                f"{min(entry['v_end']):.6f} V to {max(entry['v_end']):.6f} V; hand count RMS "
-                f"{entry['hand_rms'] * 1e15:.3g} fC, charge slope "
+                f"of code, constant {entry['constant'] * 1e15:.3g} fC. RMS of the charge less "
+                f"Q0: {entry['spread_rms'] * 1e15:.3g} fC; left by the two-term fit "
+                f"{entry['fit_rms'] * 1e15:.3g} fC, by the pair table "
+                f"{entry['pair_rms'] * 1e15:.3g} fC. V_end over codes "
+                f"{min(entry['v_end']):.6f} V to {max(entry['v_end']):.6f} V. Hand count (1 pF x "
+                f"VDD a rising output, the sink's charge, the two-term fit): RMS "
+                f"{entry['hand_rms'] * 1e15:.3g} fC; the charge's slope "
                 f"{entry['hand_slope'] * 1e12:.4g} pC a rising output.", "",
-                "| leak | sigma | SNR_U | SNR_R transient | SNR_R decomposition, uniform codes | "
-                "SNR_L decomposition, LFSR pairs |", "|---|---|---|---|---|---|"]
+                "| leak | sigma | SNR_U | SNR_R transient | two-term, uniform | two-term, LFSR pairs "
+                "| pair table, uniform | pair table, LFSR pairs |",
+                "|---|---|---|---|---|---|---|---|"]
         for leak in ("rising", "hd"):
             e = entry[leak]
             for i, s in enumerate(data["sigmas"]):
                 out.append(f"| {leak} | {s:.3g} | {_g(e['unprotected'][i])} | "
-                           f"{_g(e['transient'][i])} | {_g(e['uniform'][i])} | "
-                           f"{_g(e['lfsr'][i])} |")
+                           f"{_g(e['transient'][i])} | {_g(e['two_term_uniform'][i])} | "
+                           f"{_g(e['two_term_lfsr'][i])} | {_g(e['pair_table_uniform'][i])} | "
+                           f"{_g(e['pair_table_lfsr'][i])} |")
         out.append("")
     return "\n".join(out) + "\n"
 

@@ -6,6 +6,9 @@ signoff run folder on the extracted netlist that signoff gives the bench:
     python3 -m rhogate.sca.study full    the bench sca_full (make sca-full): U, F, R, L, R with
                                          ideal gate sources, the packet load, 500 MHz and the
                                          decomposition, on the full designed sequence
+    python3 -m rhogate.sca.study FORM --from RUN_FOLDER
+                                         the figures and tables of a finished run of FORM again,
+                                         from the raw files in RUN_FOLDER/runs (no simulation)
 
 Both read $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, write every piece's
 deck, log and raw file into $SIGNOFF_DIR/runs, and print `name = number` figures. The row's
@@ -126,17 +129,42 @@ def print_rows(rows, prefix=""):
             print(f"{prefix}{analysis.figure_name(row, 'ratio_e')} = {row['ratio_e']:.6g}")
 
 
+def existing_raws(runs, folder):
+    """The raw file of every piece of a finished run of the same form: runs/<deck>_<n>.raw, one
+    each (the runner numbers its copies); a missing or doubled piece fails."""
+    raws = {}
+    for r in runs:
+        key = f"{r['run']}_{r['piece']:03d}"
+        found = sorted(Path(folder).glob(f"{key}_*.raw"))
+        if len(found) != 1:
+            raise StudyError(f"{folder}: {len(found)} raw files of piece {key}, not one")
+        raws[key] = found[0]
+    return raws
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("ci", "full"):
+    args = list(argv)
+    again = None
+    if len(args) == 3 and args[1] == "--from":
+        again = Path(args.pop(2))
+        args.pop(1)
+    if len(args) != 1 or args[0] not in ("ci", "full"):
         print(__doc__, file=sys.stderr)
         return 2
-    form = argv[0]
+    form = args[0]
     started = time.time()
     try:
-        ctx = context()
-        runs, extra = plan(form)
-        folder = Path(ctx["SIGNOFF_DIR"]) / "runs"
-        raws = run.run_decks(write_decks(runs, ctx), folder)
+        if again is None:
+            ctx = context()
+            runs, extra = plan(form)
+            folder = Path(ctx["SIGNOFF_DIR"]) / "runs"
+            raws = run.run_decks(write_decks(runs, ctx), folder)
+        else:
+            # the figures of a finished run again, from its raw files (no simulation)
+            ctx = {"SIGNOFF_DIR": str(again), "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
+            runs, extra = plan(form)
+            folder = again / "runs"
+            raws = existing_raws(runs, folder)
         figs = collect(runs, raws, ctx)
     except (StudyError, run.RunError, stimulus.StimulusError, ValueError) as error:
         print(f"sca: {error}", file=sys.stderr)
@@ -206,32 +234,40 @@ def full_report(figs, extra, ctx):
             raise StudyError("the XSPICE LFSR's codes differ from the model's stream")
     ch = extra["chain"]
     decomposition = {}
-    for load, rname, uname in (("held", "R", "U"), ("packets", "R_packets", "U_packets")):
+    cases = (("held", "R", "drivers"), ("held", "R_ideal", "ideal"),
+             ("packets", "R_packets", "drivers"))
+    for load, rname, gates in cases:
         per_code = {c: figs[f"D_{load}_c{c:02d}"] for c in range(stimulus.CODES)}
         q0, v_end, v_spread = decompose.tables(per_code, ch["cells"])
-        fitted = decompose.fit(figs[rname]["raw"]["charge"], d["cells"], d["codes"],
-                               d["prev_codes"], q0, v_end)
+        charge = figs[rname]["raw"]["charge"]
+        fitted = decompose.fit(charge, d["cells"], d["codes"], d["prev_codes"], q0, v_end)
+        two = decompose.two_term_table(v_end, fitted["c_eff"], fitted["g"], fitted["constant"])
+        table = decompose.pair_table(charge, d["cells"], d["codes"], d["prev_codes"], q0)
+        pair_resid = charge - q0[d["cells"], d["codes"]] - table[d["prev_codes"], d["codes"]]
         sink = decks.SINK * decks.PERIOD
         hand = decompose.hand_charge(d["cells"], d["codes"], d["prev_codes"], ctx["vdd"], sink,
                                      v_end, fitted["c_eff"], fitted["g"])
-        entry = {"v_end": v_end, "v_end_spread": v_spread, "c_eff": fitted["c_eff"],
-                 "g": fitted["g"], "constant": fitted["constant"], "fit_rms": fitted["rms"],
-                 "hand_rms": float(np.sqrt(np.mean((hand - figs[rname]["raw"]["charge"]) ** 2))),
-                 "hand_slope": float(np.polyfit(stimulus.cell_class("rising")[d["cells"]],
-                                                figs[rname]["raw"]["charge"], 1)[0])}
+        rising = stimulus.cell_class("rising")[d["cells"]]
+        entry = {"load": load, "gates": gates, "setup": rname, "v_end": v_end,
+                 "v_end_spread": v_spread, "c_eff": fitted["c_eff"], "g": fitted["g"],
+                 "constant": fitted["constant"], "fit_rms": fitted["rms"],
+                 "spread_rms": float(np.std(charge - q0[d["cells"], d["codes"]])),
+                 "pair_rms": float(np.std(pair_resid)),
+                 "hand_rms": float(np.sqrt(np.mean((hand - charge) ** 2))),
+                 "hand_slope": float(np.polyfit(rising, charge, 1)[0])}
         for leak in LEAKS:
             rows = tables[f"{rname}_{leak}"]
-            charge = [r for r in rows if r["feature"] == "charge" and r["kind"] == "raw"][0]
-            scale = charge["scale"]
-            entry[leak] = {
-                "uniform": [decompose.closed_form_snr(q0, v_end, fitted["c_eff"], fitted["g"],
-                                                      decompose.uniform_pairs(), leak, s * scale)
-                            for s in analysis.SIGMAS],
-                "lfsr": [decompose.closed_form_snr(q0, v_end, fitted["c_eff"], fitted["g"],
-                                                   decompose.lfsr_pairs(lfsr[:16]), leak,
-                                                   s * scale) for s in analysis.SIGMAS],
-                "transient": charge["snr_x"], "unprotected": charge["snr_u"]}
-        decomposition[load] = entry
+            row = [r for r in rows if r["feature"] == "charge" and r["kind"] == "raw"][0]
+            scale = row["scale"]
+            entry[leak] = {"transient": row["snr_x"], "unprotected": row["snr_u"]}
+            for name, t in (("two_term", two), ("pair_table", table)):
+                entry[leak][f"{name}_uniform"] = [
+                    decompose.closed_form_snr(q0, t, decompose.uniform_pairs(), leak, s * scale)
+                    for s in analysis.SIGMAS]
+                entry[leak][f"{name}_lfsr"] = [
+                    decompose.closed_form_snr(q0, t, decompose.lfsr_pairs(lfsr[:16]), leak,
+                                              s * scale) for s in analysis.SIGMAS]
+        decomposition[rname] = entry
     return {"sigmas": analysis.SIGMAS, "tables": tables, "decomposition": decomposition,
             "cycles": len(d["cells"]), "design_seed": d["seed"], "chain_seed": ch["seed"]}
 

@@ -48,17 +48,20 @@ def row(setup, leak, letter, feature, kind):
     return out
 
 
-def decomposition(load):
+def decomposition(setup, load, gates):
     held = load == "held"
     v_end = [1.2 - 0.5e-3 / (32.515e-3 + 0.5169e-3 * c) if held else 1.19 + 1e-7 * c
              for c in range(16)]
-    entry = {"v_end": v_end, "v_end_spread": [2e-6] * 16, "c_eff": 20.23e-12 if held else 18.5e-12,
-             "g": 1.7e-15, "constant": -3.2e-15, "fit_rms": 4.1e-15, "hand_rms": 16e-15,
-             "hand_slope": 1.212e-12}
+    entry = {"load": load, "gates": gates, "setup": setup, "v_end": v_end,
+             "v_end_spread": [2e-6] * 16, "c_eff": 20.23e-12 if held else 18.5e-12,
+             "g": 1.7e-15, "constant": -3.2e-15, "fit_rms": 4.1e-15, "spread_rms": 43e-15,
+             "pair_rms": 1.8e-15, "hand_rms": 16e-15, "hand_slope": 1.212e-12}
     for leak in LEAKS:
         top = 1.5e6 if leak == "rising" else 7.5e5
-        entry[leak] = {"uniform": [top / 70, top / 7e5, top / 7e9],
-                       "lfsr": [top / 40, top / 4e5, top / 4e9],
+        entry[leak] = {"two_term_uniform": [top / 70, top / 7e5, top / 7e9],
+                       "two_term_lfsr": [top / 40, top / 4e5, top / 4e9],
+                       "pair_table_uniform": [top / 72, top / 7.2e5, top / 7.2e9],
+                       "pair_table_lfsr": [top / 41, top / 4.1e5, top / 4.1e9],
                        "transient": [top / 71.3, top / 7.13e5, top / 7.13e9],
                        "unprotected": [top, top / 1e4, top / 1e8]}
     return entry
@@ -80,8 +83,9 @@ def data():
                                   for k in KINDS]
               for leak in LEAKS for setup in SETUPS}
     return {"generated": NOTE, "sigmas": SIGMAS, "tables": tables,
-            "decomposition": {"held": rounded(decomposition("held")),
-                              "packets": rounded(decomposition("packets"))},
+            "decomposition": {"R": rounded(decomposition("R", "held", "drivers")),
+                              "R_packets": rounded(decomposition("R_packets", "packets",
+                                                                 "drivers"))},
             "row": {"ratio_least": 6.25, "attacker": "b", "feature": "peak", "kind": "filtered"},
             "cycles": 720, "design_seed": 1, "chain_seed": 1}
 
