@@ -59,14 +59,18 @@ def raws(tmp_path_factory):
 # -- the known piece ------------------------------------------------------------------------
 
 def test_known_piece(raws):
-    """The measured cycles 3, 4, 5, not the warm-up: charge 7.0, 7.5 and 8.0 pC (a trapezoid
-    over ngspice's own breakpoints, so within 1e-9), peak 4.5, 5.5 and 6.5 mA, minimum 0.5 mA,
+    """The measured cycles 3, 4, 5, not the warm-up: charge 7.0, 7.5 and 8.0 pC (bin averages of
+    ngspice's piecewise-linear waveform, so within 1e-9), peak 4.5, 5.5 and 6.5 mA less the bin
+    average's share at the apex, minimum 0.5 mA,
     V_end 1.183, 1.184 and 1.185 V (the cycle's end, not its start: 1.182 V for cycle 3), gate
     codes 3, 12 and 6, and 1001 samples a cycle for the time attacker. The current is drawn
     from VDD: ngspice's i(vdd) is negative, so a sign left as ngspice gives it reads -7 pC."""
     fig = features.piece_figures(raws["known"], "R", CODES, T, VDD)
     assert fig["raw"]["charge"] == pytest.approx(CHARGE, rel=1e-9, abs=0)
-    assert fig["raw"]["peak"] == pytest.approx(PEAK, rel=1e-9, abs=0)
+    # the sample at the apex is the bin average over 10 ps around it: a triangle of height
+    # P - 0.5 mA rising over 0.5 ns loses its slope x dt / 4 there, 20 uA for 4 mA
+    binned = [p - (p - 0.5e-3) / 0.5e-9 * 10e-12 / 4 for p in PEAK]
+    assert fig["raw"]["peak"] == pytest.approx(binned, rel=1e-9, abs=0)
     assert fig["raw"]["minimum"] == pytest.approx([0.5e-3] * 3, rel=1e-9, abs=0)
     assert fig["raw"]["time"].shape == (3, 1001)
     assert fig["v_end"] == pytest.approx(V_END, rel=0, abs=1e-9)
@@ -200,3 +204,21 @@ def test_join_of_real_pieces(raws):
     joined = features.join([one, one])
     assert joined["raw"]["charge"] == pytest.approx(CHARGE * 2, rel=1e-9, abs=0)
     assert list(joined["gate_code"]) == [3, 12, 6, 3, 12, 6]
+
+
+def test_bin_averages_keep_a_narrow_spike_s_charge():
+    """A 4 ps wide spike of 1 mA between two 10 ps grid points: a point sample of the waveform
+    would read nothing at the grid points; the bin averages keep its 2 fC (1 mA x 4 ps / 2)."""
+    t = np.array([0.0, 13e-12, 15e-12, 17e-12, 100e-12])
+    i = np.array([0.0, 0.0, 1e-3, 0.0, 0.0])
+    grid, x = features._grid(t, i, 100e-12, 10e-12)
+    assert np.trapezoid(x, grid) == pytest.approx(2e-15, rel=1e-9)
+    assert np.interp(grid, t, i).sum() == 0.0
+
+
+def test_charge_at_is_exact_inside_a_segment():
+    """charge_at on a ramp from 0 to 1 mA over 1 ns: 0.5 x 1 mA x (t / 1 ns)^2 x 1 ns."""
+    t = np.array([0.0, 1e-9])
+    i = np.array([0.0, 1e-3])
+    q = features.charge_at(t, i, np.array([0.25e-9, 0.5e-9, 1e-9]))
+    assert q == pytest.approx([0.5e-3 * 0.25e-9 * 0.25, 0.5e-3 * 0.5e-9 * 0.5, 0.5e-12], rel=1e-12)

@@ -2,7 +2,7 @@
 Convergence): the short form's U and R again with tighter tolerances than the decks' own, and
 every attacker's SNR_U, SNR_R and ratio at sigma = 1e-3 under both.
 
-    python3 -m rhogate.sca.convergence RUN_FOLDER [-j N]
+    python3 -m rhogate.sca.convergence RUN_FOLDER [-j N] [--again]
 
 RUN_FOLDER is the folder of a `signoff sim signoff/rhogate.toml sca --corner tt` run
 (build/signoff/<out>/spec/sca/tt): its header.spice and cells.spice are the study's, and the
@@ -32,6 +32,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder")
     parser.add_argument("-j", type=int, default=None)
+    parser.add_argument("--again", action="store_true",
+                        help="the tables again from the raw files of a finished convergence run")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     header, netlist = folder / "header.spice", folder / "cells.spice"
@@ -39,6 +41,13 @@ def main(argv):
         if not path.is_file():
             print(f"sca convergence: {path}: no such file", file=sys.stderr)
             return 1
+    # ngspice takes the kit's compiled models from the .spiceinit that signoff wrote for the run
+    # (build/signoff/<run>/spice/.spiceinit), as inside signoff
+    init = folder.resolve().parents[2] / "spice"
+    if not (init / ".spiceinit").is_file():
+        print(f"sca convergence: {init / '.spiceinit'}: no such file", file=sys.stderr)
+        return 1
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
     ctx = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
     runs, extra = study.plan("ci")
@@ -47,9 +56,12 @@ def main(argv):
     for name, tolerances in VARIANTS.items():
         out = folder / "convergence" / name
         try:
-            raws = run.run_decks(study.write_decks(runs, ctx, tolerances), out, args.j)
+            if args.again:
+                raws = study.existing_raws(runs, out)
+            else:
+                raws = run.run_decks(study.write_decks(runs, ctx, tolerances), out, args.j)
             figs = study.collect(runs, raws, ctx)
-        except (run.RunError, ValueError) as error:
+        except (run.RunError, study.StudyError, ValueError) as error:
             print(f"sca convergence: {name}: {error}", file=sys.stderr)
             return 1
         results[name] = analysis.compare(figs["U"], figs["R"], d, study.ROW_LEAK, "R",
