@@ -30,12 +30,14 @@ PACKET_BASE = 1e-9      # s, base of a triangular packet
 BITS = 8
 CODE_BITS = 4
 
-# The study's tolerances (docs/circuit-leakage-study.md, section Convergence), chosen by the
-# convergence run there: through the header, reltol 1e-4 with trtol 1 and a largest step of
-# 100 ps held every per-cycle figure of a 20-cycle piece of R within 5% of its within-class
-# spread of a reference at 5 ps and reltol 1e-6 (the charge within 0.2%); U, whose noise at
-# sigma = 1e-3 is a thousandth of a class step, runs at 10 ps and reltol 1e-5, which costs little
-# without the header's 8,000 resistors. KLU is ngspice's sparse solver, 1.6x faster here.
+# The study's tolerances (docs/circuit-leakage-study.md, section Convergence), chosen by a
+# per-cycle probe there and checked by its convergence run: through the header, reltol 1e-4
+# with trtol 1 and a largest step of 100 ps held the charge, the peaks and the minima of a
+# 20-cycle piece of R, raw and filtered, within 5% of their within-class spread of a reference at
+# 5 ps and reltol 1e-6 (the charge within 0.1%); its raw samples, the time attacker's, moved by
+# 0.86 of their median spread, which the convergence run judges at the SNR. U runs at 10 ps and
+# reltol 1e-5, which costs little without the header's 8,000 resistors. KLU is ngspice's sparse
+# solver, 1.6x faster here than its default.
 OPTIONS = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
 TMAX = 200e-12          # s, the largest time step of a deck written without TOLERANCES
 TOLERANCES = {
