@@ -1,16 +1,44 @@
 # Changelog
 
+## Unreleased: the transistor-level leakage study, part 1 (architecture, section 12)
+
+- **The bench sca and the row snr_reduction_circuit.** A command bench of signoff/rhogate.toml
+  (`python3 -m rhogate.sca.study ci`) runs CI's short form at tt: 8 inverters into 1 pF each and
+  a held 0.5 mA sink, through the extracted rhogate_k4 with a random code each cycle through gate
+  drivers on VDD (R), against the same load on VDD (U), 180 designed cycles at 100 MHz in pieces
+  by spicelib's runner. The project's own stretch row snr_reduction_circuit (the least SNR_U /
+  SNR_R over attackers (a) to (d), raw and through a 200 MHz filter, at sigma = 1e-3, at least
+  10) read 11.5407 in `bash .ci/run` of commit 9591eea: met, set by the minimum of the filtered
+  current, whose randomized SNR lies near the estimator's floor (listed miss 1 of
+  docs/circuit-leakage-study.md). `stretch:snr_reduction_circuit` left signoff/pending.
+- **`make sca-full`** (the bench sca_full): U, F, R, L, R with ideal gate sources, the packet
+  load, 500 MHz and the decomposition's held-code runs on 720 designed cycles; the generated
+  report docs/circuit-leakage/report.md. On commit 9591eea (5.3 CPU-hours of ngspice, 56 min on
+  six cores): least ratio 14.85; charge attacker 218x; an attacker who knows the LFSR's codes
+  gets the charge back (1.3x left); at 500 MHz the least ratio is 1.2.
+- **The study's code** (rhogate/sca/): the designed stimulus (every cell of the data transition
+  with every code once, every ordered code pair 2 or 3 times), the piece decks with warm-up
+  cycles, the bench load and gate drivers (benches/sca/), spicelib's runner and raw reader, the
+  attackers, Mangard's SNR with jackknife standard errors and floors, the decomposition of the
+  charge attacker, the report, the convergence run; tests of every module.
+- **The datasheet's SNR section** gains the circuit level from the run's bench sca, and fails
+  when a met row keeps its pending row or an unmet one lacks it.
+- **Findings** (docs/circuit-leakage-study.md): the plan's two-term decomposition of the charge
+  per cycle holds with ideal gate sources and fails with the gate drivers on VDD (its closed form
+  overstates the randomized SNR 4.3x); the specification's leak HW(x xor x_prev) is not what the
+  inverter load leaks, and on it no header lowers the SNR.
+- **Listed misses**: the ten of docs/circuit-leakage-study.md, section Listed misses.
+
 ## Unreleased: the candidate for 1.0.0 (no release cut, no tag)
 
 Release 1.0.0 is not cut. A release needs `signoff run signoff/rhogate.toml --release` to end in
-SIGNOFF PASS with signoff/pending empty (architecture, section 11), and signoff/pending holds two rows:
+SIGNOFF PASS with signoff/pending empty (architecture, section 11), and signoff/pending holds one row (it held a second, `stretch:snr_reduction_circuit`, until the transistor-level study met it; see the section above):
 
 | row | why it stands | what would clear it |
 |-----|---------------|---------------------|
-| `stretch:snr_reduction_circuit` | the circuit-level SNR reduction (architecture, section 12; a row of the locked list) is not measured: the transistor-level leakage study is not built | the study meets the row (at least 10), or three recorded attempts show it out of reach and the row carries them as `out_of_reach` |
 | `rhogate:drc:rhogate_k4/density` | as drawn the block misses 9 of the kit's density rules; a copy filled by the kit's filler scripts still misses M5.k (Metal5 95.16%, at most 60%) and TM1.d (TopMetal1 87.23%, at most 70%): the 20 pF decap's plates cover 83% and 81% of the block, and fill cannot lower a maximum (docs/density.md) | a layout decision, not yet made: a larger outline, at least about 26,600 um2 for M5.k with Metal5 and TopMetal1 fill kept out of the added area (within the area row's 50,000 um2); with the kit's fill over the added area too, a hand estimate at a fill of about 45% over the added area (the kit's Metal3 and Metal4 pattern; its Metal5 pattern was not read) needs about 56,000 um2, past the area row. Neither was drawn or run |
 
-With those rows the sign-off run ends SIGNOFF OPEN, which is not a sign-off. `signoff run
+With that row the sign-off run ends SIGNOFF OPEN, which is not a sign-off. `signoff run
 signoff/rhogate.toml --release` on a fresh clone of commit 2c77bf2 (2026-12-20, signoff 1.6c, 18 min
 36 s) ended `SIGNOFF FAIL rhogate (not signed off): 7 passed; failed: drc; not applicable: goals`
 and exited 1: under --release the density row's open item fails, as signoff's help says (nothing

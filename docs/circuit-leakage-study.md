@@ -148,6 +148,10 @@ Least ratio 11.9703, set by (d) minimum, filtered; no attacker was left out.
 | (d) minimum | raw | 1.251 | 47.87 (9.589) | 11.07 (0.9669) | 38.92 (50.34) | 119.1 (23.29) | 1.527 (1.443) |
 | (d) minimum | filtered | 0.4987 | 15.39 (7.689) | 10.1 (6.152) | 22.95 (4.513) | 57.3 (30.92) | 1.188 (1.134) |
 
+![SNR against sigma for U, F, R and L, each attacker, leak of rising outputs (make sca-full)](circuit-leakage/snr-sigma-rising.png)
+
+The same for HW(x xor x_prev): circuit-leakage/snr-sigma-hd.png. Least ratios:
+
 - R: least ratio 15.39, (d) minimum filtered.
 - F: least ratio 0.4987, (d) minimum filtered.
 - L: least ratio 10.1, (d) minimum filtered.

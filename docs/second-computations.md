@@ -271,3 +271,16 @@ of each other (1231.5 and 1225 uV), so no ratio tolerance can tell the wrong pas
 check also holds the side (below for late, above for early), and a test swaps the passing codes
 and fails on the side. The upper end, 1.5, allows the charge that G3's leg draws from VVDD, from
 an estimate with an assumed 10 fF/um2 (a comment in the module says so).
+
+## The transistor-level leakage study
+
+The study's figures (the bench sca in CI, `make sca-full`) are compared with hand counts and
+second computations in docs/circuit-leakage-study.md, section Second computations: the charge a
+cycle against r x 1 pF x 1.2 V plus the sink's charge (a tiny U run in tests/test_sca_decks.py,
+and the slope of R's charges against r in `make sca-full` on commit 9591eea: 1.199 pC a rising
+output against 1.2 pC, ratio 0.999), V_end against 1.2 V - 0.5 mA / G(c), attacker (a)'s SNR
+against the closed form of its decomposition (with ideal gate sources 1008 against the
+transient's 872 +- 59, a ratio of 1.16), the 200 MHz filter against 1 - exp(-t / 0.796 ns), and
+the estimator against synthetic traces of known SNR (tests/test_sca_snr.py). The other
+attackers' SNRs are compared with the same runs at tighter tolerances (the convergence run of
+that page).
