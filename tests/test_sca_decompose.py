@@ -71,7 +71,8 @@ def test_closed_form_against_brute_force(leak, law, noise_sd):
     q0 = table()
     pairs = decompose.uniform_pairs() if law == "uniform" else decompose.lfsr_pairs(LFSR + [1])
     classes = stimulus.cell_class(leak)
-    closed = decompose.closed_form_snr(q0, decompose.two_term_table(V_HELD, C_EFF, G), pairs, leak, noise_sd)
+    table_t = decompose.two_term_table(V_HELD, C_EFF, G)
+    closed = decompose.closed_form_snr(q0, table_t, pairs, leak, noise_sd)
     counted = brute_force(q0, V_HELD, C_EFF, G, pairs, classes, noise_sd)
     assert closed == pytest.approx(counted, rel=1e-9)
 
@@ -87,11 +88,13 @@ def test_g_term_over_uniform_codes_by_hand():
     variance 2 x (16^2 - 1) / 12 = 42.5, so SNR = 2.16e-24 / (42.5 g^2) = 17,586 at g = 1.7 fC;
     with noise of 10 fC, 2.16e-24 / (42.5 x 2.89e-30 + 1e-28) = 9,693."""
     flat = np.full(CODES, 1.19)
-    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G), decompose.uniform_pairs(),
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G),
+                                    decompose.uniform_pairs(),
                                     "rising", 0.0)
     assert snr == pytest.approx(2.16e-24 / (42.5 * G ** 2), rel=1e-9)
     assert snr == pytest.approx(17586, rel=1e-4)
-    noisy = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G), decompose.uniform_pairs(),
+    noisy = decompose.closed_form_snr(hand_table(), decompose.two_term_table(flat, C_EFF, G),
+                                      decompose.uniform_pairs(),
                                       "rising", 10e-15)
     assert noisy == pytest.approx(2.16e-24 / (42.5 * G ** 2 + 1e-28), rel=1e-9)
 
@@ -110,7 +113,8 @@ def test_v_end_term_by_hand():
     round 3, R3): C_eff dV_end = 20 pF x 0.1973 mV = 3.947 fC a unit of code change, so
     SNR = 2.16e-24 / (42.5 x (3.947 fC)^2) = 3,262 over uniform codes."""
     v_end = 1.18 + 2.96e-3 / 15 * np.arange(CODES)
-    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(v_end, C_EFF, 0.0), decompose.uniform_pairs(),
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(v_end, C_EFF, 0.0),
+                                    decompose.uniform_pairs(),
                                     "rising", 0.0)
     step = C_EFF * 2.96e-3 / 15
     assert snr == pytest.approx(2.16e-24 / (42.5 * step ** 2), rel=1e-9)
@@ -121,7 +125,8 @@ def test_held_code_gives_back_the_load():
     """Pairs (c, c) only: no term of the header varies, and the rising leak's SNR is the
     table's own, infinite without noise; with 1 fC of noise 2.16e-24 / 1e-30."""
     held = [(c, c, 1 / CODES) for c in range(CODES)]
-    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(V_HELD, C_EFF, G), held, "rising", 1e-15)
+    snr = decompose.closed_form_snr(hand_table(), decompose.two_term_table(V_HELD, C_EFF, G), held,
+                                    "rising", 1e-15)
     assert snr == pytest.approx(2.16e-24 / 1e-30, rel=1e-9)
 
 
