@@ -432,16 +432,26 @@ def log_figures(run, bench, folder, config):
     return figures
 
 
-def read_log(run, name):
+def log_text(run, name):
+    """The text of a log of the run folder; a missing file fails."""
     path = os.path.join(run, name)
     if not os.path.isfile(path):
         raise DatasheetError(f"run folder: {name}: no such file")
     with open(path, errors="replace") as handle:
-        text = handle.read()
+        return handle.read()
+
+
+def log_text_figures(run, name):
+    """The text of a log of the run folder and every figure printed in it."""
+    text = log_text(run, name)
     try:
-        return read_figures(text, f"run folder: {name}")
+        return text, read_figures(text, f"run folder: {name}")
     except FigureError as error:
         raise DatasheetError(str(error)) from None
+
+
+def read_log(run, name):
+    return log_text_figures(run, name)[1]
 
 
 def need(figures, names, where):
@@ -948,15 +958,7 @@ def sca_log(run, bench):
     Every figure must be there, each ratio must be u / x, each judged flag the floor's rule, the
     least ratio the least of the judged attackers' ratios and its attacker one of them."""
     where = f"spec/{bench}/{TYPICAL}/{COMMAND_LOG}"
-    path = os.path.join(run, where)
-    if not os.path.isfile(path):
-        raise DatasheetError(f"run folder: {where}: no such file")
-    with open(path, errors="replace") as handle:
-        text = handle.read()
-    try:
-        printed = read_figures(text, f"run folder: {where}")
-    except FigureError as error:
-        raise DatasheetError(str(error)) from None
+    text, printed = log_text_figures(run, where)
     keys = sca_attackers_of()
     name = lambda key, what: sca_analysis.figure_name(   # noqa: E731
         {"attacker": key[0], "feature": key[1], "kind": key[2]}, what)
