@@ -107,8 +107,12 @@ build/veriloga/%.osdi: views/veriloga/%.va
 test: gds spice
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs as many tools at once as the cores this make may use (nproc: a run pinned by
+# taskset, or a 2-core CI machine, gets 2), one ngspice thread each; without -j it takes every
+# core of the machine and, pinned to two, ran eight jobs on them (docs/ci-budget.md)
+SIGNOFF_JOBS ?= $$(nproc)
 signoff: gds spice views
-	signoff run signoff/rhogate.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/rhogate.toml
 
 layout-check: build/gds/rg_leg_array_k4.gds
 	$(PYTHON) -m rhogate.checks.layout_check build/gds/rg_leg_array_k4.gds
@@ -269,8 +273,8 @@ check: clean
 	@echo "== antenna ($$(date +%T))"; $(MAKE) -s antenna
 	@echo "== views ($$(date +%T))"
 	$(MAKE) -s views
-	@echo "== signoff run signoff/rhogate.toml ($$(date +%T))"
-	@status=0; signoff run signoff/rhogate.toml || status=$$?; \
+	@echo "== signoff run -j $(SIGNOFF_JOBS) signoff/rhogate.toml ($$(date +%T))"
+	@status=0; signoff run -j $(SIGNOFF_JOBS) signoff/rhogate.toml || status=$$?; \
 	echo "== snr-study ($$(date +%T))"; $(MAKE) -s snr-study || status=1; \
 	echo "== bench-report ($$(date +%T))"; $(MAKE) -s bench-report || status=1; \
 	echo "== datasheet-check ($$(date +%T))"; $(MAKE) -s datasheet-check || status=1; \

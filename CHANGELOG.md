@@ -8,14 +8,16 @@
   drivers on VDD (R), against the same load on VDD (U), 180 designed cycles at 100 MHz in pieces
   by spicelib's runner. The project's own stretch row snr_reduction_circuit (the least SNR_U /
   SNR_R over attackers (a) to (d), raw and through a 200 MHz filter, at sigma = 1e-3, at least
-  10) read 11.5407 in `bash .ci/run` of commit 9591eea: met, set by the minimum of the filtered
+  10) read 12.1479 in `bash .ci/run` of commit e290ef2 (11.5407 at commit 9591eea, whose samples
+  were point samples, not bin averages): met, set by the minimum of the filtered
   current, whose randomized SNR lies near the estimator's floor (listed miss 1 of
   docs/circuit-leakage-study.md). `stretch:snr_reduction_circuit` left signoff/pending.
 - **`make sca-full`** (the bench sca_full): U, F, R, L, R with ideal gate sources, the packet
   load, 500 MHz and the decomposition's held-code runs on 720 designed cycles; the generated
-  report docs/circuit-leakage/report.md. On commit 9591eea (5.3 CPU-hours of ngspice, 56 min on
-  six cores): least ratio 14.85; charge attacker 218x; an attacker who knows the LFSR's codes
-  gets the charge back (1.3x left); at 500 MHz the least ratio is 1.2.
+  report docs/circuit-leakage/report.md. The runs of commit 9591eea (5.3 CPU-hours of ngspice,
+  56 min on six cores), their tables with bin averages: least ratio 15.39; charge attacker 203x;
+  an attacker who knows the LFSR's codes gets the charge back (1.2x left); at 500 MHz the least
+  ratio is 1.19.
 - **The study's code** (rhogate/sca/): the designed stimulus (every cell of the data transition
   with every code once, every ordered code pair 2 or 3 times), the piece decks with warm-up
   cycles, the bench load and gate drivers (benches/sca/), spicelib's runner and raw reader, the
@@ -27,7 +29,10 @@
   per cycle holds with ideal gate sources and fails with the gate drivers on VDD (its closed form
   overstates the randomized SNR 4.3x); the specification's leak HW(x xor x_prev) is not what the
   inverter load leaks, and on it no header lowers the SNR.
-- **Listed misses**: the ten of docs/circuit-leakage-study.md, section Listed misses.
+- **CI budget**: the 2-core stand-in of commit e290ef2 took 1 h 4 min, over the 60 minutes, with
+  signoff running eight jobs on two pinned cores; `make check` now runs `signoff run -j $(nproc)`
+  (docs/ci-budget.md).
+- **Listed misses**: the twelve of docs/circuit-leakage-study.md, section Listed misses.
 
 ## Unreleased: the candidate for 1.0.0 (no release cut, no tag)
 

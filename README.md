@@ -85,11 +85,11 @@ tests/test_liberty.py reads them in OpenSTA, OpenROAD and Yosys (docs/views.md).
 
 ## State
 
-In `bash .ci/run` of 2026-12-21 on commit 9591eea (two cores) the sign-off run ended in
+In `bash .ci/run` of 2026-12-21 on commit e290ef2 (two cores) the sign-off run ended in
 `SIGNOFF OPEN rhogate (not signed off): 7 passed; open: drc; not applicable: goals`: every row
 of the specification is met on the extracted block at tt, ss and ff and over 30 mismatch
 samples, both stretch rows among them, with the project's own rows decap, table_agreement,
-settling_pulsed and snr_reduction_circuit (the transistor-level study's least ratio, 11.54 at tt,
+settling_pulsed and snr_reduction_circuit (the transistor-level study's least ratio, 12.15 at tt,
 at least 10); the figure rows are measured; the faults check caught every planted fault; the
 lock check passed. What is open, in signoff/pending:
 
@@ -99,7 +99,8 @@ lock check passed. What is open, in signoff/pending:
 
 So no release is cut: `signoff run signoff/rhogate.toml --release` on commit 2c77bf2 ended in
 SIGNOFF FAIL on the density item, and CHANGELOG.md records the candidate for 1.0.0, its run, its
-GDS checksum and its listed misses, with no tag.
+GDS checksum and its listed misses, with no tag. docs/datasheet.md gives every figure of the
+two-core run of commit e290ef2.
 
 The leakage study (docs/leakage-study.md) runs in the same CI job after the sign-off run. It
 reproduces the trend of the randomization paper's SNR figure in the paper's additive form; the
@@ -107,7 +108,7 @@ specification's literal form does not fall with k at low noise, as the plan pred
 rule is the study's listed miss. The transistor-level study (docs/circuit-leakage-study.md)
 measures what an attacker at VDD sees through the extracted block: CI runs its short form as the
 bench sca, `make sca-full` every set-up; the behavioural model's 78,486x becomes 218x for the
-charge per cycle and 15x for the weakest attacker at the circuit level.
+charge per cycle and 15x for the weakest attacker at the circuit level (`make sca-full`).
 
 ## Cells
 

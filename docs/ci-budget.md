@@ -234,3 +234,51 @@ Not in CI: the antenna route study (`python3 -m rhogate.checks.antenna_routes`, 
 CPU-minutes before and after the diodes, docs/antenna.md); the density run on a filled copy
 (docs/density.md); `signoff run signoff/rhogate.toml --release` (18 min 36 s on six cores of the
 same machine, on commit 2c77bf2).
+
+## With the transistor-level study (commit 9591eea)
+
+One new bench in the spec check: sca, the study's CI form (architecture, section 12; design
+review R1), a command bench at tt that runs U and R on 180 designed cycles of 10 ns each in four
+pieces, two at a time on two cores, one ngspice thread each, and then computes every attacker's
+SNR with its standard error and floor. Its cost, measured:
+
+| run | ngspice | the whole command |
+|-----|---------|-------------------|
+| `signoff sim signoff/rhogate.toml sca --corner tt` on 2026-12-21 (the code of commit 9591eea), the machine shared with two helpers' test runs | 499 CPU-s: R's two pieces 237 and 219 s, U's two 46 and 36 s | 219 s of wall time for the command; 8 min 36 s of user CPU for the whole `signoff sim` with its extraction |
+| the bench in `bash .ci/run` below, on two cores beside six busy ones | 1029 CPU-s: R's pieces 467 and 437 s, U's 57 and 68 s | 531 s of wall time (03:36:13 to 03:45:07 in its run folder) |
+
+About 9 CPU-minutes on a quiet machine: 5 minutes of wall time on two cores, if nothing else
+ran. Its limit in signoff/rhogate.toml is 40 minutes, for a run on two shared cores. The tests of
+the study's modules (tests/test_sca_*.py, 286 tests) add about 40 s to pytest on one core; the
+datasheet's new tests about 25 s.
+
+**2 cores, loaded machine.** `bash .ci/run` with CI=true on a fresh clone of commit 9591eea, with
+an empty HOME and the packages already present, pinned to cores 6 and 7 (`taskset -c 6,7`) while
+`make sca-full` ran six ngspice processes on cores 0 to 5 and two helpers ran tests, on
+2026-12-21: 1 h 8 min 10 s, 113.8 CPU-minutes of user time (79.8 at commit 2c77bf2). Its parts:
+set-up 9 s, build 31 s, tests 5 min 15 s (1277 passed, 4 listed misses), LFSR check, layout
+check, antenna and views 22 s, sign-off 61 min 40 s (spec 3411 s, faults 288 s, 16 of 16),
+then 13 s for the leakage study, bench report, datasheet and Liberty view. The run exited 2:
+`make datasheet-check` failed (the datasheet of commit 9591eea did not yet read a command
+bench's log; the datasheet of this page's commit does). This run is over the 60 minutes, and
+the machine's load set much of it: the sca bench's ngspice pieces took twice the CPU time of the
+same pieces on a quieter machine (467 s against 237 s), and the whole run's user time grew by
+34 CPU-minutes where the new bench brings about 9 to 18. A run on two otherwise idle cores
+stands for the budget:
+
+**2 cores, the other six idle.** `bash .ci/run` with CI=true on a fresh clone of commit e290ef2
+(the samples as 10 ps bin averages), pinned to cores 6 and 7, with only short commands of the
+engineer on the other cores, on 2026-12-21: 1 h 4 min 5 s. Its parts: set-up and build 57 s,
+tests 6 min 32 s (1538 passed, 5 listed misses), checks and views 19 s, sign-off 56 min 15 s
+(spec 2964 s, faults 410 s), then 17 s. The sca bench took 1015 CPU-s of ngspice (R's pieces
+about 450 s each against 237 s alone) and 535 s of wall time. The run exited 2 on `make
+datasheet-check`, rightly: the row was met (12.1479) and that commit's signoff/pending still
+held its row. **Over the 60 minutes.** signoff ran without -j and took every core of the
+machine: pinned to two, it started eight jobs on them, and every ngspice run's CPU time grew
+(the sca pieces' doubled). From the commit of this paragraph on, `make check` runs `signoff run -j $(nproc)`, the
+cores the run may use (2 when pinned, and on a 2-core machine), as signoff would on a real
+2-core machine.
+
+Not in CI: `make sca-full` (18,915 CPU-s of ngspice, 56 min of wall time on six cores, commit
+9591eea) and `python3 -m rhogate.sca.convergence` (docs/circuit-leakage-study.md, section
+Convergence).

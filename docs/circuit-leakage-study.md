@@ -11,8 +11,9 @@ review, round 3, R1 to R3).
 **In short** (tt, 100 MHz, the held 0.5 mA sink, the leak of rising outputs, sigma = 1e-3):
 
 - The row snr_reduction_circuit (the project's own stretch row: the least SNR_U / SNR_R over
-  attackers (a) to (d), raw and filtered, at least 10) is **met**: **11.97** in CI's short form
-  (180 cycles) and **15.39** in the full form (720 cycles; the runs of `make sca-full` on commit
+  attackers (a) to (d), raw and filtered, at least 10) is **met**: **12.15** in CI's short form
+  (180 cycles; `bash .ci/run` of commit e290ef2; 11.97 from the runs of the table below) and
+  **15.39** in the full form (720 cycles; the runs of `make sca-full` on commit
   9591eea, 2026-12-21). Both are set by attacker (d), the minimum of the filtered current,
   whose SNR in R lies near the estimator's floor: its standard error is large (full form:
   SNR_R = 0.099 +- 0.039, so one standard error spans a ratio of about 11 to 25; short form:

@@ -32,8 +32,8 @@ built yet.
 
 | finding | failing case in short | answered by | state |
 |---------|-----------------------|-------------|-------|
-| R1 | the pulsed case and the circuit study would push CI far past 60 minutes | Each new bench's CPU-minutes a corner are in docs/ci-budget.md with the 2-core stand-in's total (section "With the integrator's figures of release 1.0": 45 min 23 s for `bash .ci/run` on commit dd96350; with the release 1.0 parts, the antenna check, the density rules and the views' tests, 44 min 43 s on commit 2c77bf2). The pulsed case runs in CI at tt for the step 15 -> 0 only (the settle_pulsed bench's short form, nper = 2, about 5.3 CPU-minutes); `make settle-pulsed` runs every step at tt, ss and ff with its convergence run and writes docs/settle/pulsed-full.txt. The locked settling row keeps its held-load case. The circuit study's CI form is the bench sca: U and R on 180 designed cycles at tt, 499 CPU-s of ngspice alone (`signoff sim` of 2026-12-21), 1029 CPU-s on two cores of a loaded machine in `bash .ci/run` of commit 9591eea; F, L, the packet load, 500 MHz, ideal gate sources and the decomposition are `make sca-full` (18,915 CPU-s of ngspice, 56 min on six cores), recorded with the 2-core CI time in docs/ci-budget.md (section "With the transistor-level study"). | answered; the 2-core time is in docs/ci-budget.md |
-| R2 | an unmet stretch row cannot stand in signoff/pending under signoff's key | signoff/pending held `stretch:snr_reduction_circuit`, a row of the locked list, while the row was not built; `signoff lock` passed with it. The row is now measured by the bench sca and met (11.5407 in `bash .ci/run` of commit 9591eea, tt; 14.85 in `make sca-full`), so the row is dropped from signoff/pending and `signoff lock` passes without it; the datasheet (make datasheet-check) fails when a met row keeps its pending row or an unmet one lacks it (tests/test_datasheet_circuit_snr.py). Had it been unmet, the row would have stood under `stretch:snr_reduction_circuit`, never under signoff's key. | answered: the sign-off run of `bash .ci/run` on commit 9591eea noted `stretch row snr_reduction_circuit, met: 11.5407 (at least 10) at tt` |
+| R1 | the pulsed case and the circuit study would push CI far past 60 minutes | Each new bench's CPU-minutes a corner are in docs/ci-budget.md with the 2-core stand-in's total (section "With the integrator's figures of release 1.0": 45 min 23 s for `bash .ci/run` on commit dd96350; with the release 1.0 parts, the antenna check, the density rules and the views' tests, 44 min 43 s on commit 2c77bf2). The pulsed case runs in CI at tt for the step 15 -> 0 only (the settle_pulsed bench's short form, nper = 2, about 5.3 CPU-minutes); `make settle-pulsed` runs every step at tt, ss and ff with its convergence run and writes docs/settle/pulsed-full.txt. The locked settling row keeps its held-load case. The circuit study's CI form is the bench sca: U and R on 180 designed cycles at tt, 499 CPU-s of ngspice alone (`signoff sim` of 2026-12-21), 1015 CPU-s on two pinned cores in `bash .ci/run` of commit e290ef2; F, L, the packet load, 500 MHz, ideal gate sources and the decomposition are `make sca-full` (18,915 CPU-s of ngspice, 56 min on six cores), recorded with the 2-core CI time in docs/ci-budget.md (section "With the transistor-level study"): 1 h 4 min on commit e290ef2, over the 60 minutes, with signoff starting eight jobs on the two pinned cores; `make check` now passes `-j $(nproc)`. | open: the 2-core time over 60 minutes at e290ef2 |
+| R2 | an unmet stretch row cannot stand in signoff/pending under signoff's key | signoff/pending held `stretch:snr_reduction_circuit`, a row of the locked list, while the row was not built; `signoff lock` passed with it. The row is now measured by the bench sca and met (12.1479 in `bash .ci/run` of commit e290ef2, tt; 15.39 in `make sca-full`), so the row is dropped from signoff/pending and `signoff lock` passes without it; the datasheet (make datasheet-check) fails when a met row keeps its pending row or an unmet one lacks it (tests/test_datasheet_circuit_snr.py). Had it been unmet, the row would have stood under `stretch:snr_reduction_circuit`, never under signoff's key. | answered: the sign-off run of `bash .ci/run` on commit e290ef2 noted the row met at 12.1479 (at least 10) at tt, and at 11.5407 on commit 9591eea |
 | R3 | the charge attacker measured the bench, not the header | The study (docs/circuit-leakage-study.md) computes attacker (a) by decomposition over the true law of code pairs from the held-code runs of every cell and code, and checks it against the randomized transient, whose designed stimulus has every ordered code pair 2 or 3 times, for both loads. With ideal gate sources the plan's two terms hold (C_eff = 23.2 pF, g = 2.39 fC; closed form 1008 against the transient's 872 +- 59); with the gate drivers on VDD they do not (closed form 4,581 against 1,060 +- 69): the drivers' charge depends on the code pair, and a table of pairs fits (1128). With packets V_end moves 18 uV over the codes (2.9 mV with the held sink) and the charge attacker's ratio is 173 (218 held). `make sca-full` on commit 9591eea. | answered, with the two-term form's failure with drivers as a listed miss |
 | R4 | "hot leakage at each corner's own temperature" misses the worst case | the row leak_hot runs the leak deck at 125 C for the tt, ss and ff processes (figure row: measured, gates nothing); the datasheet's hot-leakage section prints every corner and the largest with its corner, beside the 27 C figures; `make bench-report` compares the tt figure at 125 C with 81 units' off current from the unit deck at 125 C. In `bash .ci/run` of 2026-12-20 on commit dd96350 the off current at 125 C read 231.0 / 47.85 / 1246 nA at tt / ss / ff (the largest at ff, 1.25 uA, 31 times the ff process at 27 C), and the bench report's ratio read 1.00001 (docs/datasheet.md, section Hot leakage at 125 C). | answered |
 | R5 | widening the LFSR breaks parts already built | the wider LFSR (architecture, section 13) is not built; the LFSR is still 4 bits wide | open |
