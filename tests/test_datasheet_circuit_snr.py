@@ -1,9 +1,9 @@
 """The datasheet's circuit-level SNR (architecture, section 12) on the test case of
 tests/test_datasheet.py, whose run folder holds spec/sca/tt/command.log of a run of the bench sca:
-the section's table and the row's line, the row at and just past its limit with signoff/pending
-holding its row or not, both mismatches of the row's judgement and signoff/pending, the least
-ratio and the floor's rule on either side, and a missing or garbled log, which must fail and
-write nothing"""
+the section's table and the row's line, the phase of the code edges that the row holds at, the
+row at and just past its limit with signoff/pending holding its row or not, both mismatches of
+the row's judgement and signoff/pending, the least ratio and the floor's rule on either side,
+and a missing or garbled log, which must fail and write nothing"""
 
 import json
 import re
@@ -20,6 +20,8 @@ KEY = datasheet.SNR_CIRCUIT_KEY
 PENDING_ROW = f"{KEY}    circuit-level SNR reduction (the project's own stretch row) not yet at least 10\n"
 SET_BY = "least ratio set by attacker (d) minimum filtered"
 NOT_JUDGED = "not judged (unprotected SNR within 3 standard errors of its floor): none"
+APART = ("With the code edge 0.3 ns before the data edge, or half a cycle after it, the least ratio falls below 10, "
+         "set by attacker (d), the minimum")
 
 
 @pytest.fixture
@@ -110,6 +112,8 @@ def test_the_circuit_level_part_of_the_case(case):
     assert "the leak is the count of rising outputs, HW(x_prev and not x)" in text
     assert "Each attacker's noise is sigma = 1e-3 of its own class step in U." in text
     assert "Read from spec/sca/tt/command.log of the run." in text
+    assert "In set-up R the code edges fall with the data edges, 100 ps after the clock edge." in text
+    assert APART + ", so the row is met only with aligned edges." in text
     assert table_line(text, "(a) charge", "raw") == [
         "(a) charge", "raw", "229548 +- 1379", "0.03096", "810.1 +- 166", "283.3", "yes", "14.40"]
     assert table_line(text, "(d) minimum", "filtered") == [
@@ -127,8 +131,10 @@ def test_the_circuit_level_part_of_the_case(case):
 def test_the_row_the_load_and_the_files_of_the_case(case):
     line = table_line(case, "snr_reduction_circuit", "`")
     print(f"  {line}")
-    assert line[2:] == ["tt only", "11.55", "11.55", "11.55", "at least 10", "1.554", "met",
-                        "stretch, the project's own row"]
+    assert line[2:] == ["tt only; the code and data edges together, 100 ps after the clock edge", "11.55",
+                        "11.55", "11.55", "at least 10", "1.554", "met", "stretch, the project's own row"]
+    assert ("- snr_reduction_circuit runs with the code and data edges together, 100 ps after the clock edge. "
+            + APART + ", so the row is met only with aligned edges.") in case
     assert table_line(case, "sca")[1].startswith("no deck of its own (a command bench")
     assert table_line(case, "sca_full")[1] == "not in this run"
     assert "spec/skew/tt/post.log; spec/sca/tt/command.log;" in case
@@ -149,6 +155,9 @@ def test_the_row_at_and_just_past_its_limit(tmp_path, run, ratio, with_row, said
     set_least(run, ratio)
     text = circuit_part(run, pending_file(tmp_path, with_row))
     assert said in row_line(text)
+    # "met only with aligned edges" is said of a met row, never of an unmet one
+    tail = ", so the row is met only with aligned edges." if ratio >= 10 else "."
+    assert APART + tail in text.splitlines()
 
 
 def test_a_met_row_left_in_signoff_pending_fails(tmp_path, run, capsys):

@@ -105,6 +105,11 @@ SNR_CIRCUIT_FIGURE = "sca.ratio_least"
 COMMAND_LOG = "command.log"
 SCA_FIGURES = ("u", "x", "se_u", "se_x", "floor_u", "ratio", "judged", "ratio_e")
 SCA_LOAD = "benches/sca/load.sp"
+# Where the row's figure does not hold: the study's decks put the code and data edges together
+# (sca_decks.EDGE_DELAY after the clock edge), and transient runs of set-up R at tt with the code
+# edges moved, runs that are not among the project's benches, read a least ratio below the row's
+# limit at these phases, set by attacker (d), the minimum of the current
+SCA_EDGES_APART = "the code edge 0.3 ns before the data edge, or half a cycle after it"
 SCA_CIRCUIT_NAME = "sca_load8"
 SET_BY_START = "least ratio set by"
 SET_BY_LINE = re.compile(r"least ratio set by attacker (\([a-z]\) \w+ \w+)")
@@ -1223,6 +1228,8 @@ def row_conditions(row, config, summary):
         words = f"{names[0]} only"
     else:
         words = ", ".join(names)
+    if row["figure"] == SNR_CIRCUIT_FIGURE:
+        words += f"; {sca_edges_words()}"
     schematic = {entry[3] for entry in summary["found"]} - {"layout"}
     if schematic:
         words += f" (netlist: {', '.join(sorted(schematic))})"
@@ -1439,6 +1446,7 @@ def spec_section(data):
     lines += [""]
     for row in notes:
         lines.append(f"- {row['name']} runs at {', '.join(row_corners(row, config))} only: {row['reason']}.")
+    lines.append(f"- {data['sca_row']['name']} runs with {sca_edges_words()}. {sca_edges_apart(data)}")
     lines += ["- A stretch row is judged and printed but gates nothing; a binding row gates the sign-off. A figure "
               "row is a stretch row with no limit: printed as measured, judged nowhere, and reported in its "
               "section below (*rhogate-primitives: architecture*, section 11).",
@@ -1618,6 +1626,19 @@ def snr_section(data, snr_link):
     return lines
 
 
+def sca_edges_words():
+    """Where the sca bench's code and data edges fall, in words."""
+    return f"the code and data edges together, {sca_decks.EDGE_DELAY * 1e12:g} ps after the clock edge"
+
+
+def sca_edges_apart(data):
+    """What the circuit-level row reads with the code edges away from the data edges, in words."""
+    row = data["sca_row"]
+    said = f"With {SCA_EDGES_APART}, the least ratio falls below {row['min']:g}, set by attacker (d), the minimum"
+    met = data["sca_summary"]["judged"]["met"]
+    return said + (", so the row is met only with aligned edges." if met else ".")
+
+
 def circuit_snr_part(data):
     """The circuit-level SNR: what the sca bench measured, its table at tt, the row's line and its
     line of signoff/pending."""
@@ -1634,16 +1655,18 @@ def circuit_snr_part(data):
              f"into {cap * 1e12:g} pF, with a held {sca_decks.SINK * 1e3:g} mA sink beside them. In set-up R "
              f"the load sits on VVDD of the extracted {BLOCK}, a random code each cycle reaching "
              f"{', '.join(name for name in weight_names(BITS) if name != BIAS)} through gate drivers fed from the "
-             "same VDD; in set-up U the same load and data sit on VDD with no header. The attacker sees the "
-             "current drawn from VDD; the leak is the count of rising outputs, HW(x_prev and not x). Attackers: "
-             "(a) the charge over the cycle, (b) the peak, (c) the best fixed time after the clock edge, (d) the "
-             f"minimum in the cycle, each raw and through a first-order {sca_attackers.F3DB_HZ / 1e6:g} MHz "
-             f"filter. Each attacker's noise is sigma = {sigma} of its own class step in U. SNR +- its standard "
-             "error (jackknife over cycles); floor_U is the SNR of U's traces with the classes shuffled; an "
-             f"attacker whose SNR_U lies within {log['floor_se']} standard errors of floor_U is left out of the "
-             "least ratio. The known-code ratio is SNR_U over the SNR of attacker (e), who knows every cycle's "
-             "code, on the same figure: reported, not judged, until the codes are unpredictable "
-             f"(*rhogate-primitives: architecture*, section 13). Read from {log['where']} of the run.", "",
+             "same VDD; in set-up U the same load and data sit on VDD with no header. In set-up R the code "
+             f"edges fall with the data edges, {sca_decks.EDGE_DELAY * 1e12:g} ps after the clock edge. The "
+             "attacker sees the current drawn from VDD; the leak is the count of rising outputs, HW(x_prev and "
+             "not x). Attackers: (a) the charge over the cycle, (b) the peak, (c) the best fixed time after the "
+             "clock edge, (d) the minimum in the cycle, each raw and through a first-order "
+             f"{sca_attackers.F3DB_HZ / 1e6:g} MHz filter. Each attacker's noise is sigma = {sigma} of its own "
+             "class step in U. SNR +- its standard error (jackknife over cycles); floor_U is the SNR of U's "
+             f"traces with the classes shuffled; an attacker whose SNR_U lies within {log['floor_se']} standard "
+             "errors of floor_U is left out of the least ratio. The known-code ratio is SNR_U over the SNR of "
+             "attacker (e), who knows every cycle's code, on the same figure: reported, not judged, until the "
+             "codes are unpredictable (*rhogate-primitives: architecture*, section 13). "
+             f"Read from {log['where']} of the run.", "",
              "| attacker | kind | SNR_U +- SE | floor_U | SNR_R +- SE | ratio SNR_U / SNR_R | judged | known-code "
              "ratio |",
              "|----------|------|-------------|---------|-------------|---------------------|--------|-----------|"]
@@ -1665,6 +1688,7 @@ def circuit_snr_part(data):
     else:
         lines.append(said + f"**not met**, short by {fmt(-judged['margin'])}. The row stands in {pending} as "
                      f"`{SNR_CIRCUIT_KEY}` (\"{data['snr_pending']}\"), and no release is cut while it is there.")
+    lines += ["", sca_edges_apart(data)]
     lines += ["", "This is CI's short form of U and R alone. The full form, `make sca-full` (the circuit-level "
               "leakage study, docs/circuit-leakage-study.md), adds the set-ups F (a fixed code) and L (the LFSR's "
               "stream), the packet load, 500 MHz and the decomposition of the charge per cycle."]
@@ -2000,8 +2024,8 @@ def sources_section(data):
             f"{display(data['snr_report'])}; {display(data['pulsed_report']['path'])}; "
             f"{display(data['pending_path'])}; {display(data['lfsr'][0].source)}; the leg weights and unit "
             "size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py; the "
-            f"circuit-level study's load from {SCA_LOAD}, and its clock period, sink, filter, noise level and "
-            "attackers from rhogate/sca/decks.py, attackers.py and analysis.py."]
+            f"circuit-level study's load from {SCA_LOAD}, and its clock period, edge time, sink, filter, noise "
+            "level and attackers from rhogate/sca/decks.py, attackers.py and analysis.py."]
 
 
 # -- main -----------------------------------------------------------------------------------

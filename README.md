@@ -90,8 +90,9 @@ In `bash .ci/run` of 2026-12-21 on commit e290ef2 (two cores) the sign-off run e
 of the specification is met on the extracted block at tt, ss and ff and over 30 mismatch
 samples, both stretch rows among them, with the project's own rows decap, table_agreement,
 settling_pulsed and snr_reduction_circuit (the transistor-level study's least ratio, 12.15 at tt,
-at least 10); the figure rows are measured; the faults check caught every planted fault; the
-lock check passed. What is open, in signoff/pending:
+at least 10, which holds with the code edges on the data edges); the figure rows are measured;
+the faults check caught every planted fault; the lock check passed. What is open, in
+signoff/pending:
 
 - `rhogate:drc:rhogate_k4/density`: the kit's density rules, on for the block, fail as drawn, and
   a copy filled by the kit's filler scripts still misses the Metal5 and TopMetal1 maxima, which

@@ -17,7 +17,9 @@ review, round 3, R1 to R3).
   9591eea, 2026-12-21). Both are set by attacker (d), the minimum of the filtered current,
   whose SNR in R lies near the estimator's floor: its standard error is large (full form:
   SNR_R = 0.099 +- 0.039, so one standard error spans a ratio of about 11 to 25; short form:
-  0.128 +- 0.089, 7 to 39).
+  0.128 +- 0.089, 7 to 39). It is met only with the code edges on the data edges, both 100 ps
+  after the clock edge: with the code edge 0.3 ns before the data edge, or half a cycle after
+  it, the least ratio falls below 10, set by attacker (d), the minimum.
 - The behavioural model's 78,486x (the row snr_reduction) is not what an attacker at VDD sees:
   the circuit gives 203x for the charge per cycle, 15x and 48x for the filtered and raw minimum,
   117x to 17,000x for the others.
@@ -55,6 +57,11 @@ kit's models from $SIGNOFF_HEADER). The bench parts are stimulus, never part of 
   each (2 um / 1 um), fed from the VDD that the attacker measures; a code bit 1 drives its
   active-low gate to VSS. GB is at VSS (bias leg on). R_ideal drives G0..G3 from ideal sources
   with the same edges, the plan's comparison.
+- **Phase of the edges**: the code bits' edges, 50 ps long, fall 100 ps after the clock edge,
+  together with the data edges (in R, R_ideal and L; rhogate/sca/decks.py). Every figure of
+  this study is at that phase. With the code edge 0.3 ns before the data edge, or half a cycle
+  after it, the least ratio falls below 10, set by attacker (d), the minimum: the row
+  snr_reduction_circuit is met only with the code edges on the data edges.
 - **U**: the load and its sink on VDD, no header. **F**: through rhogate_k4 at code 15.
   **R**: the designed codes, a uniformly distributed code each cycle. **L**: the XSPICE LFSR
   of benches/rg_lfsr_xspice.sp, from its reset seed (codes 1, 2, 4, 9, ... period 15); the

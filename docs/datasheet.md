@@ -82,7 +82,7 @@ Every row of signoff/rhogate.toml and its included locked limits, judged here on
 | area | `rhogate_k4.area_um2` | layout: the bounding box of rhogate_k4 | 16799 um2 | 16799 um2 | 16799 um2 | at most 50000 um2 | 33201 um2 | met | binding |
 | leak_off | `leak.i_off_na` | tt, ss, ff, each at temp 27 C | 0.2199 nA (ss) | 3.788 nA | 40.71 nA (ff) | at most 100 nA | 59.29 nA | met | stretch |
 | snr_reduction | `snr.ratio_low_noise` | tt, ss, ff | 76853 (ff) | 78486 | 81769 (ss) | at least 10 | 76843 | met | stretch |
-| snr_reduction_circuit | `sca.ratio_least` | tt only | 12.15 | 12.15 | 12.15 | at least 10 | 2.148 | met | stretch, the project's own row |
+| snr_reduction_circuit | `sca.ratio_least` | tt only; the code and data edges together, 100 ps after the clock edge | 12.15 | 12.15 | 12.15 | at least 10 | 2.148 | met | stretch, the project's own row |
 | decap | `decap.c_decap_pf` | tt only | 20.28 pF | 20.28 pF | 20.28 pF | at least 20 pF | 0.2765 pF | met | binding, the project's own row |
 | table_agreement | `tran_table.dg_max_lsb` | tt only | 0.0001577 LSB | 0.0001577 LSB | 0.0001577 LSB | at most 0.25 LSB | 0.2498 LSB | met | binding, the project's own row |
 | load_range | `load_range.i_limit_c00_ma` | tt, ss, ff | 2.077 mA (ss) | 3.088 mA | 4.689 mA (ff) | none (figure row) | none | measured | stretch, the project's own row |
@@ -97,6 +97,7 @@ Every row of signoff/rhogate.toml and its included locked limits, judged here on
 - table_agreement runs at tt only: the behavioural table is the typical one.
 - settling_pulsed runs at tt only: CI runs the short form at tt, the step 15 -> 0, the worst step of the held-load settle bench (design review R1); make settle-pulsed runs every step at tt, ss and ff.
 - skew runs at tt only: the plan asks this figure at typical at least (architecture, section 11); each corner costs about 7 CPU-minutes of ngspice, which the 2-core CI budget of 60 minutes keeps for the binding benches.
+- snr_reduction_circuit runs with the code and data edges together, 100 ps after the clock edge. With the code edge 0.3 ns before the data edge, or half a cycle after it, the least ratio falls below 10, set by attacker (d), the minimum, so the row is met only with aligned edges.
 - A stretch row is judged and printed but gates nothing; a binding row gates the sign-off. A figure row is a stretch row with no limit: printed as measured, judged nowhere, and reported in its section below (*rhogate-primitives: architecture*, section 11).
 - signoff's own worst figure of each measured row and its pass or fail of each binding row, in report.json, agree with this table.
 
@@ -304,7 +305,7 @@ img/snr_sigma.png: drawn by `make snr-full` (python3 -m rhogate.studies.snr_plot
 
 ### The circuit level
 
-The sca bench (row snr_reduction_circuit, stretch, the project's own row; a command bench, `python3 -m rhogate.sca.study ci`), at tt and 100 MHz, on CI's short form of the designed stimulus, 180 designed cycles: 8 inverters of core devices, each into 1 pF, with a held 0.5 mA sink beside them. In set-up R the load sits on VVDD of the extracted rhogate_k4, a random code each cycle reaching G0, G1, G2, G3 through gate drivers fed from the same VDD; in set-up U the same load and data sit on VDD with no header. The attacker sees the current drawn from VDD; the leak is the count of rising outputs, HW(x_prev and not x). Attackers: (a) the charge over the cycle, (b) the peak, (c) the best fixed time after the clock edge, (d) the minimum in the cycle, each raw and through a first-order 200 MHz filter. Each attacker's noise is sigma = 1e-3 of its own class step in U. SNR +- its standard error (jackknife over cycles); floor_U is the SNR of U's traces with the classes shuffled; an attacker whose SNR_U lies within 3 standard errors of floor_U is left out of the least ratio. The known-code ratio is SNR_U over the SNR of attacker (e), who knows every cycle's code, on the same figure: reported, not judged, until the codes are unpredictable (*rhogate-primitives: architecture*, section 13). Read from spec/sca/tt/command.log of the run.
+The sca bench (row snr_reduction_circuit, stretch, the project's own row; a command bench, `python3 -m rhogate.sca.study ci`), at tt and 100 MHz, on CI's short form of the designed stimulus, 180 designed cycles: 8 inverters of core devices, each into 1 pF, with a held 0.5 mA sink beside them. In set-up R the load sits on VVDD of the extracted rhogate_k4, a random code each cycle reaching G0, G1, G2, G3 through gate drivers fed from the same VDD; in set-up U the same load and data sit on VDD with no header. In set-up R the code edges fall with the data edges, 100 ps after the clock edge. The attacker sees the current drawn from VDD; the leak is the count of rising outputs, HW(x_prev and not x). Attackers: (a) the charge over the cycle, (b) the peak, (c) the best fixed time after the clock edge, (d) the minimum in the cycle, each raw and through a first-order 200 MHz filter. Each attacker's noise is sigma = 1e-3 of its own class step in U. SNR +- its standard error (jackknife over cycles); floor_U is the SNR of U's traces with the classes shuffled; an attacker whose SNR_U lies within 3 standard errors of floor_U is left out of the least ratio. The known-code ratio is SNR_U over the SNR of attacker (e), who knows every cycle's code, on the same figure: reported, not judged, until the codes are unpredictable (*rhogate-primitives: architecture*, section 13). Read from spec/sca/tt/command.log of the run.
 
 | attacker | kind | SNR_U +- SE | floor_U | SNR_R +- SE | ratio SNR_U / SNR_R | judged | known-code ratio |
 |----------|------|-------------|---------|-------------|---------------------|--------|-----------|
@@ -320,6 +321,8 @@ The sca bench (row snr_reduction_circuit, stretch, the project's own row; a comm
 Left out of the least ratio (SNR_U within 3 standard errors of floor_U): none.
 
 Row snr_reduction_circuit: the least ratio SNR_U / SNR_R over the judged attackers is 12.1479 (ratio_least), set by attacker (d) minimum filtered; the limit is at least 10: met, margin 2.148. signoff/pending holds no row of it.
+
+With the code edge 0.3 ns before the data edge, or half a cycle after it, the least ratio falls below 10, set by attacker (d), the minimum, so the row is met only with aligned edges.
 
 This is CI's short form of U and R alone. The full form, `make sca-full` (the circuit-level leakage study, docs/circuit-leakage-study.md), adds the set-ups F (a fixed code) and L (the LFSR's stream), the packet load, 500 MHz and the decomposition of the charge per cycle.
 
@@ -354,4 +357,4 @@ Gates: G0, G1, G2, G3 are active low. Code bit i = 1 drives Gi low (0 V) and tur
 
 In the run folder: report.json; spec/values.csv; spec/cond/{tt, ss, ff}/run.log and spec/cond/tt_sample_1..30/run.log; spec/drop/CORNER/run.log; spec/leak/CORNER_temp_27/run.log; spec/decap/tt/run.log; spec/settle/CORNER/post.log, spec/settle/tt/run.log and settle.dat; spec/snr/CORNER/run.log and post.log; spec/load_range/CORNER/post.log; spec/leak/CORNER_temp_125/run.log; spec/gate_cap/CORNER/run.log; spec/settle_pulsed/tt/post.log; spec/wake/CORNER/run.log; spec/skew/tt/post.log; spec/sca/tt/command.log; spec/BENCH/tt.../run.sp for the loads. Every value of spec/values.csv is the figure that its bench printed in these logs.
 
-In the project: signoff/rhogate.toml and signoff/rhogate.limits.toml; docs/leakage/snr-1e7.txt; docs/settle/pulsed-full.txt; signoff/pending; rtl/rg_lfsr.v; the leg weights and unit size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py; the circuit-level study's load from benches/sca/load.sp, and its clock period, sink, filter, noise level and attackers from rhogate/sca/decks.py, attackers.py and analysis.py.
+In the project: signoff/rhogate.toml and signoff/rhogate.limits.toml; docs/leakage/snr-1e7.txt; docs/settle/pulsed-full.txt; signoff/pending; rtl/rg_lfsr.v; the leg weights and unit size from the generators rhogate/placement.py and rhogate/primitives/rg_pmos_unit.py; the circuit-level study's load from benches/sca/load.sp, and its clock period, edge time, sink, filter, noise level and attackers from rhogate/sca/decks.py, attackers.py and analysis.py.
