@@ -1626,9 +1626,14 @@ def snr_section(data, snr_link):
     return lines
 
 
+def sca_edge_time():
+    """When the sca bench's code and data edges fall in a cycle, in words."""
+    return f"{sca_decks.EDGE_DELAY * 1e12:g} ps after the clock edge"
+
+
 def sca_edges_words():
     """Where the sca bench's code and data edges fall, in words."""
-    return f"the code and data edges together, {sca_decks.EDGE_DELAY * 1e12:g} ps after the clock edge"
+    return f"the code and data edges together, {sca_edge_time()}"
 
 
 def sca_edges_apart(data):
@@ -1656,7 +1661,7 @@ def circuit_snr_part(data):
              f"the load sits on VVDD of the extracted {BLOCK}, a random code each cycle reaching "
              f"{', '.join(name for name in weight_names(BITS) if name != BIAS)} through gate drivers fed from the "
              "same VDD; in set-up U the same load and data sit on VDD with no header. In set-up R the code "
-             f"edges fall with the data edges, {sca_decks.EDGE_DELAY * 1e12:g} ps after the clock edge. The "
+             f"edges fall with the data edges, {sca_edge_time()}. The "
              "attacker sees the current drawn from VDD; the leak is the count of rising outputs, HW(x_prev and "
              "not x). Attackers: (a) the charge over the cycle, (b) the peak, (c) the best fixed time after the "
              "clock edge, (d) the minimum in the cycle, each raw and through a first-order "
