@@ -179,18 +179,18 @@ def test_partial_line_on_unknown_layer_warns(tmp_path):
     """A partial line naming a layer the technology LEF lacks: OpenROAD warns (ODB-0195), keeps the
     area with no layer and exits 0; the check above must catch both."""
     path = planted(tmp_path, lambda text: text.replace(
-        "ANTENNAPARTIALMETALAREA 9.916 LAYER Metal3 ;", "ANTENNAPARTIALMETALAREA 9.916 LAYER Metal9 ;", 1))
+        "ANTENNAPARTIALMETALAREA 9.92 LAYER Metal3 ;", "ANTENNAPARTIALMETALAREA 9.92 LAYER Metal9 ;", 1))
     output, written = read_back(path, tmp_path)
     assert "[WARNING ODB-0195] Invalid layer name Metal9 in antenna info for term G0" in output
     kept = partial_lines(written)
     assert ("G0", "ANTENNAPARTIALMETALAREA", "Metal3") not in kept
-    assert kept[("G0", "ANTENNAPARTIALMETALAREA", None)] == pytest.approx(9.916, rel=1e-5)
+    assert kept[("G0", "ANTENNAPARTIALMETALAREA", None)] == pytest.approx(9.92, rel=1e-5)
 
 
 def test_warning_fails_the_check(tmp_path):
     """lef-openroad itself fails when OpenROAD warns reading the abstract: a partial line on a layer
     that the technology LEF lacks (OpenROAD warns ODB-0195 and exits 0)."""
     path = planted(tmp_path, lambda text: text.replace(
-        "ANTENNAPARTIALMETALAREA 9.916 LAYER Metal3 ;", "ANTENNAPARTIALMETALAREA 9.916 LAYER Metal9 ;", 1))
+        "ANTENNAPARTIALMETALAREA 9.92 LAYER Metal3 ;", "ANTENNAPARTIALMETALAREA 9.92 LAYER Metal9 ;", 1))
     with pytest.raises(LefCheckError, match=r"openroad warned reading .*\n.*ODB-0195.*Metal9"):
         lef_openroad.check(str(path))

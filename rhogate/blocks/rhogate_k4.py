@@ -222,14 +222,19 @@ def draw_block(layout, width=array.UNIT_WIDTH, length=array.UNIT_LENGTH):
     ring = max(p_tap, key=lambda shape: shape.area())
     lowest_metal = min(layer_box(layout, top, name).bottom
                        for name in ("Metal2.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing"))
+    lowest_metal1 = layer_box(layout, top, "Metal1.drawing").bottom
 
     # decap tiles in a row beside the VVDD spine, bottom plates abutting and kept the
     # wide-metal space (M5.f) off the spine; TopMetal1 joins the spine to the top plates
     tile_cell = layout.create_cell(tile.CELL)
     plates_drawn = tile.draw_tile(layout, tile_cell, TILE_SIDE)
     top_plate, bottom_plate = plates_drawn["top"], plates_drawn["bottom"]
+    # VSS strap under the array: wider than M1.e's 0.3 um and Mn.e's 0.39 um, and running the
+    # array's width beside the p-tap ring's lower side, so its Metal1 keeps the wide-line space
+    # M1.e off the array's lowest Metal1 and its Metal2 to Metal5 keep Mn.e off the array's
+    # lowest metal above
     strap_height = snap_up(2 * kit.rule("TM1_a"))
-    strap_top = min(lowest_metal - wide_space, ring.bottom - kit.rule("M1_b"))
+    strap_top = min(lowest_metal - wide_space, lowest_metal1 - kit.rule("M1_e"))
     strap_bottom = strap_top - strap_height
     first_x = vvdd_spine.right + kit.rule("Mn_f") - bottom_plate.left
     origin_y = strap_bottom - bottom_plate.bottom

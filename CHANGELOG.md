@@ -1,5 +1,15 @@
 # Changelog
 
+## Unreleased: rhogate_k4's VSS strap and rule M1.e
+
+- **The VSS strap** under the leg array keeps the kit's wide-line space M1.e, 0.22 um, from the
+  Metal1 of the array's p-tap ring. The strap and the decap tiles sit 0.02 um lower against the
+  array; the outline, 246.315 um x 68.2 um, is unchanged. In views/lef/rhogate_k4.lef the array's
+  pins sit 0.02 um higher, and the Metal3 partial lines of G0..G3 are 0.004 um2 larger (their buses
+  run 0.02 um further down to the diodes' levels).
+- **tests/test_block_wide_space.py** holds the block's Metal1 to M1.e, notches included: the
+  kit's KLayout deck does not mark M1.e across a notch of one polygon (docs/block.md).
+
 ## Unreleased: the transistor-level leakage study, part 1 (architecture, section 12)
 
 - **The bench sca and the row snr_reduction_circuit.** A command bench of signoff/rhogate.toml

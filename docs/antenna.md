@@ -192,18 +192,19 @@ layer's name as the kit's technology LEF (sg13g2_tech.lef of the kit's standard 
 from the same trace: the net's drawn area (drawn purpose only, as the kit's deck reads each layer)
 on each layer of Cont, Metal1, Via1 ... TopVia2, TopMetal2 that holds some of it; Cont is written
 because the technology LEF has it as a cut layer. The supply pins, and an input pin that reaches no
-gate, get none. For the block (`make lef` at commit a4c4fa7; views/lef/rhogate_k4.lef), in um2:
+gate, get none. For the block (`make lef` of 2026-12-24; views/lef/rhogate_k4.lef), in um2:
 
 | pin | Cont | Metal1 | Via1 | Metal2 | Via2 | Metal3 | metal, Metal1 to Metal3 |
 |-----|------|--------|------|--------|------|--------|-------------------------|
-| G0 | 0.1024 | 0.7483 | 0.0722 | 4.594 | 0.0722 | 9.916 | 15.2583 |
-| G1 | 0.128 | 1.14905 | 0.1083 | 5.116 | 0.0722 | 9.834 | 16.09905 |
-| G2 | 0.1792 | 1.69225 | 0.1805 | 9.419 | 0.1083 | 9.752 | 20.86325 |
-| G3 | 0.2816 | 2.34815 | 0.3249 | 23.404 | 0.2166 | 9.67 | 35.42215 |
+| G0 | 0.1024 | 0.7483 | 0.0722 | 4.594 | 0.0722 | 9.92 | 15.2623 |
+| G1 | 0.128 | 1.14905 | 0.1083 | 5.116 | 0.0722 | 9.838 | 16.10305 |
+| G2 | 0.1792 | 1.69225 | 0.1805 | 9.419 | 0.1083 | 9.756 | 20.86725 |
+| G3 | 0.2816 | 2.34815 | 0.3249 | 23.404 | 0.2166 | 9.674 | 35.42615 |
 | GB | 1.6384 | 9.1168 | 2.3104 | 50.505 | 0.3249 | 8.506 | 68.1278 |
 
 No gate net reaches Via3 or above, so there are no lines for Metal4 to TopMetal2. The metal column
-is the net metal of the route tables above (15.26 um2 for G0 and so on). These are LayoutToNetlist's
+is, within 0.01 um2, the net metal of the route tables above (15.26 um2 for G0 and so on), which
+were measured on the block of commit 8ea71ef. These are LayoutToNetlist's
 areas, not the deck's: the deck counts 72.41 um2 of Metal2 on GB's net where the trace finds
 50.505 um2, and 0.24 um2 less Metal2 than the trace on G0's (section "How long a route each gate
 pin takes"); that is not resolved, and the LEF gives the trace's figure.
@@ -224,7 +225,7 @@ the rules Cnt_c, Cnt_a and Cnt_f) and the power pins to no antenna line. It hold
 partial metal lines to sum, within 4e-6 um2 (seven lines rounded to 1e-6 um2), to the net's metal
 area of the writer's antenna_areas (the same trace, so this catches a line dropped or a via counted
 as metal, not an error of the trace), and G0's Metal3 line to its bus's Metal3 pin box in the GDS,
-0.2 um x 49.58 um = 9.916 um2, within 1% (it agrees to the last digit). tests/test_lef_openroad.py
+0.2 um x 49.6 um = 9.92 um2, within 1% (it agrees to the last digit). tests/test_lef_openroad.py
 reads the committed LEF in OpenROAD 26Q2, writes the library back from OpenROAD's database
 (odb::write_lef) and finds every partial line kept with its layer and value and no warning or
 error printed; a planted line naming Metal9 draws `[WARNING ODB-0195] Invalid layer name Metal9 in

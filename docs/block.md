@@ -28,8 +28,15 @@ spine's ends, so a bridge only as tall as the spine left a notch between neighbo
 TopMetal1's 1.64 um space (TM1.b: four places in the first DRC run on 67 um tiles, 2026-12-19). The tiles' Metal5 bottom plates abut one another and
 keep the wide-metal space M5.f (0.6 um) from the VVDD spine. A VSS strap from Metal1 to Metal5,
 drawn with the rail strap, runs under the array. Metal1 ties join it to the lower side of the
-array's p-tap ring, and its Metal5 runs into the first tile's bottom plate. The block's origin is
-its lower left corner, as its LEF places it.
+array's p-tap ring, and its Metal5 runs into the first tile's bottom plate. The strap is 3.28 um
+tall and runs the array's width, so its Metal1 keeps the wide-line space of rule M1.e, 0.22 um,
+from the ring's Metal1 (M1.b's 0.18 um is enough only beside lines up to 0.3 um wide or over runs
+up to 1 um), and its Metal2 to Metal5 keep Mn.e's 0.24 um from the array's lowest metal on those
+layers. Through the ties the strap and the ring are one Metal1 polygon, and the kit's KLayout deck
+does not mark M1.e across a notch of one polygon (its metal1 table, run on 2026-12-24 on a two-line
+case, marked the space with the lines apart and not with a tie joining them);
+tests/test_block_wide_space.py holds the block's Metal1 to M1.e, notches included. The block's
+origin is its lower left corner, as its LEF places it.
 
 ## Decap
 

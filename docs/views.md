@@ -193,9 +193,9 @@ Each gate pin also carries the area its net already has inside the block, one li
 ANTENNAPARTIALMETALAREA on Metal1, Metal2 and Metal3, ANTENNAPARTIALCUTAREA on Cont, Via1 and
 Via2 (no gate net reaches Via3 or above), layer names as the kit's technology LEF spells them,
 from the same trace (drawn purpose only, as the kit's antenna deck reads each layer); the supply
-pins carry none. On views/lef/rhogate_k4.lef as `make lef` wrote it at commit a4c4fa7, the metal
-lines sum to 15.26 um2 on G0, 16.10 on G1, 20.86 on G2, 35.42 on G3 and 68.13 on GB; G0's
-Metal3 line, 9.916 um2, is its bus's pin box, 0.2 um x 49.58 um (docs/antenna.md, section "The
+pins carry none. On views/lef/rhogate_k4.lef as `make lef` wrote it on 2026-12-24, the metal
+lines sum to 15.26 um2 on G0, 16.10 on G1, 20.87 on G2, 35.43 on G3 and 68.13 on GB; G0's
+Metal3 line, 9.92 um2, is its bus's pin box, 0.2 um x 49.6 um (docs/antenna.md, section "The
 LEF's antenna lines", gives every line). tests/test_lef.py holds each pin's metal lines to sum to
 the writer's net metal area and G0's Metal3 line to that pin box within 1%;
 tests/test_lef_openroad.py reads the LEF in OpenROAD 26Q2, which keeps every line with its layer
