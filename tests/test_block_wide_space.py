@@ -11,21 +11,19 @@ polygon through the strap's ties, so this test holds their space."""
 import pytest
 
 from conftest import make
+from reading import region, top_cell, top_cell_named
 from rhogate import kit
 from rhogate.layout import db
 
 CELL = "rhogate_k4"
-METAL1 = kit.layer("Metal1.drawing")
 
 
 def wide_space_markers(layout, cell):
     """M1.e markers of a cell's Metal1, between polygons and across notches, as edge pairs in um."""
-    if layout.find_layer(*METAL1) is None:
-        raise ValueError(f"{cell.name} has no Metal1")
-    dbu = layout.dbu
-    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*METAL1))).merged()
+    metal = region(layout, cell, "Metal1.drawing")
     if metal.is_empty():
         raise ValueError(f"{cell.name} has no Metal1")
+    dbu = layout.dbu
     half = round(kit.rule("M1_e_w") / 2 / dbu)
     wide_edges = metal.sized(-half).sized(half).edges()
     pairs = metal.space_check(round(kit.rule("M1_e") / dbu), False, db.Region.Projection, None,
@@ -38,13 +36,14 @@ def wide_space_markers(layout, cell):
     return [pair.to_dtype(dbu) for pair in pairs.each() if beside_wide(pair)]
 
 
-def read_cell(path, name):
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(name)
-    if cell is None:
-        raise ValueError(f"{path} has no cell {name}")
-    return layout, cell
+def block_markers(gds_path):
+    """M1.e markers of the block's GDS; a file that is missing, unreadable or of another top cell
+    raises ValueError."""
+    problems = top_cell_named(str(gds_path), CELL)
+    if problems:
+        raise ValueError("; ".join(problems))
+    layout, cell, _ = top_cell(str(gds_path))
+    return wide_space_markers(layout, cell)
 
 
 def pair_layout(wide, space, narrow=0.26, run=20.0, tie=True, narrow_below=False):
@@ -53,7 +52,7 @@ def pair_layout(wide, space, narrow=0.26, run=20.0, tie=True, narrow_below=False
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("pair")
-    metal = cell.shapes(layout.layer(*METAL1))
+    metal = cell.shapes(layout.layer(*kit.layer("Metal1.drawing")))
     if narrow_below:
         metal.insert(db.DBox(0, 0, run, narrow))
         metal.insert(db.DBox(0, narrow + space, run, narrow + space + wide))
@@ -67,7 +66,7 @@ def pair_layout(wide, space, narrow=0.26, run=20.0, tie=True, narrow_below=False
 
 def test_block_keeps_wide_space():
     (gds,) = make(f"build/gds/{CELL}.gds")
-    markers = wide_space_markers(*read_cell(gds, CELL))
+    markers = block_markers(gds)
     print(f"\ncheck: {CELL}'s Metal1 keeps M1.e, {len(markers)} markers")
     assert markers == []
 
@@ -103,15 +102,15 @@ def test_run_at_the_length_passes():
 
 
 def test_missing_layout_fails(tmp_path):
-    with pytest.raises(RuntimeError):
-        read_cell(tmp_path / "none.gds", CELL)
+    with pytest.raises(ValueError, match="no such file"):
+        block_markers(tmp_path / "none.gds")
 
 
-def test_missing_cell_fails(tmp_path):
+def test_other_top_cell_fails(tmp_path):
     layout, _ = pair_layout(3.28, 0.22)
     layout.write(str(tmp_path / "pair.gds"))
-    with pytest.raises(ValueError, match="no cell"):
-        read_cell(tmp_path / "pair.gds", CELL)
+    with pytest.raises(ValueError, match="top cell is pair"):
+        block_markers(tmp_path / "pair.gds")
 
 
 def test_no_metal1_fails():
